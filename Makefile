@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile                 kisteer build, tests and sign-off
+# ============================================================================
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS     := cb_pairs steer_quad ctrl_driver base_bias bias_gen
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+CONFIG    := signoff/kisteer.toml
+BENCH     ?= wavelet
+CORNER    ?= tt
+
+.PHONY: all netlist test signoff sim clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@! grep -i 'not found\|error' build/netlist/$*.log || { echo "xschem reported a problem with $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	tclsh tests/envelope_test.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

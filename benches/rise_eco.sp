@@ -1,0 +1,8 @@
+* kisteer rise_eco: economy-mode envelope edges
+
+* ============================================================================
+* rise_eco.sp              Envelope rise time and delay, economy mode
+* ============================================================================
+
+.param economy=1
+.include edges.sp

@@ -1,0 +1,8 @@
+* kisteer rise_fast: fast-mode envelope edges
+
+* ============================================================================
+* rise_fast.sp             Envelope rise time and delay, fast mode
+* ============================================================================
+
+.param economy=0
+.include edges.sp

@@ -1,0 +1,27 @@
+* kisteer supply: supply current in each mode and in power-down
+
+* ============================================================================
+* supply.sp                Supply current from one transient
+* ============================================================================
+
+.include fixture.sp
+
+* fast from 0, economy from 15 ns, power-down from 30 ns
+.param edge=37.5p
+Vctrl    ctrl_src  0        0
+Veco     eco_src   0        pwl(0 0 15n 0 {15n+edge} {vctl})
+Vpd      pd_src    0        pwl(0 0 30n 0 {30n+edge} {vctl})
+
+.control
+save i(vvcc)
+tran 10p 60n 0 20p
+meas tran idd_fast avg i(vvcc) from=10n to=15n
+meas tran idd_eco avg i(vvcc) from=25n to=30n
+meas tran idd_pd avg i(vvcc) from=55n to=60n
+let idd_fast_ma = -idd_fast * 1e3
+let idd_eco_ma = -idd_eco * 1e3
+let idd_pd_ua = -idd_pd * 1e6
+print idd_fast_ma
+print idd_eco_ma
+print idd_pd_ua
+.endc
