@@ -8,7 +8,7 @@
 
 .include fixture.sp
 
-.param rf_amp=44.7m
+.param rf_on=1
 .param spacing={12.125/carrier}
 .param t0=0.8n edge=37.5p
 .param t1={t0+spacing} t2={t0+2*spacing} t3={t0+3*spacing} t4={t0+4*spacing}

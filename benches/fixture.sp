@@ -10,7 +10,10 @@
 
 .param vdd=2.5 vctl=2.5
 .param carrier=24.125g
-.param rf_amp=0 rf_delay=0
+.param rf_on=0 rf_dbm=-20 rf_delay=0
+
+* Peak per pin for the available power from 100 ohm differential
+.param rf_amp={rf_on*sqrt(0.8*pow(10, rf_dbm/10))/2}
 .param ac_in=0 ac_a=0 ac_b=0
 
 * ----------------------------------------------------------------------------
@@ -27,7 +30,6 @@ Iref     iref_sup  iref     50u
 * RF ports, 50 ohm per pin
 * ----------------------------------------------------------------------------
 
-* -20 dBm available from 100 ohm differential is 44.7 mV peak per pin
 Vin_p    in_src_p  0        dc 0 ac {ac_in/2}  sin(0 {rf_amp}  {carrier} {rf_delay} 0 0)
 Vin_n    in_src_n  0        dc 0 ac {-ac_in/2} sin(0 {-rf_amp} {carrier} {rf_delay} 0 0)
 Rin_p    in_src_p  rfin_p   50

@@ -7,7 +7,7 @@
 .include fixture.sp
 
 * PD released at 1 ns with CTRL held, the first opposite edge 25 ns later
-.param rf_amp=44.7m
+.param rf_on=1
 .param select_b=0 economy=0 edge=37.5p
 Vctrl    ctrl_src  0        pwl(0 {select_b*vctl} 26n {select_b*vctl} {26n+edge} {(1-select_b)*vctl})
 Veco     eco_src   0        {economy*vctl}

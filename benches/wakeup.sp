@@ -6,7 +6,7 @@
 
 .include fixture.sp
 
-.param rf_amp=44.7m
+.param rf_on=1
 .param sleep=1 release=1n edge=37.5p
 Vctrl    ctrl_src  0        0
 Veco     eco_src   0        0

@@ -6,7 +6,7 @@
 
 .include fixture.sp
 
-.param rf_amp=44.7m
+.param rf_on=1
 .param economy=0 width=500p toggle=0
 .param t0=0.8n edge=37.5p
 

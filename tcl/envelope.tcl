@@ -267,6 +267,7 @@ proc envelope::edge_figures {waves settle} {
             if {$sign > 0} {
                 dict set entry rise [deembed [expr {$t90 - $t10}] $step $carrier]
                 dict set entry delay [expr {$t50 - $time}]
+                dict set entry arrival $t50
             } else {
                 dict set entry fall [deembed [expr {$t90 - $t10}] $step $carrier]
             }
@@ -276,22 +277,26 @@ proc envelope::edge_figures {waves settle} {
     return $figures
 }
 
-# Selected against deselected envelope at the centre of each wavelet, the
-# span between two control edges, in dB.
-proc envelope::contrast {waves} {
+# Selected against deselected envelope at the centre of each output
+# wavelet, in dB. An output wavelet runs from the new envelope's 50 percent
+# point after one control edge to that after the next, so the driver's
+# delay does not move the reading onto an edge.
+proc envelope::contrast {waves settle} {
     set start [dict get $waves start]
     set step  [dict get $waves step]
-    set edges [dict get $waves edges]
-    if {[llength $edges] < 2} {
+    set figures [edge_figures $waves $settle]
+    if {[llength $figures] < 2} {
         error "contrast needs at least two control edges"
     }
     set result {}
-    for {set k 0} {$k + 1 < [llength $edges]} {incr k} {
-        lassign [lindex $edges $k] time direction
-        set centre [expr {0.5 * ($time + [lindex $edges [expr {$k + 1}] 0])}]
+    for {set k 0} {$k + 1 < [llength $figures]} {incr k} {
+        set entry [lindex $figures $k]
+        set centre [expr {0.5 * ([dict get $entry arrival] + [dict get [lindex $figures [expr {$k + 1}]] arrival])}]
         set index [expr {int(round(($centre - $start) / $step))}]
-        set on  [lindex [dict get $waves [expr {$direction < 0 ? "outa" : "outb"}]] $index]
-        set off [lindex [dict get $waves [expr {$direction < 0 ? "outb" : "outa"}]] $index]
+        set selected [dict get $entry selected]
+        set other [expr {$selected eq "outa" ? "outb" : "outa"}]
+        set on  [lindex [dict get $waves $selected] $index]
+        set off [lindex [dict get $waves $other] $index]
         if {$off <= 0} {
             error "deselected envelope is zero at [format %.4g $centre] s"
         }
@@ -410,7 +415,7 @@ proc envelope::main {arguments} {
             if {[llength $arguments] != 2} {
                 error $usage
             }
-            foreach value [contrast [prepare [lindex $arguments 1]]] {
+            foreach value [contrast [prepare [lindex $arguments 1]] 60e-12] {
                 puts [format "contrast_db = %.3f" $value]
             }
         }

@@ -153,15 +153,40 @@ report unequal_select_b_port [expr {[dict get $entry selected] eq "outb"}] \
 # Contrast and wake-up
 # ----------------------------------------------------------------------------
 
-# 40 dB on A in the first wavelet, 26 dB on B in the second
+# Output wavelets lag CTRL by 320 ps, more than half their width, so a
+# reading at the centre of the CTRL interval would fall on the old state.
+# 40 dB on A in the first wavelet, 26 dB on B in the second.
 set path [file join $scratch contrast.dat]
 write_record $path {ctrl outa outb} \
-    {{[control_fall $t 300e-12] + [control_rise $t 800e-12]}
-     {([logistic $t 350e-12 20e-12] - 0.95 * [logistic $t 850e-12 20e-12]) * $carrier_wave}
-     {(0.01 + [logistic $t 850e-12 20e-12]) * $carrier_wave}} 1.3e-9
-set values [envelope::contrast [envelope::prepare $path]]
-report contrast_count [expr {[llength $values] == 1}] "read [llength $values] values"
-report contrast_value [within [lindex $values 0] 40.0 0.02] "read [lindex $values 0] dB"
+    {{[control_fall $t 300e-12] + [control_rise $t 800e-12] + [control_fall $t 1300e-12] - 2.5}
+     {(0.01 + [logistic $t 620e-12 20e-12] - 0.96 * [logistic $t 1120e-12 20e-12] + 0.95 * [logistic $t 1620e-12 20e-12]) * $carrier_wave}
+     {(1.0 - 0.99 * [logistic $t 620e-12 20e-12] + 0.99 * [logistic $t 1120e-12 20e-12] - 0.99 * [logistic $t 1620e-12 20e-12]) * $carrier_wave}} 2.0e-9
+set values [envelope::contrast [envelope::prepare $path] 60e-12]
+report contrast_count [expr {[llength $values] == 2}] "read [llength $values] values"
+report contrast_port_a [within [lindex $values 0] 40.0 0.02] "read [lindex $values 0] dB"
+report contrast_port_b [within [lindex $values 1] 26.0 0.02] "read [lindex $values 1] dB"
+
+# A dip to 0.5 between levels of 1.0 and 0.8 reads against the lower level,
+# with the levels in either order: 20 log10(0.5 / 0.8) = -4.08 dB
+proc notch {t first second} {
+    if {$t < 1.2e-9} {
+        return $first
+    } elseif {$t < 1.4e-9} {
+        return [expr {$first + (0.5 - $first) * ($t - 1.2e-9) / 0.2e-9}]
+    } elseif {$t < 1.6e-9} {
+        return [expr {0.5 + ($second - 0.5) * ($t - 1.4e-9) / 0.2e-9}]
+    }
+    return $second
+}
+foreach name {dip_high_to_low dip_low_to_high} first {1.0 0.8} second {0.8 1.0} {
+    set path [file join $scratch $name.dat]
+    write_record $path {eco out} \
+        [list {2.5 * [logistic $t 1e-9 30e-12]} "\[notch \$t $first $second\] * \$carrier_wave"] 3e-9
+    set values [envelope::dip $path 200e-12]
+    set expected [expr {20.0 * log10(0.5 / 0.8)}]
+    report $name [expr {[llength $values] == 1 && abs([lindex $values 0] - $expected) < 0.2}] \
+        "read $values dB against [format %.2f $expected] dB"
+}
 
 # Amplitude 0.1 V settling as 1 - exp(-t / 2 ns) after PD falls at 2 ns, so
 # it enters the 1 dB band at 2 ns ln(1 / (1 - 10^(-1/20)))

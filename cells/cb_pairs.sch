@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* cb_pairs.sch             common-base pairs A and B with loads
+* ============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+
+T {ports} -560 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -520 -360 0 0 {name=p1 lab=IN_P}
+C {iopin.sym} -520 -330 0 0 {name=p2 lab=IN_N}
+C {iopin.sym} -520 -300 0 0 {name=p3 lab=EA_P}
+C {iopin.sym} -520 -270 0 0 {name=p4 lab=EA_N}
+C {iopin.sym} -520 -240 0 0 {name=p5 lab=EB_P}
+C {iopin.sym} -520 -210 0 0 {name=p6 lab=EB_N}
+C {iopin.sym} -520 -180 0 0 {name=p7 lab=VB}
+C {iopin.sym} -520 -150 0 0 {name=p8 lab=CA_P}
+C {iopin.sym} -520 -120 0 0 {name=p9 lab=CA_N}
+C {iopin.sym} -520 -90 0 0 {name=p10 lab=CB_P}
+C {iopin.sym} -520 -60 0 0 {name=p11 lab=CB_N}
+C {iopin.sym} -520 -30 0 0 {name=p12 lab=VCC}
+C {iopin.sym} -520 0 0 0 {name=p13 lab=GND}
+
+T {pair A} 0 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 20 -150 0 0 {name=RAP w=4e-6 l=2.82e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VCC}
+C {lab_pin.sym} 20 -120 0 1 {name=l2 lab=CA_P}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QAP model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=CA_P}
+C {lab_pin.sym} -20 0 0 0 {name=l4 lab=VB}
+C {lab_pin.sym} 20 30 0 1 {name=l5 lab=EA_P}
+C {lab_pin.sym} 20 0 0 1 {name=l6 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 20 150 0 0 {name=CAP model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l7 lab=EA_P}
+C {lab_pin.sym} 20 180 0 1 {name=l8 lab=IN_P}
+
+C {sg13g2_pr/rppd.sym} 220 -150 0 0 {name=RAN w=4e-6 l=2.82e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 -180 0 1 {name=l9 lab=VCC}
+C {lab_pin.sym} 220 -120 0 1 {name=l10 lab=CA_N}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QAN model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 220 -30 0 1 {name=l11 lab=CA_N}
+C {lab_pin.sym} 180 0 0 0 {name=l12 lab=VB}
+C {lab_pin.sym} 220 30 0 1 {name=l13 lab=EA_N}
+C {lab_pin.sym} 220 0 0 1 {name=l14 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 220 150 0 0 {name=CAN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 120 0 1 {name=l15 lab=EA_N}
+C {lab_pin.sym} 220 180 0 1 {name=l16 lab=IN_N}
+
+T {pair B} 500 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 520 -150 0 0 {name=RBP w=4e-6 l=2.82e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -180 0 1 {name=l17 lab=VCC}
+C {lab_pin.sym} 520 -120 0 1 {name=l18 lab=CB_P}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=QBP model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 520 -30 0 1 {name=l19 lab=CB_P}
+C {lab_pin.sym} 480 0 0 0 {name=l20 lab=VB}
+C {lab_pin.sym} 520 30 0 1 {name=l21 lab=EB_P}
+C {lab_pin.sym} 520 0 0 1 {name=l22 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 520 150 0 0 {name=CBP model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 120 0 1 {name=l23 lab=EB_P}
+C {lab_pin.sym} 520 180 0 1 {name=l24 lab=IN_P}
+
+C {sg13g2_pr/rppd.sym} 720 -150 0 0 {name=RBN w=4e-6 l=2.82e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -180 0 1 {name=l25 lab=VCC}
+C {lab_pin.sym} 720 -120 0 1 {name=l26 lab=CB_N}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=QBN model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=CB_N}
+C {lab_pin.sym} 680 0 0 0 {name=l28 lab=VB}
+C {lab_pin.sym} 720 30 0 1 {name=l29 lab=EB_N}
+C {lab_pin.sym} 720 0 0 1 {name=l30 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 720 150 0 0 {name=CBN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 120 0 1 {name=l31 lab=EB_N}
+C {lab_pin.sym} 720 180 0 1 {name=l32 lab=IN_N}
+
+T {Nx=4 puts the emitter input resistance at 23 ohm (2 mA) and 37 ohm (1 mA) at tt,
+so the match centres near 29 ohm and both modes stay below -12 dB.
+Nx=2 raises economy mode to 46 ohm, and Nx=8 drops fast mode to 19 ohm
+with twice the junction capacitance on CE.} 0 260 0 0 0.2 0.2 {}
+T {RL of 200 ohm, 4 um wide for 2 mA, holds each output at 200 ohm in both states
+and sets the gain to RL / (4 Rin).} 0 -280 0 0 0.2 0.2 {}
+T {Cp of 0.25 pF (12.9 x 12.9 um) is 26 ohm at 24.125 GHz and is the series element
+of the input match. With Rin from 23 to 37 ohm its parallel equivalent stays at 53 to 56 ohm.
+The top plate is on the emitter and the bottom plate on the input net to keep CE small.} 0 360 0 0 0.2 0.2 {}
+
+T {estimated wire loads} 1000 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 -150 0 0 {name=CWAP model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1000 -180 0 1 {name=l33 lab=CA_P}
+C {lab_pin.sym} 1000 -120 0 1 {name=l34 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=CWAN model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1100 -180 0 1 {name=l35 lab=CA_N}
+C {lab_pin.sym} 1100 -120 0 1 {name=l36 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1200 -150 0 0 {name=CWBP model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1200 -180 0 1 {name=l37 lab=CB_P}
+C {lab_pin.sym} 1200 -120 0 1 {name=l38 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1300 -150 0 0 {name=CWBN model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1300 -180 0 1 {name=l39 lab=CB_N}
+C {lab_pin.sym} 1300 -120 0 1 {name=l40 lab=GND}
+
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWEAP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 1 {name=l41 lab=EA_P}
+C {lab_pin.sym} 1000 30 0 1 {name=l42 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CWEAN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=l43 lab=EA_N}
+C {lab_pin.sym} 1100 30 0 1 {name=l44 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWEBP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l45 lab=EB_P}
+C {lab_pin.sym} 1200 30 0 1 {name=l46 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CWEBN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l47 lab=EB_N}
+C {lab_pin.sym} 1300 30 0 1 {name=l48 lab=GND}
+
+C {sg13g2_pr/cap_cpara.sym} 1000 150 0 0 {name=CWIP model=cparasitic C=25f spiceprefix=X}
+C {lab_pin.sym} 1000 120 0 1 {name=l49 lab=IN_P}
+C {lab_pin.sym} 1000 180 0 1 {name=l50 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1100 150 0 0 {name=CWIN model=cparasitic C=25f spiceprefix=X}
+C {lab_pin.sym} 1100 120 0 1 {name=l51 lab=IN_N}
+C {lab_pin.sym} 1100 180 0 1 {name=l52 lab=GND}
+
+T {Collector nets 15 fF (RL and the output feed). Emitter nets 10 fF for the CB side only,
+since steer_quad carries the quad side. Input nets 25 fF, spanning both pairs
+with the bottom plates of two Cp.} 1000 260 0 0 0.2 0.2 {}
