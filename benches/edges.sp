@@ -24,7 +24,7 @@ Vpd      pd_src    0        0
 
 .control
 save v(ctrl) v(rfa_p) v(rfa_n) v(rfb_p) v(rfb_n)
-tran 0.25p 3.3n 0 0.5p
+tran 0.25p 4.0n 0 0.5p
 let outa = v(rfa_p) - v(rfa_n)
 let outb = v(rfb_p) - v(rfb_n)
 let ctrl = v(ctrl)

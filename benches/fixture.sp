@@ -13,7 +13,7 @@
 .param rf_on=0 rf_dbm=-20 rf_delay=0
 
 * Peak per pin for the available power from 100 ohm differential
-.param rf_amp={rf_on*sqrt(0.8*pow(10, rf_dbm/10))/2}
+.param rf_amp={rf_on*sqrt(0.8*pow(10,rf_dbm/10))/2}
 .param ac_in=0 ac_a=0 ac_b=0
 
 * ----------------------------------------------------------------------------

@@ -6,8 +6,9 @@
 
 .include fixture.sp
 
-* PD released at 1 ns with CTRL held, the first opposite edge 25 ns later
-.param rf_on=1
+* PD released at 1 ns with CTRL held, the first opposite edge 25 ns later.
+* The carrier is at the rated maximum input of each mode, the worst case.
+.param rf_on=1 rf_dbm={economy > 0.5 ? -14 : -10}
 .param select_b=0 economy=0 edge=37.5p
 Vctrl    ctrl_src  0        pwl(0 {select_b*vctl} 26n {select_b*vctl} {26n+edge} {(1-select_b)*vctl})
 Veco     eco_src   0        {economy*vctl}

@@ -5,6 +5,8 @@
 namespace eval envelope {
     variable carrier 24.125e9
     variable step    0.1e-12
+    variable plateau 60e-12
+    variable guard   150e-12
 }
 
 # ----------------------------------------------------------------------------
@@ -225,42 +227,66 @@ proc envelope::prepare {path} {
 }
 
 # Rise, fall and delay for every control edge. CTRL falling selects port A,
-# rising selects port B. The initial level is read over the settle window
-# before the edge, the final level over the settle window before the next
-# edge or the end of the record.
-proc envelope::edge_figures {waves settle} {
+# rising selects port B. The driver delays the output by a large share of a
+# 500 ps wavelet, so the levels are read around the output's own
+# transitions: each transition is first placed where the selected port
+# crosses the middle of its whole range, and the levels are the means over
+# the plateau window that ends the guard time before this transition and
+# before the next one.
+proc envelope::edge_figures {waves} {
     variable carrier
+    variable plateau
+    variable guard
     set start [dict get $waves start]
+    set stop  [dict get $waves stop]
     set step  [dict get $waves step]
     set edges [dict get $waves edges]
     if {[llength $edges] == 0} {
         error "the control signal has no edge"
     }
+
+    set middle [dict create]
+    foreach port {outa outb} {
+        set record [dict get $waves $port]
+        dict set middle $port [expr {0.5 * ([tcl::mathfunc::min {*}$record] + [tcl::mathfunc::max {*}$record])}]
+    }
+    set transitions {}
+    foreach edge $edges {
+        lassign $edge time direction
+        set port [expr {$direction < 0 ? "outa" : "outb"}]
+        set found [crossing [dict get $waves $port] $start $step [dict get $middle $port] 1 $time $stop]
+        if {$found eq ""} {
+            error "port $port is not selected after the edge at [format %.4g $time] s"
+        }
+        lappend transitions $found
+    }
+
     set figures {}
     for {set k 0} {$k < [llength $edges]} {incr k} {
         lassign [lindex $edges $k] time direction
+        set before [expr {[lindex $transitions $k] - $guard}]
         if {$k + 1 < [llength $edges]} {
-            set next [lindex $edges [expr {$k + 1}] 0]
+            set after [expr {[lindex $transitions [expr {$k + 1}]] - $guard}]
         } else {
-            set next [dict get $waves stop]
+            set after $stop
         }
-        if {$time - $settle < $start || $next - $time < 2 * $settle} {
-            error "edge at [format %.4g $time] s leaves less than the settle window on either side"
+        if {$before - $plateau < $start || $after - $plateau < [lindex $transitions $k] + $guard} {
+            error "the output transition after the edge at [format %.4g $time] s has no settled plateau on either side"
         }
         set rising  [expr {$direction < 0 ? "outa" : "outb"}]
         set falling [expr {$direction < 0 ? "outb" : "outa"}]
         set entry [dict create time $time selected $rising]
-        foreach port [list $rising $falling] sign {1 -1} name {rise fall} {
+        foreach port [list $rising $falling] sign {1 -1} {
             set record [dict get $waves $port]
-            set initial [mean_between $record $start $step [expr {$time - $settle}] $time]
-            set final   [mean_between $record $start $step [expr {$next - $settle}] $next]
+            set initial [mean_between $record $start $step [expr {$before - $plateau}] $before]
+            set final   [mean_between $record $start $step [expr {$after - $plateau}] $after]
             if {$sign * ($final - $initial) <= 0} {
                 error "port $port does not [expr {$sign > 0 ? "rise" : "fall"}] after the edge at [format %.4g $time] s"
             }
             set span [expr {$final - $initial}]
-            set t10 [crossing $record $start $step [expr {$initial + 0.1 * $span}] $sign $time $next]
-            set t50 [crossing $record $start $step [expr {$initial + 0.5 * $span}] $sign $time $next]
-            set t90 [crossing $record $start $step [expr {$initial + 0.9 * $span}] $sign $time $next]
+            set t10 [crossing $record $start $step [expr {$initial + 0.1 * $span}] $sign $before $after]
+            set t50 [crossing $record $start $step [expr {$initial + 0.5 * $span}] $sign $before $after]
+            set t90 [crossing $record $start $step [expr {$initial + 0.9 * $span}] $sign $before $after]
             if {$t10 eq "" || $t50 eq "" || $t90 eq ""} {
                 error "port $port has no complete edge after [format %.4g $time] s"
             }
@@ -281,10 +307,10 @@ proc envelope::edge_figures {waves settle} {
 # wavelet, in dB. An output wavelet runs from the new envelope's 50 percent
 # point after one control edge to that after the next, so the driver's
 # delay does not move the reading onto an edge.
-proc envelope::contrast {waves settle} {
+proc envelope::contrast {waves} {
     set start [dict get $waves start]
     set step  [dict get $waves step]
-    set figures [edge_figures $waves $settle]
+    set figures [edge_figures $waves]
     if {[llength $figures] < 2} {
         error "contrast needs at least two control edges"
     }
@@ -396,16 +422,13 @@ proc envelope::wake {reference_path wake_path band} {
 # ----------------------------------------------------------------------------
 
 proc envelope::main {arguments} {
-    set usage "usage: envelope.tcl edges FILE ?SETTLE_PS? | contrast FILE | dip FILE | wake REFERENCE WAKE"
+    set usage "usage: envelope.tcl edges FILE | contrast FILE | dip FILE | wake REFERENCE WAKE"
     switch -- [lindex $arguments 0] {
         edges {
-            set settle 60e-12
-            if {[llength $arguments] == 3} {
-                set settle [expr {[lindex $arguments 2] * 1e-12}]
-            } elseif {[llength $arguments] != 2} {
+            if {[llength $arguments] != 2} {
                 error $usage
             }
-            foreach entry [edge_figures [prepare [lindex $arguments 1]] $settle] {
+            foreach entry [edge_figures [prepare [lindex $arguments 1]]] {
                 puts [format "rise_ps = %.3f" [expr {[dict get $entry rise] * 1e12}]]
                 puts [format "fall_ps = %.3f" [expr {[dict get $entry fall] * 1e12}]]
                 puts [format "delay_ps = %.3f" [expr {[dict get $entry delay] * 1e12}]]
@@ -415,7 +438,7 @@ proc envelope::main {arguments} {
             if {[llength $arguments] != 2} {
                 error $usage
             }
-            foreach value [contrast [prepare [lindex $arguments 1]] 60e-12] {
+            foreach value [contrast [prepare [lindex $arguments 1]]] {
                 puts [format "contrast_db = %.3f" $value]
             }
         }

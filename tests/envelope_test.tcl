@@ -104,7 +104,7 @@ foreach shape {logistic first_order} {
         }
         write_record $path {ctrl outa outb} \
             [list {[control_fall $t 400e-12]} $rising {(1.0 - [logistic $t 500e-12 60e-12]) * $carrier_wave}] 1.2e-9
-        set entry [lindex [envelope::edge_figures [envelope::prepare $path] 60e-12] 0]
+        set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
         set rise [dict get $entry rise]
         report "rise_${shape}_60ps_phase[expr {$step * 45}]" [within $rise 60e-12 0.05] \
             "read [format %.2f [expr {$rise * 1e12}]] ps"
@@ -121,7 +121,7 @@ set phase 0.3
 set path [file join $scratch edge_120ps.dat]
 write_record $path {ctrl outa outb} \
     {{[control_fall $t 400e-12]} {[logistic $t 550e-12 120e-12] * $carrier_wave} {(1.0 - [logistic $t 550e-12 120e-12]) * $carrier_wave}} 1.4e-9
-set entry [lindex [envelope::edge_figures [envelope::prepare $path] 60e-12] 0]
+set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
 report rise_logistic_120ps [within [dict get $entry rise] 120e-12 0.05] \
     "read [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps"
 
@@ -129,7 +129,7 @@ report rise_logistic_120ps [within [dict get $entry rise] 120e-12 0.05] \
 set path [file join $scratch edge_unequal_a.dat]
 write_record $path {ctrl outa outb} \
     {{[control_fall $t 400e-12]} {[logistic $t 520e-12 60e-12] * $carrier_wave} {(1.0 - [logistic $t 560e-12 150e-12]) * 0.8 * $carrier_wave}} 1.4e-9
-set entry [lindex [envelope::edge_figures [envelope::prepare $path] 60e-12] 0]
+set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
 report unequal_select_a_rise [within [dict get $entry rise] 60e-12 0.05] \
     "rise [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps"
 report unequal_select_a_fall [within [dict get $entry fall] 150e-12 0.05] \
@@ -141,13 +141,29 @@ report unequal_select_a_delay [within [dict get $entry delay] 120e-12 0.03] \
 set path [file join $scratch edge_unequal_b.dat]
 write_record $path {ctrl outa outb} \
     {{[control_rise $t 400e-12]} {(1.0 - [logistic $t 560e-12 150e-12]) * 0.8 * $carrier_wave} {[logistic $t 520e-12 60e-12] * $carrier_wave}} 1.4e-9
-set entry [lindex [envelope::edge_figures [envelope::prepare $path] 60e-12] 0]
+set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
 report unequal_select_b_rise [within [dict get $entry rise] 60e-12 0.05] \
     "rise [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps"
 report unequal_select_b_fall [within [dict get $entry fall] 150e-12 0.05] \
     "fall [format %.2f [expr {[dict get $entry fall] * 1e12}]] ps"
 report unequal_select_b_port [expr {[dict get $entry selected] eq "outb"}] \
     "selected [dict get $entry selected]"
+
+# A train whose output lags CTRL by 450 ps of each 500 ps, so every plateau
+# must be read around the output's transitions, not CTRL's
+set path [file join $scratch train_late.dat]
+write_record $path {ctrl outa outb} \
+    {{[control_fall $t 300e-12] + [control_rise $t 800e-12] + [control_fall $t 1300e-12] - 2.5}
+     {([logistic $t 750e-12 60e-12] - [logistic $t 1250e-12 60e-12] + [logistic $t 1750e-12 60e-12]) * $carrier_wave}
+     {(1.0 - [logistic $t 750e-12 90e-12] + [logistic $t 1250e-12 60e-12] - [logistic $t 1750e-12 90e-12]) * $carrier_wave}} 2.3e-9
+set figures [envelope::edge_figures [envelope::prepare $path]]
+report train_late_count [expr {[llength $figures] == 3}] "read [llength $figures] edges"
+foreach entry $figures number {1 2 3} {
+    report train_late_rise$number [within [dict get $entry rise] 60e-12 0.05] \
+        "rise [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps"
+    report train_late_delay$number [within [dict get $entry delay] 450e-12 0.02] \
+        "delay [format %.2f [expr {[dict get $entry delay] * 1e12}]] ps"
+}
 
 # ----------------------------------------------------------------------------
 # Contrast and wake-up
@@ -161,7 +177,7 @@ write_record $path {ctrl outa outb} \
     {{[control_fall $t 300e-12] + [control_rise $t 800e-12] + [control_fall $t 1300e-12] - 2.5}
      {(0.01 + [logistic $t 620e-12 20e-12] - 0.96 * [logistic $t 1120e-12 20e-12] + 0.95 * [logistic $t 1620e-12 20e-12]) * $carrier_wave}
      {(1.0 - 0.99 * [logistic $t 620e-12 20e-12] + 0.99 * [logistic $t 1120e-12 20e-12] - 0.99 * [logistic $t 1620e-12 20e-12]) * $carrier_wave}} 2.0e-9
-set values [envelope::contrast [envelope::prepare $path] 60e-12]
+set values [envelope::contrast [envelope::prepare $path]]
 report contrast_count [expr {[llength $values] == 2}] "read [llength $values] values"
 report contrast_port_a [within [lindex $values 0] 40.0 0.02] "read [lindex $values 0] dB"
 report contrast_port_b [within [lindex $values 1] 26.0 0.02] "read [lindex $values 1] dB"
@@ -226,7 +242,7 @@ expect_error short_row {envelope::prepare [file join $here cases short_row.dat]}
 expect_error missing_column {envelope::prepare [file join $here cases no_outb.dat]} "*no column outb*"
 set path [file join $scratch no_edge.dat]
 write_record $path {ctrl outa outb} {{2.5} {$carrier_wave} {0.01 * $carrier_wave}} 1e-9
-expect_error no_edge {envelope::edge_figures [envelope::prepare $path] 60e-12} "*swings only*"
+expect_error no_edge {envelope::edge_figures [envelope::prepare $path]} "*swings only*"
 expect_error command_line {envelope::main {edges}} "usage:*"
 
 set total_failed [expr {$failed + $missed_listed}]
