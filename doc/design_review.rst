@@ -61,7 +61,7 @@ that now covers each.
      - The levels come from an NMOS differential pair steering ILS between
        two load resistors, so they are complementary by construction, driven
        by chains of equal depth.
-     - skew bench (ctrl_driver loaded by steer_quad), project row skew of at
+     - skew bench (ctrl_driver loaded by steer_quad), project row steering_skew of at
        most 10 ps at every corner; vce bench.
    * - R5
      - With VB raised to VCC in power-down both emitter nodes float near
@@ -114,5 +114,11 @@ that now covers each.
        reaches zero on peaks near -9 dBm (fast) and -13 dBm (economy), and
        the VCE budget leaves out the RF swing.
      - Serious
-     - See section 2.
-     - See section 2.
+     - The macro is rated for at most -10 dBm in fast mode and -14 dBm in
+       economy mode, below the 1 dB compression point at every corner. The
+       tail current stays at 2 mA per side, because no oscillator level is
+       specified to size it for.
+     - compression bench, project rows compression_fast and compression_eco
+       at every corner; vce bench at the rated maximum of each mode; project
+       rows rise_fast_max_input, rise_eco_max_input and function_max_input
+       at tt.
