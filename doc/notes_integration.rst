@@ -38,3 +38,24 @@ Fix. The macro is rated for at most -10 dBm in fast mode and -14 dBm in
 economy mode. Rows of the project hold the compression point above these at
 every corner, the vce bench drives each mode at its rated maximum, and the
 rise and wavelet benches run at the rated maximum at tt as rows of their own.
+
+3. Operating point lost at the extremes
+---------------------------------------
+
+Symptom. In the first whole sign-off run the operating point failed in two of
+the 165 runs, isolation at fast_hot with mismatch sample 7 and the power-down
+run of the wakeup bench at slow_cold. ngspice reported that the npn13G2
+temperature function received NaN, and gmin and source stepping gave up.
+
+Cause. The npn13G2 model carries a self-heating node. Newton iterations from
+a poor start pass through states where that node has no value, and in
+power-down several emitter nodes are held only by junction leakage.
+
+Fix. The simulator option rshunt=1e12 puts 1 Tohm from every node to ground
+in every bench. It adds at most a few pA a node, against microamperes of
+power-down current, and it gives the floating nodes a path for the solver.
+Self-heating stays on.
+
+Run. The same two decks with the option converged (isolation at fast_hot with
+mismatch, 40.3 to 64.0 dB over 8 samples, and wakeup at slow_cold, 5.14 ns,
+both from signoff sim on the schematic).
