@@ -5,12 +5,12 @@
 1. Design review
 ================
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. They worked concrete cases by hand from the
-kit's npn13G2 VBIC and sg13_hv PSP parameters, so each case below was an
-estimate until the named bench ran. A second review of the plan added case
-S1. The findings are listed in the following table, with the test or run
-that now covers each.
+Before design work the plan was worked through against the specification
+alone, case by case, by hand calculation from the kit's npn13G2 VBIC and
+sg13_hv PSP parameters, so each case below was an estimate until the named
+bench ran. A second pass over the plan added case S1. The following table
+gives each failing case, its severity, its fix and the test or run that now
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +61,8 @@ that now covers each.
      - The levels come from an NMOS differential pair steering ILS between
        two load resistors, so they are complementary by construction, driven
        by chains of equal depth.
-     - skew bench (ctrl_driver loaded by steer_quad), project row steering_skew of at
-       most 10 ps at every corner; vce bench.
+     - skew bench (ctrl_driver loaded by steer_quad), project row
+       steering_skew of at most 10 ps at every corner; vce bench.
    * - R5
      - With VB raised to VCC in power-down both emitter nodes float near
        2.15 V, and after PD exit the deselected quad device sits at 1.42 to

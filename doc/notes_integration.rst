@@ -42,9 +42,9 @@ rise and wavelet benches run at the rated maximum at tt as rows of their own.
 3. Operating point lost at the extremes
 ---------------------------------------
 
-Symptom. In the first whole sign-off run the operating point failed in two of
-the 165 runs, isolation at fast_hot with mismatch sample 7 and the power-down
-run of the wakeup bench at slow_cold. ngspice reported that the npn13G2
+Symptom. In the first whole sign-off run the operating point failed in two
+runs, isolation at fast_hot with mismatch sample 7 and the power-down run of
+the wakeup bench at slow_cold. ngspice reported that the npn13G2
 temperature function received NaN, and gmin and source stepping gave up.
 
 Cause. The npn13G2 model carries a self-heating node. Newton iterations from

@@ -46,7 +46,49 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 
 ## 3. Results
 
-RESULTS
+Every figure below comes from the schematic (the five leaf cells netlisted from xschem, with estimated wire loads), from one whole `signoff run signoff/kisteer.toml` of `.ci/run` on a clean clone of this revision. No layout is drawn yet, so no figure comes from the extracted layout, and the Verilog-A model is not built, so none comes from the model. The worst value over the five corners is given, with its corner.
+
+| Figure | Limit | Worst | Corner | Run | Status |
+|---|---|---|---|---|---|
+| Pass gain at 24.125 GHz, fast mode | at least -1 dB | 0.91 dB | slow_hot | sparam | met on the schematic |
+| Isolation to the off port | at least 25 dB | 47.9 dB | fast_hot | isolation | met on the schematic |
+| Isolation with mismatch, 8 seeds a corner | at least 25 dB | 40.3 dB | fast_hot, sample 1 | isolation | met on the schematic |
+| Return loss, every port, state and mode, 23.5 to 24.5 GHz | at most -8 dB | -12.6 dB | fast_cold | sparam | met on the schematic |
+| Return loss goal | at most -12 dB | -12.6 dB | fast_cold | sparam | met on the schematic (stretch) |
+| mu of the selected path, 1 to 100 GHz | at least 1 | 1.006 | slow_cold | sparam | met on the schematic |
+| Fast-mode envelope rise time, 10 to 90 percent | at most 100 ps | 59.8 ps | slow_hot | rise_fast | met on the schematic |
+| Economy-mode envelope rise time | at most 250 ps | 73.8 ps | slow_hot | rise_eco | met on the schematic |
+| Wake-up to within 1 dB of the awake gain | at most 20 ns | 6.05 ns | slow_hot | wakeup | met on the schematic |
+| Fast-mode supply current | at most 18 mA | 8.40 mA | tt | supply | met on the schematic |
+| Power-down supply current at 125 C | at most 20 uA | 3.11 uA | fast_cold | supply | met on the schematic (stretch) |
+| VCE of every npn13G2 at 2.625 V, transients included | at most 1.5 V | 1.285 V | slow_cold, -40 C | vce | met on the schematic |
+| Wavelet contrast, both modes, typical | at least 20 dB | 29.3 dB | tt | wavelet | met on the schematic |
+| Wavelet contrast, both modes, every corner | at least 20 dB | 25.9 dB | slow_hot | wavelet | met on the schematic |
+| Model rise time against the extracted transistors | at most 20 % | none | | model | not built, listed in signoff/pending |
+
+The project adds rows of its own for the design-review findings and the rated input level. The table below gives them from the same run.
+
+| Figure | Limit | Worst | Corner | Run | Status |
+|---|---|---|---|---|---|
+| Skew between the SEL_A and SEL_B crossings | at most 10 ps | 4.6 ps | slow_cold | skew | met on the schematic |
+| Input 1 dB compression, fast mode | at least -10 dBm | -8.6 dBm | fast_cold | compression | met on the schematic |
+| Input 1 dB compression, economy mode | at least -14 dBm | -13.4 dBm | fast_cold | compression | met on the schematic |
+| Fast-mode rise time at -10 dBm input | at most 100 ps | 43.6 ps | tt | rise_fast | met on the schematic |
+| Economy-mode rise time at -14 dBm input | at most 250 ps | 56.1 ps | tt | rise_eco | met on the schematic |
+| Wavelet contrast at -14 dBm input | at least 20 dB | 30.3 dB | tt | wavelet | met on the schematic |
+
+The same run printed the following figures, which have no limit of the specification.
+
+| Figure | Range over the corners | Run |
+|---|---|---|
+| Economy-mode gain at 24.125 GHz | -1.44 dB (slow_hot) to 0.88 dB | sparam |
+| Economy-mode supply current | 6.10 to 6.69 mA | supply |
+| NB_TAIL at 90 percent after PD falls | 4.03 to 5.48 ns | wakeup |
+| Gain dip on an ECO change under CW | -0.36 dB at worst | wavelet |
+| Delay from CTRL to the new envelope's 50 percent point, fast mode | 245 ps (fast_cold) to 463 ps (slow_hot) | rise_fast |
+| Delay, economy mode | 254 ps (fast_cold) to 477 ps (slow_hot) | rise_eco |
+
+The delay exceeds the 250 ps that the plan budgets so that a 500 ps wavelet keeps its shape, because every sg13_hv stage of the control driver costs about 100 ps. The contrast rows are read at the centre of each output wavelet and hold. The sign-off verdict of this run is SIGNOFF OPEN, with model_rise the one failing row, and the open items are those of signoff/pending: the Verilog-A model and its bench, the drawn core with its analog configuration, and the planted faults that come with those two parts.
 
 ## 4. Use
 
