@@ -251,6 +251,7 @@ proc envelope::edge_figures {waves} {
         dict set middle $port [expr {0.5 * ([tcl::mathfunc::min {*}$record] + [tcl::mathfunc::max {*}$record])}]
     }
     set transitions {}
+    set selected {}
     foreach edge $edges {
         lassign $edge time direction
         set port [expr {$direction < 0 ? "outa" : "outb"}]
@@ -259,11 +260,12 @@ proc envelope::edge_figures {waves} {
             error "port $port is not selected after the edge at [format %.4g $time] s"
         }
         lappend transitions $found
+        lappend selected $port
     }
 
     set figures {}
     for {set k 0} {$k < [llength $edges]} {incr k} {
-        lassign [lindex $edges $k] time direction
+        set time [lindex $edges $k 0]
         set before [expr {[lindex $transitions $k] - $guard}]
         if {$k + 1 < [llength $edges]} {
             set after [expr {[lindex $transitions [expr {$k + 1}]] - $guard}]
@@ -273,8 +275,8 @@ proc envelope::edge_figures {waves} {
         if {$before - $plateau < $start || $after - $plateau < [lindex $transitions $k] + $guard} {
             error "the output transition after the edge at [format %.4g $time] s has no settled plateau on either side"
         }
-        set rising  [expr {$direction < 0 ? "outa" : "outb"}]
-        set falling [expr {$direction < 0 ? "outb" : "outa"}]
+        set rising  [lindex $selected $k]
+        set falling [expr {$rising eq "outa" ? "outb" : "outa"}]
         set entry [dict create time $time selected $rising]
         foreach port [list $rising $falling] sign {1 -1} {
             set record [dict get $waves $port]
