@@ -12,6 +12,7 @@ BENCH     ?= wavelet
 CORNER    ?= tt
 
 .PHONY: all netlist test signoff sim clean
+.DELETE_ON_ERROR:
 
 all: netlist
 
@@ -21,11 +22,14 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit.
+# xschem exits 0 on a missing symbol and only marks it in the netlist, and
+# exits 1 with an empty log when the kit is absent, so both are checked here.
 build/netlist/%.spice: cells/%.sch
+	@test -r $(XSCHEMRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(XSCHEMRC) is missing"; exit 1; }
 	@mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@! grep -i 'IS MISSING' $@ || { echo "netlist of $* refers to a missing symbol"; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 	@! grep -i 'not found\|error' build/netlist/$*.log || { echo "xschem reported a problem with $*"; exit 1; }
 
@@ -34,7 +38,7 @@ build/netlist/%.spice: cells/%.sch
 # ----------------------------------------------------------------------------
 
 test:
-	tclsh tests/envelope_test.tcl
+	tclsh tests/run.tcl
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -23,13 +23,20 @@ Veco     eco_src   0        {economy*vctl}
 Vpd      pd_src    0        0
 
 .control
-save v(ctrl) v(rfa_p) v(rfa_n) v(rfb_p) v(rfb_n)
+save v(ctrl) v(rfa_p) v(rfa_n) v(rfb_p) v(rfb_n) v(xdut.sel_a) v(xdut.sel_b)
 tran 0.25p 4.0n 0 0.5p
-let outa = v(rfa_p) - v(rfa_n)
-let outb = v(rfb_p) - v(rfb_n)
-let ctrl = v(ctrl)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata edges.dat ctrl outa outb
+
+* outputs and steering levels
+let ctrl  = v(ctrl)
+let outa  = v(rfa_p) - v(rfa_n)
+let outb  = v(rfb_p) - v(rfb_n)
+let cma   = (v(rfa_p) + v(rfa_n))/2
+let cmb   = (v(rfb_p) + v(rfb_n))/2
+let sel_a = v(xdut.sel_a)
+let sel_b = v(xdut.sel_b)
+wrdata edges.dat ctrl outa outb cma cmb
+wrdata steering.dat ctrl sel_a sel_b
 .endc

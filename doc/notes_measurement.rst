@@ -1,12 +1,85 @@
 .. ===========================================================================
-.. notes_measurement.rst    Design failures of the envelope measurement
+.. notes_measurement.rst    Envelope measurement and its design failures
 .. ===========================================================================
 
 Envelope measurement notes
 ==========================
 
-1. Half-period RMS read edges long
-----------------------------------
+1. Measurement
+--------------
+
+tcl/envelope.tcl reads the ngspice records of the benches and prints the
+figures. Each differential output is resampled onto a grid of 402 points a
+carrier period and detected in quadrature at 24.125 GHz. Both products pass
+three boxcars of half a carrier period in cascade, so the detector has a
+triple zero at twice the carrier and its own 10-90 time is 27.2 ps. This is
+taken out of every edge reading in root-sum-square.
+
+Every output transition is placed where the selected port crosses the
+middle of its whole range. Both levels of an edge are then read at fixed
+offsets from that point, the same for every edge, as listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Reading
+     - Window, relative to the output transition
+   * - Old level, both ports
+     - Mean from -210 to -150 ps
+   * - New level, both ports
+     - Mean from +150 to +210 ps
+   * - 10, 50 and 90 percent points
+     - Searched from -150 to +150 ps
+   * - Common mode before
+     - Mean over one carrier period centred at -180 ps
+   * - Common mode after
+     - Mean over one carrier period centred at +25 ps
+
+An edge whose windows leave the record, or overlap the windows of the next
+edge, stops the measurement. The steering skew is read from SEL_A and
+SEL_B inside the macro. Each level crosses the mean of its own settled
+values, read 100 to 160 ps either side of the point where the two levels
+cross each other. The width of an isolated wavelet is taken at 50 percent
+between the idle level before its CTRL pulse and the envelope's peak.
+
+The commands and their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Command
+     - Figures
+     - Benches
+   * - edges
+     - rise_ps, fall_ps, delay_ps, cm_step_mv (port A, then port B)
+     - rise_fast, rise_eco
+   * - steering
+     - skew_ps
+     - rise_fast, rise_eco
+   * - width FILE MODE
+     - width_MODE_a_ps, width_MODE_b_ps, offset_MODE_ps, width_difference_ps
+     - isolated
+   * - contrast, dip, wake
+     - contrast_db, eco_dip_db, wake_ns
+     - wavelet, wakeup
+
+`make test` runs tests/run.tcl, which ends with the counts of passed and
+failed cases. Four first-order 40 ps cases are listed misses in
+tests/misses.txt (section 3.4).
+
+2. Figures
+----------
+
+FIGURES
+
+3. Design failures
+------------------
+
+3.1 Half-period RMS read edges long
+-----------------------------------
 
 Symptom. The first envelope measurement took the RMS of the differential
 output over a sliding half carrier period, times the square root of 2. In
@@ -26,8 +99,8 @@ reading in root-sum-square, as an oscilloscope's rise time is.
 Run. tests/envelope_test.tcl then read the logistic edges as 59.5 to 60.7 ps
 and the first-order edges as 57.9 to 62.1 ps at all eight phases.
 
-2. Levels read on the transition at slow_hot
---------------------------------------------
+3.2 Levels read on the transition at slow_hot
+---------------------------------------------
 
 Symptom. rise_eco at slow_hot stopped with "an edge of 7.95 ps is within the
 detector's own 16.6 ps".
@@ -46,8 +119,8 @@ A test case with the output 450 ps behind CTRL in a 500 ps train was added.
 Run. rise_eco at slow_hot (signoff sim, schematic) then read rise times of
 61.9 to 73.8 ps and delays of 399 to 477 ps.
 
-3. Contrast read on the old state
----------------------------------
+3.3 Contrast read on the old state
+----------------------------------
 
 Symptom. With the transistor-level driver, the wavelet bench at tt read five
 of its ten contrasts near -80 dB.
@@ -61,3 +134,71 @@ envelope's 50 percent points after two successive CTRL edges.
 
 Run. The wavelet bench at tt (signoff sim, schematic) then read 29.3 to
 34.2 dB, and 26.0 to 31.5 dB at slow_hot.
+
+3.4 Edge levels read at moving points
+-------------------------------------
+
+Symptom. An independent envelope detection on the same waveforms read the
+worst rise of each run 7 to 13 percent below the printed figure, one edge
+12 percent above it, and the last edge's fall up to 24 percent shorter.
+
+Cause. The levels were read 150 to 210 ps before the next transition, so at
+a different distance from each edge, and over the record's last 60 ps for
+the last edge. The envelope still creeps by a few percent over 300 ps after
+a transition, and the old pair's tail decays as 1/t, so every edge had its
+own 90 percent level. The half-period detector also rippled at twice the
+carrier with the envelope's slope. A boxcar of any whole number of half
+periods leaves this ripple at the envelope's slope over twice the carrier
+frequency, so a longer boxcar alone does not remove it.
+
+Fix. Both levels are read at fixed offsets from each output transition, as
+in section 1, and the detector uses three half-period boxcars in cascade.
+tests/envelope_test.tcl reads 40, 60 and 100 ps logistic and first-order
+edges at eight carrier phases, rise and fall, and a train with uneven
+spacing whose envelope creeps by 15 percent. On that train the previous
+measurement read 64.8, 82.6 and 65.2 ps for three equal edges. The rise
+benches now read the last edge at 4.0 ns with its windows inside the
+record.
+
+Run. tests/run.tcl reads the logistic edges within 2 percent and the
+first-order 60 and 100 ps edges within 5 percent at every phase. rise_fast at
+tt (signoff sim, schematic) read 40.6 to 47.8 ps where the previous
+measurement read 40.1 to 55.7 ps on the same circuit.
+
+The first-order 40 ps edge is still read up to 8.1 percent long at two of
+the eight phases. Its corner lies within 2 ps of its 10 percent point, and
+the corner leaks past the detector at twice the carrier. These four cases
+are listed misses.
+
+3.5 A missing symbol passed the netlist rule
+--------------------------------------------
+
+Symptom. With rppd.sym renamed in a copy of base_bias.sch, `make netlist`
+passed and the supply bench printed the power-down current as 6.67 uA
+instead of 2.99 uA, within its limit.
+
+Cause. xschem writes "IS MISSING" into the netlist for a symbol it cannot
+find, leaves the device out, and exits 0. The rule checked only for the
+.subckt line and for errors in the log, which stays empty.
+
+Fix. The rule fails on "IS MISSING" in the netlist, and the Makefile
+deletes the target of every failed rule (.DELETE_ON_ERROR), so no stale
+netlist is left for signoff. tests/netlist_test.tcl renames rppd.sym in a
+scratch copy of the cells and checks that the rule fails and leaves no
+netlist.
+
+Run. tests/run.tcl, cases netlist_missing_symbol_fails and
+netlist_missing_symbol_deleted.
+
+3.6 A wrong PDK_ROOT gave an empty log
+--------------------------------------
+
+Symptom. With PDK_ROOT pointing at no kit, xschem exited 1 and its log was
+empty, so the cause was not named.
+
+Fix. The rule checks that the kit's xschemrc is readable before xschem
+runs, and otherwise stops with a message that names PDK_ROOT and the
+missing file.
+
+Run. tests/run.tcl, cases netlist_wrong_pdk_fails and
+netlist_wrong_pdk_message, with PDK_ROOT=/tmp/nokit.

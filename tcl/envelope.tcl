@@ -3,10 +3,12 @@
 # ============================================================================
 
 namespace eval envelope {
-    variable carrier 24.125e9
-    variable step    0.1e-12
-    variable plateau 60e-12
-    variable guard   150e-12
+    variable carrier  24.125e9
+    variable step     [expr {1.0 / (24.125e9 * 402)}]
+    variable settle   150e-12
+    variable plateau  60e-12
+    variable cm_after 25e-12
+    variable idle     5e-9
 }
 
 # ----------------------------------------------------------------------------
@@ -90,50 +92,86 @@ proc envelope::resample {times values step} {
     return $grid
 }
 
-# Envelope by quadrature detection at the carrier, averaged over a sliding
-# half carrier period: twice the magnitude of the mean of v exp(-j w t).
-# The plain half-period RMS (times sqrt 2) of the plan ripples at twice the
-# carrier with the envelope's slope, and read a 60 ps first-order edge up to
-# 9 percent long depending on the carrier's phase; the quadrature detector
-# has no such ripple. The window is centred on each sample, and samples
-# within half a window of either end take the nearest full window.
+# Envelope by quadrature detection at the carrier: twice the magnitude of
+# v exp(-j w t) after three boxcars of half a carrier period in cascade.
+# A single boxcar of any whole number of half periods leaves a ripple at
+# twice the carrier of about the envelope's slope over 2 w, which moved the
+# 10-90 time of a 60 ps edge by up to 9 percent with the carrier's phase.
+# Three boxcars put a triple zero at twice the carrier, so the envelope's
+# slope and curvature no longer leak through. The kernel spans 1.5 carrier
+# periods, and samples within half of it from either end take the nearest
+# full kernel.
 proc envelope::detect {samples step carrier} {
-    set width [expr {max(2, int(round(0.5 / $carrier / $step)))}]
+    set width [half_period_samples $step $carrier]
     set count [llength $samples]
-    if {$count <= $width} {
-        error "record is shorter than half a carrier period"
+    set span [expr {3 * ($width - 1)}]
+    if {$count <= $span} {
+        error "record is shorter than 1.5 carrier periods"
     }
+
+    # products with the carrier
     set omega [expr {2.0 * acos(-1.0) * $carrier}]
-    set sums_i [list 0.0]
-    set sums_q [list 0.0]
-    set total_i 0.0
-    set total_q 0.0
+    set in_phase {}
+    set quadrature {}
     set k 0
     foreach value $samples {
         set angle [expr {$omega * $k * $step}]
-        set total_i [expr {$total_i + $value * cos($angle)}]
-        set total_q [expr {$total_q + $value * sin($angle)}]
-        lappend sums_i $total_i
-        lappend sums_q $total_q
+        lappend in_phase   [expr {$value * cos($angle)}]
+        lappend quadrature [expr {$value * sin($angle)}]
         incr k
     }
-    set half [expr {$width / 2}]
+
+    # three boxcars
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set in_phase   [boxcar $in_phase $width]
+        set quadrature [boxcar $quadrature $width]
+    }
+
+    # centred and padded to the record
+    set valid [llength $in_phase]
+    set shift [expr {$span / 2}]
     set result {}
     for {set k 0} {$k < $count} {incr k} {
-        set low [expr {min(max(0, $k - $half), $count - $width)}]
-        set high [expr {$low + $width}]
-        set in_phase   [expr {([lindex $sums_i $high] - [lindex $sums_i $low]) / $width}]
-        set quadrature [expr {([lindex $sums_q $high] - [lindex $sums_q $low]) / $width}]
-        lappend result [expr {2.0 * hypot($in_phase, $quadrature)}]
+        set index [expr {min(max(0, $k - $shift), $valid - 1)}]
+        lappend result [expr {2.0 * hypot([lindex $in_phase $index], [lindex $quadrature $index])}]
     }
     return $result
 }
 
-# The detector's own 10-90 time for a step of amplitude, 0.8 of its window.
-# Edges are read with it taken out in root-sum-square, as an oscilloscope's
-# rise time is.
+# Means of every run of 'width' samples, one shorter per extra sample
+proc envelope::boxcar {samples width} {
+    set result {}
+    set total 0.0
+    set k 0
+    foreach value $samples {
+        set total [expr {$total + $value}]
+        if {$k >= $width} {
+            set total [expr {$total - [lindex $samples [expr {$k - $width}]]}]
+        }
+        if {$k >= $width - 1} {
+            lappend result [expr {$total / $width}]
+        }
+        incr k
+    }
+    return $result
+}
+
+# Samples in half a carrier period. The grid step is chosen so that this is
+# a whole odd number and the kernel has a centre sample.
+proc envelope::half_period_samples {step carrier} {
+    set width [expr {int(round(0.5 / $carrier / $step))}]
+    if {$width < 3 || $width % 2 == 0 || abs($width * $step * $carrier - 0.5) > 1e-6} {
+        error "grid step [format %.4g $step] s is not an odd fraction of half a carrier period"
+    }
+    return $width
+}
+
+# The detector's own 10-90 time, from the 10 and 90 percent points of the
+# sum of three uniform variables, 27.2 ps at 24.125 GHz. Edges are read
+# with it taken out in root-sum-square, as an oscilloscope's rise time is.
 proc envelope::own_rise {step carrier} {
-    return [expr {0.8 * max(2, int(round(0.5 / $carrier / $step))) * $step}]
+    set half [expr {[half_period_samples $step $carrier] * $step}]
+    return [expr {(3.0 - 2.0 * pow(0.6, 1.0 / 3.0)) * $half}]
 }
 
 proc envelope::deembed {reading step carrier} {
@@ -210,33 +248,32 @@ proc envelope::control_edges {times values} {
 # ----------------------------------------------------------------------------
 
 # Envelopes of both outputs on one grid, from a table with columns ctrl,
-# outa and outb. Returns a dict.
+# outa and outb. The common mode of each port (cma, cmb) is kept as it is,
+# where the table has it. Returns a dict.
 proc envelope::prepare {path} {
     variable carrier
     variable step
     set table [read_table $path {ctrl outa outb}]
     set times [dict get $table time]
     set start [lindex $times 0]
-    set result [dict create start $start step $step stop [lindex $times end] \
+    set result [dict create start $start step $step \
         edges [control_edges $times [dict get $table ctrl]]]
     foreach port {outa outb} {
         set grid [resample $times [dict get $table $port] $step]
         dict set result $port [detect $grid $step $carrier]
+        dict set result stop [expr {$start + ([llength $grid] - 1) * $step}]
+    }
+    foreach column {cma cmb} {
+        if {[dict exists $table $column]} {
+            dict set result $column [resample $times [dict get $table $column] $step]
+        }
     }
     return $result
 }
 
-# Rise, fall and delay for every control edge. CTRL falling selects port A,
-# rising selects port B. The driver delays the output by a large share of a
-# 500 ps wavelet, so the levels are read around the output's own
-# transitions: each transition is first placed where the selected port
-# crosses the middle of its whole range, and the levels are the means over
-# the plateau window that ends the guard time before this transition and
-# before the next one.
-proc envelope::edge_figures {waves} {
-    variable carrier
-    variable plateau
-    variable guard
+# Where the selected port of each control edge crosses the middle of its
+# whole range, with that port. CTRL falling selects port A, rising port B.
+proc envelope::transitions {waves} {
     set start [dict get $waves start]
     set stop  [dict get $waves stop]
     set step  [dict get $waves step]
@@ -244,14 +281,12 @@ proc envelope::edge_figures {waves} {
     if {[llength $edges] == 0} {
         error "the control signal has no edge"
     }
-
     set middle [dict create]
     foreach port {outa outb} {
         set record [dict get $waves $port]
         dict set middle $port [expr {0.5 * ([tcl::mathfunc::min {*}$record] + [tcl::mathfunc::max {*}$record])}]
     }
-    set transitions {}
-    set selected {}
+    set result {}
     foreach edge $edges {
         lassign $edge time direction
         set port [expr {$direction < 0 ? "outa" : "outb"}]
@@ -259,45 +294,85 @@ proc envelope::edge_figures {waves} {
         if {$found eq ""} {
             error "port $port is not selected after the edge at [format %.4g $time] s"
         }
-        lappend transitions $found
-        lappend selected $port
+        lappend result [list $found $port]
     }
+    return $result
+}
+
+# Rise, fall and delay for every control edge, and the common-mode step of
+# each port where the record has it. Both levels of an edge are read at
+# the same offsets from its output transition for every edge: the old one
+# over the plateau window that ends the settle time before it, the new one
+# over the window that starts the settle time after it. The envelope still
+# creeps for a few hundred picoseconds after an edge, so levels read at
+# moving points would give every edge a different 90 percent level.
+proc envelope::edge_figures {waves} {
+    variable carrier
+    variable settle
+    variable plateau
+    variable cm_after
+    set start [dict get $waves start]
+    set stop  [dict get $waves stop]
+    set step  [dict get $waves step]
+    set edges [dict get $waves edges]
+    set transitions [transitions $waves]
+    set period [expr {1.0 / $carrier}]
 
     set figures {}
     for {set k 0} {$k < [llength $edges]} {incr k} {
         set time [lindex $edges $k 0]
-        set before [expr {[lindex $transitions $k] - $guard}]
-        if {$k + 1 < [llength $edges]} {
-            set after [expr {[lindex $transitions [expr {$k + 1}]] - $guard}]
-        } else {
-            set after $stop
-        }
-        if {$before - $plateau < $start || $after - $plateau < [lindex $transitions $k] + $guard} {
-            error "the output transition after the edge at [format %.4g $time] s has no settled plateau on either side"
-        }
-        set rising  [lindex $selected $k]
+        lassign [lindex $transitions $k] centre rising
         set falling [expr {$rising eq "outa" ? "outb" : "outa"}]
+        set early [expr {$centre - $settle - $plateau}]
+        set late  [expr {$centre + $settle + $plateau}]
+        if {$early < $start || $late > $stop - $period} {
+            error "the output transition at [format %.4g $centre] s is too close to the end of the record"
+        }
+        if {$k + 1 < [llength $edges] && [lindex $transitions [expr {$k + 1}] 0] - $settle < $late} {
+            error "the output transitions at [format %.4g $centre] s and the next are too close to read settled levels"
+        }
+        if {$k > 0 && [lindex $transitions [expr {$k - 1}] 0] + $settle > $early} {
+            error "the output transitions at [format %.4g $centre] s and the one before are too close to read settled levels"
+        }
+
+        # edge times between fixed windows
         set entry [dict create time $time selected $rising]
         foreach port [list $rising $falling] sign {1 -1} {
             set record [dict get $waves $port]
-            set initial [mean_between $record $start $step [expr {$before - $plateau}] $before]
-            set final   [mean_between $record $start $step [expr {$after - $plateau}] $after]
+            set initial [mean_between $record $start $step $early [expr {$centre - $settle}]]
+            set final   [mean_between $record $start $step [expr {$centre + $settle}] $late]
             if {$sign * ($final - $initial) <= 0} {
                 error "port $port does not [expr {$sign > 0 ? "rise" : "fall"}] after the edge at [format %.4g $time] s"
             }
             set span [expr {$final - $initial}]
-            set t10 [crossing $record $start $step [expr {$initial + 0.1 * $span}] $sign $before $after]
-            set t50 [crossing $record $start $step [expr {$initial + 0.5 * $span}] $sign $before $after]
-            set t90 [crossing $record $start $step [expr {$initial + 0.9 * $span}] $sign $before $after]
-            if {$t10 eq "" || $t50 eq "" || $t90 eq ""} {
-                error "port $port has no complete edge after [format %.4g $time] s"
+            set points {}
+            foreach share {0.1 0.5 0.9} {
+                set found [crossing $record $start $step [expr {$initial + $share * $span}] $sign \
+                    [expr {$centre - $settle}] [expr {$centre + $settle}]]
+                if {$found eq ""} {
+                    error "port $port has no complete edge within [format %.3g [expr {$settle * 1e12}]] ps of [format %.4g $centre] s"
+                }
+                lappend points $found
             }
+            lassign $points t10 t50 t90
             if {$sign > 0} {
                 dict set entry rise [deembed [expr {$t90 - $t10}] $step $carrier]
                 dict set entry delay [expr {$t50 - $time}]
                 dict set entry arrival $t50
             } else {
                 dict set entry fall [deembed [expr {$t90 - $t10}] $step $carrier]
+            }
+        }
+
+        # common-mode step, one carrier period either side
+        foreach column {cma cmb} {
+            if {[dict exists $waves $column]} {
+                set record [dict get $waves $column]
+                set reference [expr {$centre - $settle - 0.5 * $plateau}]
+                set moved [expr {$centre + $cm_after}]
+                set before [mean_between $record $start $step [expr {$reference - 0.5 * $period}] [expr {$reference + 0.5 * $period}]]
+                set after  [mean_between $record $start $step [expr {$moved - 0.5 * $period}] [expr {$moved + 0.5 * $period}]]
+                dict set entry $column [expr {$after - $before}]
             }
         }
         lappend figures $entry
@@ -372,6 +447,114 @@ proc envelope::dip {path settle} {
 }
 
 # ----------------------------------------------------------------------------
+# Isolated wavelets
+# ----------------------------------------------------------------------------
+
+# Width of each isolated wavelet at 50 percent of its envelope, between the
+# idle level before its CTRL pulse and the envelope's peak. A pulse is two
+# CTRL edges less than 2 ns apart after at least the idle time without an
+# edge. A high pulse from idle-low selects port B, a low pulse port A.
+# Returns a list of {port width control_width}.
+proc envelope::wavelet_widths {waves} {
+    variable settle
+    variable plateau
+    variable idle
+    set start [dict get $waves start]
+    set stop  [dict get $waves stop]
+    set step  [dict get $waves step]
+    set edges [dict get $waves edges]
+    set result {}
+    set previous $start
+    for {set k 0} {$k + 1 < [llength $edges]} {incr k} {
+        lassign [lindex $edges $k] first direction
+        set second [lindex $edges [expr {$k + 1}] 0]
+        if {$first - $previous < 0.999 * $idle || $second - $first > 2e-9} {
+            set previous $first
+            continue
+        }
+        set port [expr {$direction > 0 ? "outb" : "outa"}]
+        set record [dict get $waves $port]
+        set quiet [mean_between $record $start $step [expr {$first - $settle - $plateau}] [expr {$first - $settle}]]
+        set last [expr {min($stop, $second + 2e-9)}]
+        set first_index [expr {int(ceil(($first - $start) / $step))}]
+        set last_index  [expr {int(floor(($last - $start) / $step))}]
+        set peak [tcl::mathfunc::max {*}[lrange $record $first_index $last_index]]
+        if {$peak <= 2.0 * $quiet} {
+            error "port $port shows no wavelet after the pulse at [format %.4g $first] s"
+        }
+        set level [expr {0.5 * ($quiet + $peak)}]
+        set rise [crossing $record $start $step $level 1 $first $last]
+        set fall ""
+        if {$rise ne ""} {
+            set fall [crossing $record $start $step $level -1 $rise $last]
+        }
+        if {$fall eq "" || $fall > $stop - $settle} {
+            error "the wavelet of port $port after [format %.4g $first] s is not complete in the record"
+        }
+        lappend result [list $port [expr {$fall - $rise}] [expr {$second - $first}]]
+        set previous $second
+        incr k
+    }
+    if {[llength [lsearch -all -index 0 $result outa]] != 1 || [llength [lsearch -all -index 0 $result outb]] != 1} {
+        error "expected one isolated wavelet on each port, found [llength $result] in all"
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Steering levels
+# ----------------------------------------------------------------------------
+
+# Skew between the SEL_A and SEL_B crossings for every CTRL edge, from a
+# table with columns ctrl, sel_a and sel_b. Each level crosses the mean of
+# its own settled values, which are read at fixed offsets from the point
+# where the two levels cross each other.
+proc envelope::steering_skew {path} {
+    variable step
+    set table [read_table $path {ctrl sel_a sel_b}]
+    set times [dict get $table time]
+    set start [lindex $times 0]
+    set sel_a [resample $times [dict get $table sel_a] $step]
+    set sel_b [resample $times [dict get $table sel_b] $step]
+    set stop [expr {$start + ([llength $sel_a] - 1) * $step}]
+    set difference {}
+    foreach a $sel_a b $sel_b {
+        lappend difference [expr {$a - $b}]
+    }
+    set edges [control_edges $times [dict get $table ctrl]]
+    if {[llength $edges] == 0} {
+        error "the control signal has no edge"
+    }
+
+    set near 100e-12
+    set far  160e-12
+    set result {}
+    foreach edge $edges {
+        lassign $edge time direction
+        set centre [crossing $difference $start $step 0.0 [expr {-$direction}] $time $stop]
+        if {$centre eq "" || $centre - $far < $start || $centre + $far > $stop} {
+            error "SEL_A and SEL_B do not cross within the record after the edge at [format %.4g $time] s"
+        }
+        set times_crossed {}
+        foreach record [list $sel_a $sel_b] sign [list [expr {-$direction}] $direction] name {SEL_A SEL_B} {
+            set before [mean_between $record $start $step [expr {$centre - $far}] [expr {$centre - $near}]]
+            set after  [mean_between $record $start $step [expr {$centre + $near}] [expr {$centre + $far}]]
+            if {$sign * ($after - $before) <= 0} {
+                error "$name moves the wrong way after the edge at [format %.4g $time] s"
+            }
+            set found [crossing $record $start $step [expr {0.5 * ($before + $after)}] $sign \
+                [expr {$centre - $near}] [expr {$centre + $near}]]
+            if {$found eq ""} {
+                error "$name does not cross its middle within [format %.3g [expr {$near * 1e12}]] ps of [format %.4g $centre] s"
+            }
+            lappend times_crossed $found
+        }
+        lappend result [expr {abs([lindex $times_crossed 0] - [lindex $times_crossed 1])}]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 # Wake-up
 # ----------------------------------------------------------------------------
 
@@ -424,7 +607,7 @@ proc envelope::wake {reference_path wake_path band} {
 # ----------------------------------------------------------------------------
 
 proc envelope::main {arguments} {
-    set usage "usage: envelope.tcl edges FILE | contrast FILE | dip FILE | wake REFERENCE WAKE"
+    set usage "usage: envelope.tcl edges FILE | steering FILE | width FILE MODE | contrast FILE | dip FILE | wake REFERENCE WAKE"
     switch -- [lindex $arguments 0] {
         edges {
             if {[llength $arguments] != 2} {
@@ -434,7 +617,35 @@ proc envelope::main {arguments} {
                 puts [format "rise_ps = %.3f" [expr {[dict get $entry rise] * 1e12}]]
                 puts [format "fall_ps = %.3f" [expr {[dict get $entry fall] * 1e12}]]
                 puts [format "delay_ps = %.3f" [expr {[dict get $entry delay] * 1e12}]]
+                foreach column {cma cmb} {
+                    if {[dict exists $entry $column]} {
+                        puts [format "cm_step_mv = %.3f" [expr {abs([dict get $entry $column]) * 1e3}]]
+                    }
+                }
             }
+        }
+        steering {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            foreach value [steering_skew [lindex $arguments 1]] {
+                puts [format "skew_ps = %.3f" [expr {$value * 1e12}]]
+            }
+        }
+        width {
+            if {[llength $arguments] != 3 || ![regexp {^[a-z]+$} [lindex $arguments 2]]} {
+                error $usage
+            }
+            set mode [lindex $arguments 2]
+            set widths [dict create]
+            foreach wavelet [wavelet_widths [prepare [lindex $arguments 1]]] {
+                lassign $wavelet port width control
+                set letter [string index $port end]
+                dict set widths $letter $width
+                puts [format "width_%s_%s_ps = %.3f" $mode $letter [expr {$width * 1e12}]]
+                puts [format "offset_%s_ps = %.3f" $mode [expr {($width - $control) * 1e12}]]
+            }
+            puts [format "width_difference_ps = %.3f" [expr {abs([dict get $widths a] - [dict get $widths b]) * 1e12}]]
         }
         contrast {
             if {[llength $arguments] != 2} {

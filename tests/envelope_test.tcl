@@ -2,43 +2,13 @@
 # envelope_test.tcl        Tests of the envelope measurement
 # ============================================================================
 
-set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl envelope.tcl]
 
 set scratch [file join $here .. build tests]
 file mkdir $scratch
 
-set passed 0
-set failed 0
 set pi [expr {acos(-1.0)}]
 set carrier 24.125e9
-
-# Cases that fail today and are kept as listed misses
-set listed_misses {}
-if {[file readable [file join $here misses.txt]]} {
-    set handle [open [file join $here misses.txt] r]
-    foreach line [split [read $handle] "\n"] {
-        if {[string trim $line] ne "" && ![string match "#*" [string trim $line]]} {
-            lappend listed_misses [lindex $line 0]
-        }
-    }
-    close $handle
-}
-set missed_listed 0
-
-proc report {name ok detail} {
-    global passed failed listed_misses missed_listed
-    if {$ok} {
-        incr passed
-        puts "ok    $name ($detail)"
-    } elseif {[lsearch -exact $listed_misses $name] >= 0} {
-        incr missed_listed
-        puts "MISS  $name ($detail), a listed miss"
-    } else {
-        incr failed
-        puts "FAIL  $name ($detail)"
-    }
-}
 
 # ----------------------------------------------------------------------------
 # Synthetic records
@@ -90,24 +60,33 @@ proc within {value expected share} {
 }
 
 # ----------------------------------------------------------------------------
-# Rise time at eight carrier phases
+# Edges at eight carrier phases
 # ----------------------------------------------------------------------------
 
-foreach shape {logistic first_order} {
-    for {set step 0} {$step < 8} {incr step} {
-        set phase [expr {$step * $pi / 4.0}]
-        set path [file join $scratch edge_$shape$step.dat]
-        if {$shape eq "logistic"} {
-            set rising {[logistic $t 500e-12 60e-12] * $carrier_wave}
-        } else {
-            set rising {[first_order $t 470e-12 60e-12] * $carrier_wave}
+proc shaped {shape t at rise} {
+    if {$shape eq "logistic"} {
+        return [logistic $t $at $rise]
+    }
+    return [first_order $t [expr {$at - 0.3 * $rise}] $rise]
+}
+
+foreach rise {40e-12 60e-12 100e-12} {
+    set label [expr {int(round($rise * 1e12))}]
+    foreach shape {logistic first_order} {
+        for {set step 0} {$step < 8} {incr step} {
+            set phase [expr {$step * $pi / 4.0}]
+            set path [file join $scratch edge_$shape${label}_$step.dat]
+            write_record $path {ctrl outa outb} \
+                [list {[control_fall $t 400e-12]} \
+                     "\[shaped $shape \$t 600e-12 $rise\] * \$carrier_wave" \
+                     "(1.0 - \[shaped $shape \$t 600e-12 $rise\]) * 0.7 * \$carrier_wave"] 1.1e-9
+            set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
+            set name "${shape}_${label}ps_phase[expr {$step * 45}]"
+            report rise_$name [within [dict get $entry rise] $rise 0.05] \
+                "read [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps"
+            report fall_$name [within [dict get $entry fall] $rise 0.05] \
+                "read [format %.2f [expr {[dict get $entry fall] * 1e12}]] ps"
         }
-        write_record $path {ctrl outa outb} \
-            [list {[control_fall $t 400e-12]} $rising {(1.0 - [logistic $t 500e-12 60e-12]) * $carrier_wave}] 1.2e-9
-        set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
-        set rise [dict get $entry rise]
-        report "rise_${shape}_60ps_phase[expr {$step * 45}]" [within $rise 60e-12 0.05] \
-            "read [format %.2f [expr {$rise * 1e12}]] ps"
     }
 }
 
@@ -165,6 +144,137 @@ foreach entry $figures number {1 2 3} {
         "delay [format %.2f [expr {[dict get $entry delay] * 1e12}]] ps"
 }
 
+# Edges 456 and 622 ps apart, 11 and 15 carrier periods, on an envelope
+# that creeps up by 15 percent over 300 ps after each transition. Every
+# edge must read the same, the last one included, because the levels sit
+# at fixed offsets from each transition.
+proc creeping {t at} {
+    if {$t <= $at} {
+        return [logistic $t $at 50e-12]
+    }
+    return [expr {[logistic $t $at 50e-12] * (0.85 + 0.15 * (1.0 - exp(-($t - $at) / 300e-12)))}]
+}
+set second [expr {600e-12 + 11.0 / $carrier}]
+set third  [expr {600e-12 + 26.0 / $carrier}]
+set path [file join $scratch train_uneven.dat]
+write_record $path {ctrl outa outb} \
+    [list "\[control_fall \$t 300e-12\] + \[control_rise \$t [expr {$second - 300e-12}]\] + \[control_fall \$t [expr {$third - 300e-12}]\] - 2.5" \
+         "(\[creeping \$t 600e-12\] * (1.0 - \[logistic \$t $second 50e-12\]) + \[creeping \$t $third\]) * \$carrier_wave" \
+         "(1.0 - \[logistic \$t 600e-12 50e-12\] + \[creeping \$t $second\] * (1.0 - \[logistic \$t $third 50e-12\])) * \$carrier_wave"] 2.0e-9
+set figures [envelope::edge_figures [envelope::prepare $path]]
+set rises {}
+foreach entry $figures {
+    lappend rises [dict get $entry rise]
+}
+set spread [expr {([tcl::mathfunc::max {*}$rises] - [tcl::mathfunc::min {*}$rises]) / [tcl::mathfunc::min {*}$rises]}]
+report train_uneven_same_reading [expr {[llength $rises] == 3 && $spread < 0.005}] \
+    "rises [join [lmap value $rises {format %.2f [expr {$value * 1e12}]}] {, }] ps"
+
+# Common mode stepping by 60 mV on port A and -40 mV on port B at every
+# transition, and the reverse, so a swapped port or a factor of 2 is caught.
+# The common mode moves 40 ps ahead of the envelope, as the old pair turns
+# off before the new one conducts.
+foreach name {cm_a60_b40 cm_a40_b60} step_a {0.06 0.04} step_b {-0.04 -0.06} {
+    set path [file join $scratch $name.dat]
+    set states {([logistic $t 560e-12 30e-12] - [logistic $t 1060e-12 30e-12])}
+    write_record $path {ctrl outa outb cma cmb} \
+        [list {[control_fall $t 300e-12] + [control_rise $t 800e-12] - 2.5} \
+             {([logistic $t 600e-12 50e-12] - [logistic $t 1100e-12 50e-12]) * $carrier_wave} \
+             {(1.0 - [logistic $t 600e-12 50e-12] + [logistic $t 1100e-12 50e-12]) * $carrier_wave} \
+             "$step_a * $states + 0.002 * \$carrier_wave" "$step_b * $states"] 1.6e-9
+    set figures [envelope::edge_figures [envelope::prepare $path]]
+    foreach entry $figures number {1 2} sign {1 -1} {
+        report ${name}_edge${number} \
+            [expr {[within [dict get $entry cma] [expr {$sign * $step_a}] 0.02] && [within [dict get $entry cmb] [expr {$sign * $step_b}] 0.02]}] \
+            "read [format %.1f [expr {[dict get $entry cma] * 1e3}]] and [format %.1f [expr {[dict get $entry cmb] * 1e3}]] mV"
+    }
+}
+
+# An edge whose settled window runs past the end of the record must fail
+set path [file join $scratch edge_late.dat]
+write_record $path {ctrl outa outb} \
+    {{[control_fall $t 300e-12]} {[logistic $t 800e-12 60e-12] * $carrier_wave} {(1.0 - [logistic $t 800e-12 60e-12]) * $carrier_wave}} 0.95e-9
+if {[catch {envelope::edge_figures [envelope::prepare $path]} message]} {
+    report edge_late_record [string match "*end of the record*" $message] "message: $message"
+} else {
+    report edge_late_record 0 "no error"
+}
+
+# ----------------------------------------------------------------------------
+# Steering skew
+# ----------------------------------------------------------------------------
+
+# SEL_B lags SEL_A by 8 ps on the first edge and leads it by 5 ps on the
+# second, with unequal levels
+set path [file join $scratch steering.dat]
+write_record $path {ctrl sel_a sel_b} \
+    {{[control_rise $t 300e-12] - [control_rise $t 800e-12] + 0.0 * $carrier_wave}
+     {1.40 + 0.25 * (1.0 - [logistic $t 600e-12 30e-12] + [logistic $t 1110e-12 30e-12])}
+     {1.39 + 0.27 * ([logistic $t 608e-12 30e-12] - [logistic $t 1105e-12 30e-12])}} 1.5e-9
+set values [envelope::steering_skew $path]
+report steering_count [expr {[llength $values] == 2}] "read [llength $values] values"
+report steering_first [expr {abs([lindex $values 0] - 8e-12) < 0.3e-12}] "read [format %.2f [expr {[lindex $values 0] * 1e12}]] ps"
+report steering_second [expr {abs([lindex $values 1] - 5e-12) < 0.3e-12}] "read [format %.2f [expr {[lindex $values 1] * 1e12}]] ps"
+
+# Levels that move the wrong way for CTRL, as with crossed columns, must fail
+set path [file join $scratch steering_crossed.dat]
+write_record $path {ctrl sel_a sel_b} \
+    {{[control_rise $t 300e-12] + 0.0 * $carrier_wave}
+     {1.40 + 0.25 * [logistic $t 600e-12 30e-12]}
+     {1.65 - 0.25 * [logistic $t 600e-12 30e-12]}} 1.0e-9
+if {[catch {envelope::steering_skew $path} message]} {
+    report steering_crossed [string match "SEL_A*" $message] "message: $message"
+} else {
+    report steering_crossed 0 "no error"
+}
+
+# ----------------------------------------------------------------------------
+# Isolated wavelets
+# ----------------------------------------------------------------------------
+
+# A high pulse at 5.2 ns and a low pulse at 11.7 ns, both 500 ps, after
+# 5.2 ns of idle. The wavelets are width_b and width_a wide at 50 percent,
+# the first with logistic edges, the second with first-order ones.
+proc isolated {t width_a width_b} {
+    set pulse_b [expr {[logistic $t 5.5e-9 60e-12] - [logistic $t [expr {5.5e-9 + $width_b}] 80e-12]}]
+    set scale [expr {60e-12 / log(9.0)}]
+    set begin [expr {12.0e-9 - $scale * log(2.0)}]
+    set end [expr {$begin + $width_a}]
+    set pulse_a [expr {[first_order $t $begin 60e-12] - [first_order $t $end 60e-12]}]
+    return [list $pulse_a $pulse_b]
+}
+foreach name {isolated_a470_b460 isolated_a460_b470} width_a {470e-12 460e-12} width_b {460e-12 470e-12} {
+    set path [file join $scratch $name.dat]
+    write_record $path {ctrl outa outb} \
+        [list {[control_rise $t 5.2e-9] - [control_rise $t 5.7e-9] + [control_rise $t 6.5e-9] - [control_rise $t 11.7e-9] + [control_rise $t 12.2e-9]} \
+             "(0.002 + \[lindex \[isolated \$t $width_a $width_b\] 0\]) * \$carrier_wave" \
+             "(0.002 + \[lindex \[isolated \$t $width_a $width_b\] 1\] + \[logistic \$t 6.8e-9 60e-12\] - \[logistic \$t 12.0e-9 60e-12\]) * \$carrier_wave"] 13.0e-9
+    set wavelets [envelope::wavelet_widths [envelope::prepare $path]]
+    set widths [dict create]
+    foreach wavelet $wavelets {
+        dict set widths [lindex $wavelet 0] [lindex $wavelet 1]
+    }
+    report ${name}_count [expr {[llength $wavelets] == 2}] "read [llength $wavelets] wavelets"
+    report ${name}_port_a [expr {abs([dict get $widths outa] - $width_a) < 2e-12}] \
+        "read [format %.2f [expr {[dict get $widths outa] * 1e12}]] ps"
+    report ${name}_port_b [expr {abs([dict get $widths outb] - $width_b) < 2e-12}] \
+        "read [format %.2f [expr {[dict get $widths outb] * 1e12}]] ps"
+    set control [lindex $wavelets 0 2]
+    report ${name}_control [expr {abs($control - 500e-12) < 0.5e-12}] "read [format %.2f [expr {$control * 1e12}]] ps"
+}
+
+# Without the low pulse there is no wavelet on port A, which must fail
+set path [file join $scratch isolated_one.dat]
+write_record $path {ctrl outa outb} \
+    {{[control_rise $t 5.2e-9] - [control_rise $t 5.7e-9]}
+     {(1.0 - [logistic $t 5.5e-9 60e-12] + [logistic $t 5.96e-9 60e-12]) * $carrier_wave}
+     {([logistic $t 5.5e-9 60e-12] - [logistic $t 5.96e-9 60e-12]) * $carrier_wave}} 7.0e-9
+if {[catch {envelope::wavelet_widths [envelope::prepare $path]} message]} {
+    report isolated_one_port [string match "*one isolated wavelet on each port*" $message] "message: $message"
+} else {
+    report isolated_one_port 0 "no error"
+}
+
 # ----------------------------------------------------------------------------
 # Contrast and wake-up
 # ----------------------------------------------------------------------------
@@ -183,14 +293,17 @@ report contrast_port_a [within [lindex $values 0] 40.0 0.02] "read [lindex $valu
 report contrast_port_b [within [lindex $values 1] 26.0 0.02] "read [lindex $values 1] dB"
 
 # A dip to 0.5 between levels of 1.0 and 0.8 reads against the lower level,
-# with the levels in either order: 20 log10(0.5 / 0.8) = -4.08 dB
+# with the levels in either order: 20 log10(0.5 / 0.8) = -4.08 dB. The floor
+# is held for 100 ps, longer than the detector's kernel.
 proc notch {t first second} {
     if {$t < 1.2e-9} {
         return $first
-    } elseif {$t < 1.4e-9} {
-        return [expr {$first + (0.5 - $first) * ($t - 1.2e-9) / 0.2e-9}]
+    } elseif {$t < 1.35e-9} {
+        return [expr {$first + (0.5 - $first) * ($t - 1.2e-9) / 0.15e-9}]
+    } elseif {$t < 1.45e-9} {
+        return 0.5
     } elseif {$t < 1.6e-9} {
-        return [expr {0.5 + ($second - 0.5) * ($t - 1.4e-9) / 0.2e-9}]
+        return [expr {0.5 + ($second - 0.5) * ($t - 1.45e-9) / 0.15e-9}]
     }
     return $second
 }
@@ -228,14 +341,6 @@ report wake_unsettled [expr {$time eq "Inf"}] "read $time"
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
-proc expect_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase $pattern $message] "message: $message"
-    } else {
-        report $name 0 "no error"
-    }
-}
-
 expect_error missing_file {envelope::prepare [file join $scratch absent.dat]} "*missing*"
 expect_error garbled_file {envelope::prepare [file join $here cases garbled.dat]} "*not a number*"
 expect_error short_row {envelope::prepare [file join $here cases short_row.dat]} "*expected 4 values*"
@@ -244,10 +349,3 @@ set path [file join $scratch no_edge.dat]
 write_record $path {ctrl outa outb} {{2.5} {$carrier_wave} {0.01 * $carrier_wave}} 1e-9
 expect_error no_edge {envelope::edge_figures [envelope::prepare $path]} "*swings only*"
 expect_error command_line {envelope::main {edges}} "usage:*"
-
-set total_failed [expr {$failed + $missed_listed}]
-if {$missed_listed > 0} {
-    puts "$missed_listed of the failures are listed misses in tests/misses.txt"
-}
-puts "$passed passed, $total_failed failed"
-exit [expr {$failed > 0}]
