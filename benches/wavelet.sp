@@ -32,7 +32,7 @@ set wr_vecnames
 option numdgt=10
 
 * fast mode, 500 ps wavelets
-tran 0.25p 4.0n 0 0.5p
+tran 0.25p 4.4n 0 0.5p
 let ctrl = v(ctrl)
 let outa = v(rfa_p) - v(rfa_n)
 let outb = v(rfb_p) - v(rfb_n)
@@ -42,7 +42,7 @@ wrdata wavelet_fast.dat ctrl outa outb
 alterparam economy = 1
 alterparam width = 1n
 reset
-tran 0.25p 6.6n 0 0.5p
+tran 0.25p 6.9n 0 0.5p
 let ctrl = v(ctrl)
 let outa = v(rfa_p) - v(rfa_n)
 let outb = v(rfb_p) - v(rfb_n)

@@ -73,7 +73,94 @@ tests/misses.txt (section 3.4).
 2. Figures
 ----------
 
-FIGURES
+The following figures come from `signoff sim` on the schematic of the first
+cut, at tt and slow_hot only, at the default input of -20 dBm. The other
+corners were not run. Each range covers every edge or wavelet of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure
+     - Bench
+     - tt
+     - slow_hot
+     - Worst
+   * - Rise time, fast mode
+     - rise_fast
+     - 40.6 to 47.8 ps
+     - 48.8 to 55.9 ps
+     - 55.9 ps, slow_hot
+   * - Fall time, fast mode
+     - rise_fast
+     - 56.3 to 69.2 ps
+     - 90.1 to 95.0 ps
+     - 95.0 ps, slow_hot
+   * - Rise time, economy mode
+     - rise_eco
+     - 47.8 to 48.5 ps
+     - 59.7 to 64.7 ps
+     - 64.7 ps, slow_hot
+   * - Fall time, economy mode
+     - rise_eco
+     - 82.2 to 92.0 ps
+     - 119.9 to 129.4 ps
+     - 129.4 ps, slow_hot
+   * - Delay, fast mode
+     - rise_fast
+     - 305.6 to 330.7 ps
+     - 385.4 to 463.2 ps
+     - 463.2 ps, slow_hot
+   * - Delay, economy mode
+     - rise_eco
+     - 316.4 to 357.1 ps
+     - 398.7 to 478.4 ps
+     - 478.4 ps, slow_hot
+   * - Common-mode step at the pins, fast mode
+     - rise_fast
+     - 54.2 to 76.0 mV
+     - 52.9 to 76.6 mV
+     - 76.6 mV, slow_hot
+   * - Common-mode step at the pins, economy mode
+     - rise_eco
+     - 24.4 to 36.2 mV
+     - 23.4 to 35.2 mV
+     - 36.2 mV, tt
+   * - SEL_A to SEL_B skew in the macro, fast mode
+     - rise_fast
+     - 6.9 to 9.0 ps
+     - 1.1 to 6.3 ps
+     - 9.0 ps, tt
+   * - Isolated wavelet width, fast mode, A and B
+     - isolated
+     - 463.1, 499.5 ps
+     - 401.5, 524.2 ps
+     -
+   * - Width difference A to B, fast mode
+     - isolated
+     - 36.4 ps
+     - 122.8 ps
+     - 122.8 ps, slow_hot
+   * - Isolated wavelet width, economy mode, A and B
+     - isolated
+     - 445.8, 469.3 ps
+     - 377.7, 491.0 ps
+     -
+   * - Width difference A to B, economy mode
+     - isolated
+     - 23.5 ps
+     - 113.3 ps
+     - 113.3 ps, slow_hot
+   * - Wavelet contrast, both modes
+     - wavelet
+     - 29.4 to 34.1 dB
+     - 26.0 to 31.4 dB
+     - 26.0 dB, slow_hot
+
+The common-mode step has opposite signs on the two ports. The isolated
+wavelets, the delay and the width rows miss their limits on the control
+driver of the first cut, whose two directions differ by up to 77 ps at
+slow_hot.
 
 3. Design failures
 ------------------
@@ -202,3 +289,20 @@ missing file.
 
 Run. tests/run.tcl, cases netlist_wrong_pdk_fails and
 netlist_wrong_pdk_message, with PDK_ROOT=/tmp/nokit.
+
+3.7 Wavelet records too short for the fixed windows
+---------------------------------------------------
+
+Symptom. With the levels read at fixed offsets, the wavelet bench at
+slow_hot stopped with "the output transition at 3.784e-09 s is too close to
+the end of the record".
+
+Cause. The last CTRL edge of the fast-mode run is at 3.3 ns and the output
+follows it by up to 480 ps, so its new level window ended after the 4.0 ns
+record.
+
+Fix. The fast-mode run of the wavelet bench is 4.4 ns long and the
+economy-mode run 6.9 ns.
+
+Run. The wavelet bench at slow_hot (signoff sim, schematic) then read 26.0
+to 31.4 dB, and 29.4 to 34.1 dB at tt.
