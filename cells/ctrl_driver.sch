@@ -23,47 +23,48 @@ C {iopin.sym} -520 -490 0 0 {name=p10 lab=PDB}
 C {iopin.sym} -520 -460 0 0 {name=p11 lab=VCC}
 C {iopin.sym} -520 -430 0 0 {name=p12 lab=GND}
 T {receiver} -40 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MP0 w=7u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MP0 w=4.5u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=CTRL}
 C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=ctrl_n}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -550 0 0 {name=MN0 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -550 0 0 {name=MN0 w=10.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 1 {name=l5 lab=ctrl_n}
 C {lab_pin.sym} -20 -550 0 0 {name=l6 lab=CTRL}
 C {lab_pin.sym} 20 -520 0 1 {name=l7 lab=receiver_source}
 C {lab_pin.sym} 20 -550 0 1 {name=l8 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MN0S w=20u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MN0S w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l9 lab=receiver_source}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=PDB}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 lab=GND}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 lab=GND}
-T {MP0 7u, MN0 8u: 25 to 29 fF at CTRL. P against N
-sets the two edges of ctrl_n equal at tt.
-MN0S 20u on PDB: cuts the window current in
-power-down and keeps ctrl_n linear into the divider.} -40 -330 0 0 0.2 0.2 {}
+T {MP0 4.5u, MN0 10.5u: 21 to 36 fF at CTRL. The ratio
+sets both directions equal at tt.
+MN0S 40u on PDB: cuts the window current in power-down
+at a fixed, low resistance, so window stays linear in ctrl_n.} -40 -330 0 0 0.2 0.2 {}
 T {window divider, six units} 360 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RW0 w=2u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RW0 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -730 0 1 {name=l13 lab=VCC}
 C {lab_pin.sym} 400 -670 0 1 {name=l14 lab=window}
-C {sg13g2_pr/rppd.sym} 520 -700 0 0 {name=RW1 w=2u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -700 0 0 {name=RW1 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -730 0 1 {name=l15 lab=window}
 C {lab_pin.sym} 520 -670 0 1 {name=l16 lab=window_1}
-C {sg13g2_pr/rppd.sym} 640 -700 0 0 {name=RW2 w=2u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 -700 0 0 {name=RW2 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -730 0 1 {name=l17 lab=window_1}
 C {lab_pin.sym} 640 -670 0 1 {name=l18 lab=window_2}
-C {sg13g2_pr/rppd.sym} 760 -700 0 0 {name=RW3 w=2u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -700 0 0 {name=RW3 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -730 0 1 {name=l19 lab=window_2}
 C {lab_pin.sym} 760 -670 0 1 {name=l20 lab=window_3}
-C {sg13g2_pr/rppd.sym} 880 -700 0 0 {name=RW4 w=2u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 -700 0 0 {name=RW4 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -730 0 1 {name=l21 lab=window_3}
 C {lab_pin.sym} 880 -670 0 1 {name=l22 lab=window_4}
-C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RW5 w=2u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RW5 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -730 0 1 {name=l23 lab=window_4}
 C {lab_pin.sym} 1000 -670 0 1 {name=l24 lab=ctrl_n}
-T {RW0 to RW5: rppd 2u by 3.6u, 500 ohm units. One unit to VCC
-over five to ctrl_n puts window in the top sixth of VCC
-(0.40 to 0.44 V), 417 ohm Thevenin into the base of QB.} 360 -620 0 0 0.2 0.2 {}
+T {RW0 to RW5: rppd 2u by 1.8u, 267 ohm units. One unit to VCC over five
+to ctrl_n puts window in the top sixth of VCC (0.40 to 0.44 V) behind
+222 ohm. Its 1.6 mA load on ctrl_n halves the spread of the two
+directions over the corners against 500 ohm units.} 360 -620 0 0 0.2 0.2 {}
 T {reference divider, twelve units} 360 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 400 -380 0 0 {name=RR0 w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -410 0 1 {name=l25 lab=VCC}
@@ -101,21 +102,21 @@ C {lab_pin.sym} 1600 -350 0 1 {name=l46 lab=reference_10}
 C {sg13g2_pr/rppd.sym} 1720 -380 0 0 {name=RR11 w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -410 0 1 {name=l47 lab=reference_10}
 C {lab_pin.sym} 1720 -350 0 1 {name=l48 lab=reference_low}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -380 0 0 {name=MRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -380 0 0 {name=MRN w=0.7u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -410 0 1 {name=l49 lab=reference_low}
 C {lab_pin.sym} 1880 -380 0 0 {name=l50 lab=VCC}
 C {lab_pin.sym} 1920 -350 0 1 {name=l51 lab=reference_replica}
 C {lab_pin.sym} 1920 -380 0 1 {name=l52 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -230 0 0 {name=MRS w=2.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -230 0 0 {name=MRS w=2.7u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -260 0 1 {name=l53 lab=reference_replica}
 C {lab_pin.sym} 1880 -230 0 0 {name=l54 lab=PDB}
 C {lab_pin.sym} 1920 -200 0 1 {name=l55 lab=GND}
 C {lab_pin.sym} 1920 -230 0 1 {name=l56 lab=GND}
-T {RR0 to RR11: rppd 1u by 7.5u, 2 kohm units. One unit over eleven
-sets reference at the window's value for ctrl_n at half its swing.
-1.8 kohm Thevenin. cascode_gate is three units down, 0.75 VCC.
-MRN, MRS: MN0 and MN0S at one eighth, eight times their resistance,
-which the twelve 2 kohm units need against six of 500 ohm.} 360 -300 0 0 0.2 0.2 {}
+T {RR0 to RR11: rppd 1u by 7.5u, 2 kohm units, 1.8 kohm Thevenin. One unit
+over eleven puts reference at window's value for ctrl_n at half swing.
+MRN, MRS: MN0 and MN0S at 1/15, for 2 kohm against 267 ohm units and
+the half swing, so reference follows the receiver's low level.
+cascode_gate: three units down, 0.75 VCC.} 360 -300 0 0 0.2 0.2 {}
 T {current-mode pair} -40 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RLA w=4u l=3.9u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l57 lab=VCC}
@@ -150,10 +151,10 @@ C {lab_pin.sym} 170 630 0 1 {name=l79 lab=GND}
 C {lab_pin.sym} 170 600 0 1 {name=l80 lab=GND}
 T {RLA, RLB: rppd 4u by 3.9u, 269 ohm. ILS runs 0.86 to 0.97 mA with
 MLS below its diode's drain voltage, so this centres the swing on 0.25 V.
-QA, QB: npn13G2 Nx=1 at 1 mA. Base at most VCC, so VCE stays
-under VBE plus half the window.
-MLC 12u on cascode_gate: hides the drain of MLS from tail,
-whose swing would otherwise skew the loads.
+QA, QB: npn13G2 Nx=1 at 1 mA. Bases at most VCC, so VCE stays under
+VBE plus half the window (1.17 V at 2.625 V and -40 C).
+MLC 12u on cascode_gate: keeps the drain of MLS off tail, which moves
+by half the window on each edge and would skew the loads (13 ps).
 MLS: four sink units, 1 mA on NB_LS. MLSS: four replica switches.} -40 680 0 0 0.2 0.2 {}
 T {emitter followers} 560 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QFA model=npn13G2 spiceprefix=X Nx=2}

@@ -1,3 +1,7 @@
+.. ===========================================================================
+.. notes_ctrl.rst           Control driver design notes
+.. ===========================================================================
+
 Control driver design notes
 ===========================
 
@@ -5,34 +9,43 @@ Control driver design notes
 ---------
 
 ctrl_driver turns the 2.5 V CMOS input CTRL into the two steering levels
-SEL_A and SEL_B. A receiver inverter on VCC restores the level from the
-control domain. Its output splits into an inverter (to ctrl_i) and an
-always-on pass gate (to ctrl_t), so both complementary paths are one stage
-deep. The two paths drive a latch of two cross-coupled NAND gates, whose
-outputs gate_a and gate_b drive the gates of an NMOS differential pair. The
-pair steers ILS (four sink units on NB_LS, 1 mA) between two rppd loads RLS of
-250 ohm to VCC. Two npn13G2 emitter followers, each with a sink of four units
-on NB_EF, give SEL_A and SEL_B one VBE below those nodes. CTRL = 0 leaves
-load_a at VCC, so SEL_A is high and port A is selected.
+SEL_A and SEL_B through a single CMOS stage. The receiver (MP0, MN0) on VCC
+inverts CTRL into ctrl_n, which swings from near ground to VCC. A divider of
+six equal rppd units from VCC to ctrl_n, one above the node window and five
+below it, scales that swing into the top sixth of VCC. A second divider of
+twelve larger units, one above the node reference and eleven below it over
+replicas of the receiver's pull-down, holds reference at the value that
+window takes with ctrl_n at half its swing. The switch point therefore sits
+at the receiver's 50 percent point, and the receiver's own rising and falling
+edges set the timing of both directions.
 
-The two levels are complementary by construction, since the load currents
-always add up to ILS. What skews them is the tail node of the pair. The
-16-finger ILS sink puts most of the tail capacitance there, and any slope of
-the tail voltage while the pair crosses adds a common-mode current to both
-loads, so one level crosses early and the other late (design-review finding
-R4). With plain complementary gates crossing at mid-supply, both pair devices
-turn nearly off and the tail falls by about 0.7 V. The NAND latch prevents
-that. A gate can only fall once the other gate is high, so the pair always
-crosses with both gates near VCC and the tail moves by under 0.2 V. The pass
-gate matches the inverter only roughly, and the latch absorbs the difference
-because its output order does not depend on which input arrives first. The
-width of the cross-coupled NMOS (5 um against 8 um) sets how long the falling
-gate waits and trims the remaining skew.
+QA and QB, a current-mode pair of npn13G2, compare window with reference and
+steer ILS (four sink units on NB_LS, 1 mA) between the loads RLA and RLB to
+VCC. Two npn13G2 emitter followers, each with a sink of four units on NB_EF,
+give SEL_A and SEL_B one VBE below load_a and load_b. CTRL = 0 puts window at
+VCC, so QB carries ILS, load_a stays at VCC and port A is selected.
 
-The mode logic is three stages of sg13_hv CMOS on VCC for every output:
-EN_TAIL and PDB are not PD, and EN_FULL is not PD and not ECO. Every current
-sink has its source switch on PDB. Each switch is four replica switches
-(w=24u l=0.45u ng=4), matching the 6 um replica under the gate-line diode.
+The two levels are complementary by construction, because the load
+currents always add up to ILS, and the pair never lets both levels fall
+together. The window is 0.36 V wide at every corner (VCC / 6 less a sixth
+of the receiver's low level), which switches the pair fully with margin at
+125 C. Its top is VCC, so neither base of the pair rises above VCC, and the
+off device of the pair sees at most VBE plus half the window. The shared
+emitter node (tail) follows the higher base and moves by half the window on
+each edge. Any capacitance on that node turns the move into a common-mode
+current through both loads, which skews the two levels (design-review case
+R4). The cascode MLC keeps the 16-finger drain of the sink MLS off the tail
+node. Its gate (cascode_gate) is a tap of the reference divider at 0.75 VCC.
+
+In power-down every current of the block is cut at its source by PDB. MN0S
+cuts the window divider at the receiver's source, MRS cuts the reference
+divider, and MLSS, MEAS and MEBS cut ILS and the follower sinks. With the
+dividers cut, window, reference, cascode_gate and ctrl_n rise to VCC through
+their resistors, whatever level CTRL has, and the pair's bases sit at VCC
+with no current. The mode logic is that of the first cut: three stages of
+sg13_hv CMOS on VCC give EN_TAIL and PDB as not PD, and EN_FULL as not PD and
+not ECO. Every source switch is four replica switches (w=24u l=0.45u ng=4),
+matching the 6 um replica under the gate-line diode.
 
 2. Devices
 ----------
@@ -40,131 +53,221 @@ sink has its source switch on PDB. Each switch is four replica switches
 The sizes below are those of the schematic. Every MOS device has the
 minimum length of its type (0.45 um NMOS, 0.4 um PMOS).
 
-===========================  ======================  ===========================
+===========================  ======================  ========================================================
 Devices                      Size                    Reason
-===========================  ======================  ===========================
-MP0, MN0 (receiver)          10u ng=2, 5u            one stage to the latch, 22 to 32 fF at CTRL
-MP1, MN1 (split inverter)    8u ng=2, 6u             arrives with the pass gate
-MTP, MTN (pass gate)         8u ng=2, 4u             stands in for one inverter
-MPGA, MPGB (NAND pull-up)    16u ng=4                gate edges of 70 to 105 ps at tt
-MNGA, MNGB (NAND input)      8u ng=2                 fast fall once enabled
-MNXA, MNXB (NAND cross)      5u ng=2                 sets the wait of the falling gate
-MPXA, MPXB (NAND cross)      1u                      completes the gates, holds only
-MDA, MDB (pair)              10u ng=2                keeps MLS saturated at slow_hot
-RLA, RLB (RLS)               rppd 4u by 3.6u         250 ohm
+===========================  ======================  ========================================================
+MP0, MN0 (receiver)          4.5u ng=2, 10.5u        21 to 40 fF at CTRL, ratio balances the directions at tt
+MN0S (receiver source)       40u ng=8, on PDB        cuts the window current, low fixed resistance
+RW0 to RW5 (window)          rppd 2u by 1.8u         267 ohm units, window of 0.36 V behind 222 ohm
+RR0 to RR11 (reference)      rppd 1u by 7.5u         2 kohm units, 1.8 kohm Thevenin
+MRN, MRS (replicas)          0.7u, 2.7u              MN0 and MN0S at 1/15, reference at half swing
+QA, QB (pair)                npn13G2 Nx=1            1 mA, smallest emitter, least capacitance on tail
+MLC (cascode)                12u ng=2                hides MLS from tail, leaves MLS 0.30 V or more
 MLS, MLSS (ILS, switch)      96u ng=16, 24u ng=4     four units, four replica switches
+RLA, RLB (RLS)               rppd 4u by 3.9u         269 ohm, swing of 0.25 V at tt with ILS of 0.93 mA
 QFA, QFB (followers)         npn13G2 Nx=2            VBE 0.85 V at 1 mA
 MEA, MEB, MEAS, MEBS         96u ng=16, 24u ng=4     four units, four replica switches
 Mode logic                   1u/2u to 6u/12u         small receivers, buffers for the switches
-===========================  ======================  ===========================
+===========================  ======================  ========================================================
 
-Wire loads are estimated with cparasitic: 10 fF on each load node, 5 fF on
-each pair gate and on the tail, and 20 fF on SEL_A and SEL_B for the route to
-the quad.
+The replicas follow the receiver's low level, which is 0.25 to 0.54 V
+because ctrl_n sinks the window current through MN0 and MN0S. Their scale
+of 1/15 is the ratio of the two unit resistors (2 kohm against 267 ohm)
+times two for the half swing. Reference then sits within 3 mV (1 percent of
+the window) of the window's midpoint at tt, slow_cold and fast_hot. Wire
+loads are estimated with cparasitic: 10 fF on each load node, 5 fF on ctrl_n, window,
+reference and tail, and 20 fF on SEL_A and SEL_B for the route to the quad.
 
 3. Simulated figures
 --------------------
 
-The figures below come from the schematic netlist in the skew testbench,
-with a steering quad of the planned devices as the load, its emitter nodes
-held at 0.85 VCC minus 0.9 V, and each gate line from one diode unit over its
-replica switch fed by 250 uA. CTRL comes through 50 ohm with a 30 ps edge.
-The supply current is the current into the VCC pin of ctrl_driver alone.
+The figures below come from `signoff sim` on the schematic netlist. The
+skew bench loads the driver with the steer_quad schematic, holds its emitter
+nodes at 0.85 VCC minus 0.9 V, and feeds each gate line from one diode unit
+over its replica switch at 250 uA. The delays of the skew bench run from
+CTRL at the driver's pin, at half its own swing, to the mean of the SEL_A and
+SEL_B crossings. The direction difference is that of the two CTRL edges, so
+the widths of wavelets on ports A and B differ by about twice this figure.
 
 ======================================  =======  =========  ========  ========  =========
-Figure                                  tt       slow_cold  fast_hot  slow_hot  fast_cold
+Figure (skew)                           tt       slow_cold  fast_hot  slow_hot  fast_cold
 ======================================  =======  =========  ========  ========  =========
-SEL high level (V)                      1.652    1.464      1.873     1.598     1.732
-SEL swing (V)                           0.247    0.261      0.230     0.262     0.234
-Skew, CTRL rising (ps)                  4.3      4.0        3.1       1.0       4.5
-Skew, CTRL falling (ps)                 3.0      4.1        0.9       2.7       4.5
-Delay to crossing, CTRL rising (ps)     276      275        313       374       222
-Delay to crossing, CTRL falling (ps)    294      318        296       422       217
-SEL 10-90 edges (ps)                    52-54    49-60      60-66     83-102    33-52
-Follower VCE, low state (V)             1.095    1.173      0.982     1.039     1.126
-Supply current, awake (mA)              3.12     3.04       3.17      3.03      3.24
+SEL high level (V)                      1.651    1.464      1.870     1.591     1.732
+SEL swing (V)                           0.249    0.262      0.230     0.238     0.235
+Skew, CTRL rising (ps)                  4.7      4.7        4.9       5.5       4.2
+Skew, CTRL falling (ps)                 0.3      0.9        0.2       0.8       0.2
+Delay to crossing, CTRL rising (ps)     38.8     39.4       40.6      47.7      32.9
+Delay to crossing, CTRL falling (ps)    39.2     44.1       35.7      50.5      31.1
+Rising less falling (ps)                -0.5     -4.7       4.9       -2.8      1.8
+Pair VCE, edges included (V)            1.092    1.157      0.983     0.981     1.158
+Follower VCE, edges included (V)        1.108    1.185      0.993     1.035     1.146
 ======================================  =======  =========  ========  ========  =========
 
-At 2.625 V and -40 C the largest follower VCE, transients included, is 1.18 V
-(tt), 1.21 V (ss) and 1.14 V (ff). In power-down the block draws 0.25 uA at
-tt and 27 C, EN_TAIL, EN_FULL and PDB sit at ground, and SEL_A and SEL_B float
-to 1.91 V. After PD falls, EN_FULL, EN_TAIL and PDB reach 90 percent in 0.57,
-0.71 and 0.80 ns at tt, so the ILS switch closes last.
+The skew bench prints the rising-less-falling figure as its magnitude,
+direction_ps. The macro benches give the following figures with this
+driver. The delay is rise_fast.delay_ps and rise_eco.delay_ps for each of
+the five edges, the first from the static state with CTRL rising, then the
+train, whose edges alternate falling and rising. The train balance is the
+mean delay of the two rising train edges less that of the two falling ones.
+
+======================================  ===========  ===========  ===========  ===========  ===========
+Figure                                  tt           slow_cold    fast_hot     slow_hot     fast_cold
+======================================  ===========  ===========  ===========  ===========  ===========
+Fast delay, first edge (ps)             90.6         95.3         79.6         98.8         74.1
+Fast delay, train (ps)                  70.3-77.0    70.6-79.6    69.6-80.2    89.3-97.3    57.9-63.5
+Fast train balance (ps)                 -2.0         -4.7         5.6          -3.2         -0.7
+Fast rise, every edge (ps)              39.3-53.0    39.9-54.5    42.0-53.1    45.1-57.2    37.5-51.7
+Economy delay, first edge (ps)          118.1        136.4        111.7        136.8        99.3
+Economy delay, train (ps)               81.0-87.6    80.3-90.2    81.5-92.1    103.6-111.1  63.6-72.0
+Economy train balance (ps)              -1.9         -4.6         5.8          -3.1         3.4
+Economy rise, every edge (ps)           44.5-56.4    43.8-57.2    53.6-55.9    62.5-73.2    38.0-51.4
+Supply, fast, CTRL low (mA)             8.44         7.97         8.86         8.03         8.89
+Power-down supply at 125 C (uA)         3.01         3.11         3.14         3.11         3.14
+Largest VCE at 2.625 V, vce bench (V)   1.271        1.284        1.261        1.284        1.261
+Wavelet contrast, lowest (dB)           29.8         29.6         29.1         27.4         31.5
+Wake-up (ns)                            5.14         5.23         5.29         6.16         4.44
+======================================  ===========  ===========  ===========  ===========  ===========
+
+The vce row runs at 2.625 V, so slow_cold and slow_hot share their runs at
+-40 and 125 C, and so do fast_hot and fast_cold. The vce bench of the macro
+does not probe the new pair. The driver_vce row of the skew bench at 2.625 V
+gives at most 1.186 V for QA and QB (ss, -40 C). Scratch runs of the macro
+from the power-down operating point at 2.625 V, -40 and 125 C, with tt, ss
+and ff devices, PD released with CTRL at 0 and at 1 and the first opposite
+edge 25 ns later, gave at most 1.188 V on the pair (ss, -40 C). sparam and
+isolation ran at tt, slow_cold and slow_hot and meet their rows (gain at
+least 0.90 dB, isolation with mismatch at least 43.9 dB).
+
+With CTRL high the window divider draws 1.36 mA more at tt (9.80 mA in fast
+mode) and 1.61 mA more at fast_cold (10.50 mA), from scratch runs of the
+macro. The supply bench holds CTRL low. In power-down the block draws the
+same with CTRL at 0 and at 1, because MN0S cuts the divider. Scratch
+operating points of the macro in power-down at 2.625 V, -40, 27 and 125 C,
+with tt, ss and ff devices, converged without rshunt, and every node of the
+block was set. The stack nodes receiver_source and ls_source sit between two
+off devices and are held by their leakage, and tail sits one leakage VBE
+below VCC. At ss and -40 C the solver warned of a singular matrix at nodes
+of the reference divider, which carries no current in power-down, before it
+converged.
+
+The CTRL input capacitance is 21 fF with CTRL low, 40 fF at mid-swing and
+32 fF with CTRL high (tt, 1 GHz, scratch AC run). A run of the skew bench at
+tt with 8 mismatch seeds gave a direction difference of 0.4 to 2.0 ps and a
+skew of at most 5.4 ps. The skew bench at fast_hot with 2.375 V, where vctl
+equals VCC, gave a direction difference of 1.6 ps.
+
+At wake-up, ILS reaches 50 and 90 percent after the tail current at tt,
+slow_cold and fast_hot, -40 and 125 C, 2.625 V (scratch runs of the macro).
+Its first 10 percent comes up to 85 ps before the tail's at 125 C, set by
+NB_LS against NB_TAIL in bias_gen. The first cut's driver showed 170 to 200
+ps there.
 
 4. Design failures
 ------------------
 
-4.1 Skew of 40 to 55 ps with complementary gates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+4.1 Skew of 13 to 14 ps from the sink's drain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom. With balanced final inverters and cross-coupled keepers on the pair
-gates, the skew was 40 and 55 ps at tt, and the rising level took up to
-140 ps (10-90).
+Symptom. The first version of the pair, with MLS straight on the tail,
+gave 13 to 14 ps of skew on CTRL rising and 3 to 7 ps on CTRL falling at
+the five corners.
 
-Cause. The gates crossed at mid-supply, where both pair devices are nearly
-off. The tail fell from 1.09 V to 0.41 V, the sink left saturation, and the
-tail capacitance fed a common-mode current into both loads during the edge.
+Cause. The tail node follows the higher base, so it falls by half the window
+when window falls. The drain of MLS (96u in 16 fingers) gives back its
+charge during that fall, and both loads see less current, so load_a, driven
+only through the tail, lags load_b. With an ideal current source in place of
+MLS the skew fell to 0.9 ps.
 
-Fix. The final stage became a latch of cross-coupled NAND gates, so the
-rising gate leads and the falling gate waits for it, and the pair crosses
-with both gates near VCC.
+Fix. The cascode MLC (12u) on a tap of the reference divider holds the drain
+of MLS still. A 24u cascode gave 5 to 6 ps, 12u gives 4 to 5 ps, and 6u left
+MLS with 0.15 V of drain voltage at slow_cold.
 
-Run. Latch versions gave 3.7 to 15 ps at tt, depending on sizes, before the
-sizes of section 2 were reached. The schematic gives at most 4.5 ps at the
-five corners.
+Run. skew at the five corners, 4.2 to 5.5 ps.
 
-4.2 Delay of 840 ps through the first chain
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+4.2 Direction difference of up to 17 ps from a switch in the window divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom. A receiver of 1u and 3u followed by three stages took 840 ps from
-CTRL to the crossing at tt, 265 ps of it in the receiver.
-
-Cause. An sg13_hv inverter takes about 75 ps at a fanout of one and 115 to
-165 ps at a fanout of three, and the receiver drove a fanout near nine.
-
-Fix. The chain is three levels (receiver, split, latch) with the receiver at
-5u and 10u. The input load is still 32 fF at most, under 2 ps behind 50 ohm.
-A four-level chain with a receiver of 2u and 4u was tried and added about
-120 ps.
-
-Run. The schematic gives 276 and 294 ps at tt.
-
-4.3 Skew of 15 to 19 ps at slow_hot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Symptom. With a pair of 6u, the skew held 5 ps at tt, slow_cold and fast_hot
-but reached 14.7 and 19.2 ps at slow_hot.
-
-Cause. The pair needed 1.84 V of VGS at 1 mA (tt), so at slow_hot the tail
-sat near 0.5 V and fell to 0.35 V during the edge, which left MLS at the edge
-of saturation and ILS changed during the crossing.
-
-Fix. The pair is 10u, which raises the tail to 0.58 V at its lowest at
-slow_hot, and the cross NMOS of the latch went from 6u to 5u to recentre the
-skew at the other corners.
-
-Run. The schematic gives 1.0 and 2.7 ps at slow_hot, and at most 4.5 ps at
+Symptom. With the power-down switch between the window divider and ctrl_n,
+CTRL rising took -1.5 to 17 ps longer than CTRL falling. Without the receiver's
+share, the pair and followers alone took 8 to 12 ps longer on CTRL rising at
 every corner.
+
+Cause. The switch's gate sat at VCC and its source at ctrl_n, so its
+resistance rose as ctrl_n rose. The window was not linear in ctrl_n, and it
+crossed reference with ctrl_n below half its swing.
+
+Fix. The switch moved into the source of the receiver's NMOS (MN0S), where
+its gate drive is fixed, and the divider runs straight to ctrl_n. The pair
+and followers then added -1 to -4 ps. The reference divider's replicas follow
+MN0 and MN0S.
+
+Run. Scratch runs of the skew bench at the five corners.
+
+4.3 Direction difference of 6 ps where the control level differs from VCC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom. With 500 ohm divider units, the two directions differed by -6.0 ps
+at slow_cold and 6.1 ps at fast_hot, and by under 1.1 ps at both corners
+with vctl set equal to VCC.
+
+Cause. The slow corners take vctl at 2.625 V against 2.375 V of VCC, and the
+fast corners the reverse. The receiver switches at a fraction of VCC (about
+1.30 to 1.44 V over the corners) while the delay is taken from CTRL at half
+of vctl, and its NMOS is driven by vctl while its PMOS is driven by VCC.
+
+Fix. The divider units were cut from 500 to 267 ohm, so the window current,
+which does not depend on vctl, takes a larger share of the receiver's falling
+edge, and the receiver's ratio (4.5u against 10.5u) centres the result. A
+receiver of other ratios alone moved the spread but did not narrow it, and
+1 kohm units widened it to 14 ps.
+
+Run. skew at the five corners, -4.7 to 4.9 ps (CTRL rising less falling).
+
+4.4 Swing of 0.21 to 0.24 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom. With RLS at 250 ohm the swing was 0.214 to 0.242 V.
+
+Cause. The cascode leaves MLS with 0.3 to 0.6 V of drain voltage against
+about 0.8 V on its gate-line diode, so ILS is 0.86 to 0.97 mA.
+
+Fix. RLS is 269 ohm.
+
+Run. skew at the five corners, 0.230 to 0.265 V.
+
+4.5 First cut
+~~~~~~~~~~~~~
+
+The first cut used a receiver, a split into an inverter and a pass gate, a
+latch of cross-coupled NAND gates and an NMOS level-shift pair. Its skew was
+held under 4.5 ps by the latch, after versions with complementary gates gave
+40 to 55 ps (the pair's tail fell by 0.7 V while both gates crossed
+mid-supply). Its delay from CTRL to the SEL crossing was 217 to 422 ps, and
+the two directions differed by up to 48 ps at slow_hot, because every
+sg13_hv stage costs about 100 ps there and the latch is not symmetric in
+time. That chain is replaced by the design of section 1.
 
 5. Open items
 -------------
 
-The delay from CTRL to the crossing is 217 to 422 ps over the corners.
-This alone exceeds the 250 ps budget for the delay to the envelope, because
-each sg13_hv stage costs about 100 ps. The two edge directions differ by up to
-48 ps (slow_hot), so wavelets for port A and port B differ in width by that
-much.
+CTRL rising less CTRL falling is -4.7 to 4.9 ps at the SEL crossings, and
+the train balance of the envelope delays is -4.7 to 5.8 ps, so isolated
+wavelets on ports A and B can differ by about 9 to 12 ps at slow_cold and
+fast_hot, against a budget of 10 ps. About 3 to 4 ps of that at those two
+corners follows the control level against VCC (section 4.3, and 1.6 ps at
+fast_hot with vctl equal to VCC) and comes with any single receiver on VCC. The isolated-wavelet bench will give the figure
+itself.
 
-The swing is 0.230 to 0.262 V against 0.25 V, because ILS follows the drain
-voltage of MLS, which sits lower than that of its gate-line diode.
+The vce bench of the macro does not probe the pair QA, QB. The driver_vce
+row covers them awake in the skew bench, and the power-down exit was
+covered by scratch runs only.
 
-In power-down the followers keep SEL_A and SEL_B one leakage VBE below VCC,
-which forward-biases the base-collector junctions of the quad towards the
-emitter nodes. With the emitter nodes held by sources, 24 uA (tt, 125 C) and
-34 uA (fast_hot) flow that way. In the macro nothing sinks this current, so it
-can lift the emitter nodes above VB minus a leakage VBE during power-down.
-The vce testbench from the power-down operating point shows whether this
-matters. A switch on the follower collectors would remove the path.
+In power-down the followers keep SEL_A and SEL_B one leakage VBE below VCC.
+The trickle that holds SEL_A, SEL_B and the emitter nodes in power-down
+belongs to another cell.
 
-The skew testbench was run with a steering quad of the planned devices and,
-at tt, with the steer_quad schematic. No corner was run with mismatch.
+The supply current with CTRL high is not printed by any bench, because the
+supply bench holds CTRL low.
+
+The skew bench was run with the steer_quad schematic as the load, and with
+8 mismatch seeds at tt only. No skewed process corner (sf, fs) was run.
