@@ -71,12 +71,13 @@ Mode logic                   1u/2u to 6u/12u         small receivers, buffers fo
 ===========================  ======================  ========================================================
 
 The replicas follow the receiver's low level, which is 0.25 to 0.54 V
-because ctrl_n sinks the window current through MN0 and MN0S. Their scale
-of 1/15 is the ratio of the two unit resistors (2 kohm against 267 ohm)
-times two for the half swing. Reference then sits within 3 mV (1 percent of
-the window) of the window's midpoint at tt, slow_cold and fast_hot. Wire
-loads are estimated with cparasitic: 10 fF on each load node, 5 fF on ctrl_n, window,
-reference and tail, and 20 fF on SEL_A and SEL_B for the route to the quad.
+because ctrl_n sinks the window current through MN0 and MN0S. Their scale of
+1/15 is the ratio of the two unit resistors (2 kohm against 267 ohm) times
+two for the half swing. Reference then sits within 3 mV (1 percent of the
+window) of the window's midpoint at tt, slow_cold and fast_hot. Wire loads
+are estimated with cparasitic: 10 fF on each load node, 5 fF on ctrl_n,
+window, reference and tail, and 20 fF on SEL_A and SEL_B for the route to
+the quad.
 
 3. Simulated figures
 --------------------
@@ -255,8 +256,8 @@ the train balance of the envelope delays is -4.7 to 5.8 ps, so isolated
 wavelets on ports A and B can differ by about 9 to 12 ps at slow_cold and
 fast_hot, against a budget of 10 ps. About 3 to 4 ps of that at those two
 corners follows the control level against VCC (section 4.3, and 1.6 ps at
-fast_hot with vctl equal to VCC) and comes with any single receiver on VCC. The isolated-wavelet bench will give the figure
-itself.
+fast_hot with vctl equal to VCC) and comes with any single receiver on VCC.
+The isolated-wavelet bench will give the figure itself.
 
 The vce bench of the macro does not probe the pair QA, QB. The driver_vce
 row covers them awake in the skew bench, and the power-down exit was
