@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 -430 0 1 {name=l9 lab=receiver_source}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=PDB}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 lab=GND}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 lab=GND}
-T {MP0 4.5u, MN0 10.5u: 21 to 36 fF at CTRL. The ratio
+T {MP0 4.5u, MN0 10.5u: 21 to 40 fF at CTRL. The ratio
 sets both directions equal at tt.
 MN0S 40u on PDB: cuts the window current in power-down
 at a fixed, low resistance, so window stays linear in ctrl_n.} -40 -330 0 0 0.2 0.2 {}
@@ -62,9 +62,10 @@ C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RW5 w=2u l=1.8u model=rppd body=GND s
 C {lab_pin.sym} 1000 -730 0 1 {name=l23 lab=window_4}
 C {lab_pin.sym} 1000 -670 0 1 {name=l24 lab=ctrl_n}
 T {RW0 to RW5: rppd 2u by 1.8u, 267 ohm units. One unit to VCC over five
-to ctrl_n puts window in the top sixth of VCC (0.40 to 0.44 V) behind
-222 ohm. Its 1.6 mA load on ctrl_n halves the spread of the two
-directions over the corners against 500 ohm units.} 360 -620 0 0 0.2 0.2 {}
+to ctrl_n puts window in the top sixth of VCC, 0.36 V wide with the
+low level of ctrl_n, behind 222 ohm. Its 1.6 mA load on ctrl_n narrows
+the spread of the two directions over the corners (12 to 10 ps
+against 500 ohm units).} 360 -620 0 0 0.2 0.2 {}
 T {reference divider, twelve units} 360 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 400 -380 0 0 {name=RR0 w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -410 0 1 {name=l25 lab=VCC}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 170 600 0 1 {name=l80 lab=GND}
 T {RLA, RLB: rppd 4u by 3.9u, 269 ohm. ILS runs 0.86 to 0.97 mA with
 MLS below its diode's drain voltage, so this centres the swing on 0.25 V.
 QA, QB: npn13G2 Nx=1 at 1 mA. Bases at most VCC, so VCE stays under
-VBE plus half the window (1.17 V at 2.625 V and -40 C).
+VBE plus half the window (1.19 V at 2.625 V and -40 C).
 MLC 12u on cascode_gate: keeps the drain of MLS off tail, which moves
 by half the window on each edge and would skew the loads (13 ps).
 MLS: four sink units, 1 mA on NB_LS. MLSS: four replica switches.} -40 680 0 0 0.2 0.2 {}
