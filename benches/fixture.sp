@@ -14,7 +14,10 @@
 
 * Peak per pin for the available power from 100 ohm differential
 .param rf_amp={rf_on*sqrt(0.8*pow(10,rf_dbm/10))/2}
+
+* AC drive of each port, differential (ac_) and common mode (cm_)
 .param ac_in=0 ac_a=0 ac_b=0
+.param cm_in=0 cm_a=0 cm_b=0
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -30,20 +33,20 @@ Iref     iref_sup  iref     50u
 * RF ports, 50 ohm per pin
 * ----------------------------------------------------------------------------
 
-Vin_p    in_src_p  0        dc 0 ac {ac_in/2}  sin(0 {rf_amp}  {carrier} {rf_delay} 0 0)
-Vin_n    in_src_n  0        dc 0 ac {-ac_in/2} sin(0 {-rf_amp} {carrier} {rf_delay} 0 0)
+Vin_p    in_src_p  0        dc 0 ac {(cm_in+ac_in)/2} sin(0 {rf_amp}  {carrier} {rf_delay} 0 0)
+Vin_n    in_src_n  0        dc 0 ac {(cm_in-ac_in)/2} sin(0 {-rf_amp} {carrier} {rf_delay} 0 0)
 Rin_p    in_src_p  rfin_p   50
 Rin_n    in_src_n  rfin_n   50
 
-Va_p     a_src_p   0        dc 0 ac {ac_a/2}
-Va_n     a_src_n   0        dc 0 ac {-ac_a/2}
+Va_p     a_src_p   0        dc 0 ac {(cm_a+ac_a)/2}
+Va_n     a_src_n   0        dc 0 ac {(cm_a-ac_a)/2}
 Ra_p     a_src_p   rfa_p    50
 Ra_n     a_src_n   rfa_n    50
 Cwire_ap rfa_p     0        20f
 Cwire_an rfa_n     0        20f
 
-Vb_p     b_src_p   0        dc 0 ac {ac_b/2}
-Vb_n     b_src_n   0        dc 0 ac {-ac_b/2}
+Vb_p     b_src_p   0        dc 0 ac {(cm_b+ac_b)/2}
+Vb_n     b_src_n   0        dc 0 ac {(cm_b-ac_b)/2}
 Rb_p     b_src_p   rfb_p    50
 Rb_n     b_src_n   rfb_n    50
 Cwire_bp rfb_p     0        20f

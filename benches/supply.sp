@@ -6,22 +6,29 @@
 
 .include fixture.sp
 
-* fast from 0, economy from 15 ns, power-down from 30 ns
+* fast from 0, economy from 15 ns, power-down from 30 ns, CTRL high from 90 ns.
+* The power-down current settles within about 50 ns, as the emitter and tail
+* nodes reach the levels that the trickle sinks set.
 .param edge=37.5p
-Vctrl    ctrl_src  0        0
+Vctrl    ctrl_src  0        pwl(0 0 90n 0 {90n+edge} {vctl})
 Veco     eco_src   0        pwl(0 0 15n 0 {15n+edge} {vctl})
 Vpd      pd_src    0        pwl(0 0 30n 0 {30n+edge} {vctl})
 
 .control
 save i(vvcc)
-tran 10p 60n 0 20p
+tran 10p 150n 0 20p
 meas tran idd_fast avg i(vvcc) from=10n to=15n
 meas tran idd_eco avg i(vvcc) from=25n to=30n
-meas tran idd_pd avg i(vvcc) from=55n to=60n
+meas tran idd_pd_low avg i(vvcc) from=80n to=90n
+meas tran idd_pd_high avg i(vvcc) from=140n to=150n
 let idd_fast_ma = -idd_fast * 1e3
 let idd_eco_ma = -idd_eco * 1e3
-let idd_pd_ua = -idd_pd * 1e6
 print idd_fast_ma
 print idd_eco_ma
+
+* power-down with CTRL low, then high
+let idd_pd_ua = -idd_pd_low * 1e6
+print idd_pd_ua
+let idd_pd_ua = -idd_pd_high * 1e6
 print idd_pd_ua
 .endc

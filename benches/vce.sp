@@ -1,18 +1,43 @@
 * kisteer vce: collector-emitter voltage of every npn13G2
 
 * ============================================================================
-* vce.sp                   VCE from power-down exit and the first edge
+* vce.sp                   VCE through power-down, edges and mode changes
 * ============================================================================
 
 .include fixture.sp
 
-* PD released at 1 ns with CTRL held, the first opposite edge 25 ns later.
-* The carrier is at the rated maximum input of each mode, the worst case.
-.param rf_on=1 rf_dbm={economy > 0.5 ? -14 : -10}
 .param select_b=0 economy=0 edge=37.5p
-Vctrl    ctrl_src  0        pwl(0 {select_b*vctl} 26n {select_b*vctl} {26n+edge} {(1-select_b)*vctl})
-Veco     eco_src   0        {economy*vctl}
-Vpd      pd_src    0        pwl(0 {vctl} 1n {vctl} {1n+edge} 0)
+
+* ----------------------------------------------------------------------------
+* Carrier at the rated maximum input of each mode
+* ----------------------------------------------------------------------------
+
+* The carrier is fed as a Norton current beside each 50 ohm source resistor,
+* which is the same as a source in series. It is gated off from 6 to 24 ns,
+* where nothing switches, because a carrier over the whole wait doubles the
+* run time. Its envelope ramps over 1 ns to keep the gating itself quiet.
+.param rf_on=0 rf_dbm={economy > 0.5 ? -14 : -10}
+.param carrier_amp={sqrt(0.8*pow(10,rf_dbm/10))/2}
+Vgate    gate      0        pwl(0 1 5n 1 6n 0 24n 0 25n 1)
+Bcar_p   0         rfin_p   i=v(gate)*carrier_amp/50*sin(6.283185307*carrier*time)
+Bcar_n   0         rfin_n   i=-v(gate)*carrier_amp/50*sin(6.283185307*carrier*time)
+
+* ----------------------------------------------------------------------------
+* Controls
+* ----------------------------------------------------------------------------
+
+* PD released at 1 ns with CTRL held. The first opposite edge comes 25 ns
+* later and starts a train of 500 ps, which ends with CTRL back at its start.
+* Economy runs change to fast mode at 28.5 ns and back at 30 ns, where the
+* economy rating applies to both modes. PD is asserted again at 31.5 ns.
+Vctrl    ctrl_src  0        pwl(0 {select_b*vctl}
++                               26n {select_b*vctl}      {26n+edge} {(1-select_b)*vctl}
++                               26.5n {(1-select_b)*vctl} {26.5n+edge} {select_b*vctl}
++                               27n {select_b*vctl}      {27n+edge} {(1-select_b)*vctl}
++                               27.5n {(1-select_b)*vctl} {27.5n+edge} {select_b*vctl})
+Veco     eco_src   0        pwl(0 {economy*vctl} 28.5n {economy*vctl} {28.5n+edge} 0
++                               30n 0 {30n+edge} {economy*vctl})
+Vpd      pd_src    0        pwl(0 {vctl} 1n {vctl} {1n+edge} 0 31.5n 0 {31.5n+edge} {vctl})
 
 .control
 save vcc xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.sel_a xdut.sel_b
@@ -24,7 +49,16 @@ foreach economy 0 1
     alterparam economy = $economy
     alterparam select_b = $select_b
     reset
-    tran 1p 27n 0 1p
+
+    * With CTRL high at exit only the exit and its first edges run, because
+    * the train, the mode change and the entry are the same from either side.
+    * Under the carrier the truncation error holds the step near 1.4 ps, so
+    * the 10 ps ceiling only lengthens the steps of the gated wait.
+    if $select_b = 0
+      tran 1p 34n 0 10p
+    else
+      tran 1p 27n 0 10p
+    end
 
     * common-base pairs
     let vce_cb_v = vecmax(v(xdut.ca_p) - v(xdut.xcore.ea_p))
@@ -56,7 +90,7 @@ foreach economy 0 1
       let vce_quad_v = next
     end
 
-    * emitter followers
+    * emitter followers of the driver, collectors on VCC
     let vce_follower_v = vecmax(v(vcc) - v(xdut.sel_a))
     let next = vecmax(v(vcc) - v(xdut.sel_b))
     if next > vce_follower_v

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} 20 -120 0 1 {name=l2 lab=CA_P}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QAP model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=CA_P}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=VB}
+C {lab_pin.sym} -20 0 0 0 {name=l4 lab=base_a}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=EA_P}
 C {lab_pin.sym} 20 0 0 1 {name=l6 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 20 150 0 0 {name=CAP model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 220 -180 0 1 {name=l9 lab=VCC}
 C {lab_pin.sym} 220 -120 0 1 {name=l10 lab=CA_N}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QAN model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 220 -30 0 1 {name=l11 lab=CA_N}
-C {lab_pin.sym} 180 0 0 0 {name=l12 lab=VB}
+C {lab_pin.sym} 180 0 0 0 {name=l12 lab=base_a}
 C {lab_pin.sym} 220 30 0 1 {name=l13 lab=EA_N}
 C {lab_pin.sym} 220 0 0 1 {name=l14 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 220 150 0 0 {name=CAN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 520 -180 0 1 {name=l17 lab=VCC}
 C {lab_pin.sym} 520 -120 0 1 {name=l18 lab=CB_P}
 C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=QBP model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 520 -30 0 1 {name=l19 lab=CB_P}
-C {lab_pin.sym} 480 0 0 0 {name=l20 lab=VB}
+C {lab_pin.sym} 480 0 0 0 {name=l20 lab=base_b}
 C {lab_pin.sym} 520 30 0 1 {name=l21 lab=EB_P}
 C {lab_pin.sym} 520 0 0 1 {name=l22 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 520 150 0 0 {name=CBP model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 720 -180 0 1 {name=l25 lab=VCC}
 C {lab_pin.sym} 720 -120 0 1 {name=l26 lab=CB_N}
 C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=QBN model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=CB_N}
-C {lab_pin.sym} 680 0 0 0 {name=l28 lab=VB}
+C {lab_pin.sym} 680 0 0 0 {name=l28 lab=base_b}
 C {lab_pin.sym} 720 30 0 1 {name=l29 lab=EB_N}
 C {lab_pin.sym} 720 0 0 1 {name=l30 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 720 150 0 0 {name=CBN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
@@ -121,3 +121,21 @@ C {lab_pin.sym} 1100 180 0 1 {name=l52 lab=GND}
 T {Collector nets 15 fF (RL and the output feed). Emitter nets 10 fF for the CB side only,
 since steer_quad carries the quad side. Input nets 25 fF, spanning both pairs
 with the bottom plates of two Cp.} 1000 260 0 0 0.2 0.2 {}
+
+T {base bypass} 0 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=RVA w=5e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 530 0 1 {name=l53 lab=VB}
+C {lab_pin.sym} 20 590 0 1 {name=l54 lab=base_a}
+C {sg13g2_pr/cap_cmim.sym} 220 560 0 0 {name=CVA model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l55 lab=base_a}
+C {lab_pin.sym} 220 590 0 1 {name=l56 lab=GND}
+C {sg13g2_pr/rppd.sym} 520 560 0 0 {name=RVB w=5e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 530 0 1 {name=l57 lab=VB}
+C {lab_pin.sym} 520 590 0 1 {name=l58 lab=base_b}
+C {sg13g2_pr/cap_cmim.sym} 720 560 0 0 {name=CVB model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 530 0 1 {name=l59 lab=base_b}
+C {lab_pin.sym} 720 590 0 1 {name=l60 lab=GND}
+T {0.8 pF (23 x 23 um) beside each pair, with the P and N bases strapped to its top plate.
+It resonates with the 0.3 nH VB route at or below 12 GHz; 0.1 to 0.3 pF would land at 17 to 29 GHz.} 0 640 0 0 0.2 0.2 {}
+T {40 ohm (5 x 0.5 um) from VB to each pair. The two in parallel damp the route at about 20 ohm
+and drop under 1 mV of base current.} 0 700 0 0 0.2 0.2 {}

@@ -19,7 +19,8 @@ C {iopin.sym} -520 -210 0 0 {name=p6 lab=EB_N}
 C {iopin.sym} -520 -180 0 0 {name=p7 lab=NB_TAIL}
 C {iopin.sym} -520 -150 0 0 {name=p8 lab=EN_TAIL}
 C {iopin.sym} -520 -120 0 0 {name=p9 lab=EN_FULL}
-C {iopin.sym} -520 -90 0 0 {name=p10 lab=GND}
+C {iopin.sym} -520 -90 0 0 {name=p10 lab=NB_REF}
+C {iopin.sym} -520 -60 0 0 {name=p11 lab=GND}
 
 T {steering pair, P emitters} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -250 0 0 {name=QSAP model=npn13G2 spiceprefix=X Nx=4}
@@ -121,3 +122,28 @@ C {lab_pin.sym} 1100 30 0 1 {name=l60 lab=GND}
 
 T {Emitter nets 10 fF, with each quad collector placed at its CB emitter.
 Tail nets 20 fF, from the pair's emitters to two mirror halves.} 1000 100 0 0 0.2 0.2 {}
+
+T {power-down trickle sinks} 0 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MKSA w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l61 lab=SEL_A}
+C {lab_pin.sym} -20 480 0 0 {name=l62 lab=NB_REF}
+C {lab_pin.sym} 20 510 0 1 {name=l63 lab=GND}
+C {lab_pin.sym} 20 480 0 1 {name=l64 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MKSB w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 450 0 1 {name=l65 lab=SEL_B}
+C {lab_pin.sym} 180 480 0 0 {name=l66 lab=NB_REF}
+C {lab_pin.sym} 220 510 0 1 {name=l67 lab=GND}
+C {lab_pin.sym} 220 480 0 1 {name=l68 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 480 0 0 {name=MKTP w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 450 0 1 {name=l69 lab=TAIL_P}
+C {lab_pin.sym} 480 480 0 0 {name=l70 lab=NB_REF}
+C {lab_pin.sym} 520 510 0 1 {name=l71 lab=GND}
+C {lab_pin.sym} 520 480 0 1 {name=l72 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 480 0 0 {name=MKTN w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 450 0 1 {name=l73 lab=TAIL_N}
+C {lab_pin.sym} 680 480 0 0 {name=l74 lab=NB_REF}
+C {lab_pin.sym} 720 510 0 1 {name=l75 lab=GND}
+C {lab_pin.sym} 720 480 0 1 {name=l76 lab=GND}
+T {About 1 uA each (1.2 to 1.5 uA over the corners), mirrored from the IREF diode,
+which stays on in power-down. They let the followers hold SEL_A and SEL_B and
+the quad hold every emitter node there. Clamps to a rail cannot do this safely.} 0 560 0 0 0.2 0.2 {}
