@@ -1,3 +1,7 @@
+.. ===========================================================================
+.. notes_bias.rst           Design notes of base_bias and bias_gen
+.. ===========================================================================
+
 Bias blocks design notes
 ========================
 
@@ -17,6 +21,14 @@ units must use a source switch N times as wide. In power-down the PMOS gate is
 pulled to VCC, the first mirror's drain is opened and the three lines are
 pulled to ground. The reference diode stays connected because the external
 source keeps driving it.
+
+The reference diode's gate line is the IREF pin itself. It is also routed to
+steer_quad, where four sinks of about 1 uA each hold the steering levels and
+the tail nodes in power-down, so the reference must flow whenever VCC is up.
+In power-down M4 stays on from the IREF line and holds mirror_drain at 0 V, so
+that node has a path through a device in every state. The power-down
+operating point without rshunt converges at slow_cold and fast_hot with
+mirror_drain at 0.000 V.
 
 2. Simulated figures
 --------------------

@@ -47,15 +47,96 @@ runs, isolation at fast_hot with mismatch sample 7 and the power-down run of
 the wakeup bench at slow_cold. ngspice reported that the npn13G2
 temperature function received NaN, and gmin and source stepping gave up.
 
-Cause. The npn13G2 model carries a self-heating node. Newton iterations from
-a poor start pass through states where that node has no value, and in
-power-down several emitter nodes are held only by junction leakage.
+Cause. In power-down several nodes had no path through a device (section 4),
+and the Newton iterations from the all-zero start reach NaN (section 5).
 
-Fix. The simulator option rshunt=1e12 puts 1 Tohm from every node to ground
-in every bench. It adds at most a few pA a node, against microamperes of
-power-down current, and it gives the floating nodes a path for the solver.
-Self-heating stays on.
+Fix. The simulator option rshunt=1e12 was added first, and was withdrawn once
+every node was set by a device. The [spice] options are now
+``method=gear reltol=1e-4``.
 
-Run. The same two decks with the option converged (isolation at fast_hot with
-mismatch, 40.3 to 64.0 dB over 8 samples, and wakeup at slow_cold, 5.14 ns,
-both from signoff sim on the schematic).
+4. Power-down state held by a simulator option
+----------------------------------------------
+
+Symptom. With rshunt=1e12 the power-down operating point at slow_cold put
+TAIL_P at 1.397 V and EA_P at 1.518 V. With rshunt=1e15 they moved to
+1.917 V and 1.611 V, and without the option the operating point failed with
+NaN on every node.
+
+Cause. In power-down the tail mirror and both follower sinks are off, so the
+emitter nodes, TAIL_P, TAIL_N, SEL_A and SEL_B had no DC path through any
+device, and their level was set by the option. Clamping them to a rail does
+not work. SEL held low leaves the quad near 1.9 V VCE over a grounded tail,
+and emitter nodes held at their on level draw 24 to 34 uA through the quad at
+125 C.
+
+Fix. Four trickle sinks of about 1 uA in steer_quad, mirrored from the IREF
+line, hold SEL_A, SEL_B, TAIL_P and TAIL_N. The followers then set both
+steering levels and the quad sets every emitter node, with all HBTs in their
+normal region. rshunt was removed from the [spice] options.
+
+Run. The power-down operating point of the whole switch converges without
+rshunt at all five corners. At slow_cold and fast_hot every node of the core
+agrees within 5 mV between no rshunt, 1e12 and 1e15, except the source nodes
+of the four tail halves, which lie between two off transistors and sit at
+0.068, 0.001 and 0.062 V at slow_cold (no effect on any other node). Nodes of
+ctrl_driver between off devices (tail, stack_b, ls_source, ef_source_a and
+ef_source_b) still move with the option. The following table gives the
+power-down levels without rshunt (scratch operating points of the committed
+netlists).
+
+==========  ========  ========  ========  ========  ==========
+Corner      VCC       VB        SEL       EA_P      TAIL_P
+==========  ========  ========  ========  ========  ==========
+slow_cold   2.375 V   2.016 V   1.623 V   1.293 V   0.900 V
+fast_hot    2.625 V   2.232 V   2.136 V   1.793 V   1.695 V
+==========  ========  ========  ========  ========  ==========
+
+The supply bench takes the power-down current from 80 to 90 ns with CTRL low
+and from 140 to 150 ns with CTRL high, because it settles over about 50 ns.
+The following table gives it from ``signoff sim supply`` on the schematic.
+
+==========  ==============  ==============  ==============  ==============
+Corner      CTRL low,       CTRL high,      CTRL low,       CTRL high,
+            corner temp.    corner temp.    125 C           125 C
+==========  ==============  ==============  ==============  ==============
+tt          4.73 uA         4.65 uA         4.89 uA         4.69 uA
+slow_cold   5.01 uA         4.98 uA         4.76 uA         4.51 uA
+slow_hot    4.76 uA         4.51 uA         4.76 uA         4.51 uA
+fast_cold   5.30 uA         5.29 uA         5.25 uA         5.21 uA
+fast_hot    5.25 uA         5.21 uA         5.25 uA         5.21 uA
+==========  ==============  ==============  ==============  ==============
+
+The trickle sinks account for about 5 uA and the keeper divider in base_bias
+for 0.6 uA, against 20 uA at 125 C in the stretch row.
+
+5. Temperature limiting function receiving NaN
+----------------------------------------------
+
+Symptom. Every run prints "The temperature limiting function received NaN"
+once, at the first operating point, and ngspice then starts dynamic gmin
+stepping, which completes.
+
+Cause. The message comes from the self-heating node of an npn13G2 (the
+thermal limiter of the VBIC model), but no single device causes it. Each of
+the ten HBTs alone with self-heating reproduces it, and with self-heating off
+in every HBT the plain Newton iteration still fails with NaN on every node,
+silently, before gmin stepping recovers. Replacing every rppd and rhigh with
+an ideal resistor does not change this. Block by block, the NaN needs
+bias_gen driving the gate lines together with the common-base pairs on a VB
+that is not an ideal source. bias_gen alone, the core with ideal gate lines,
+and the core with an ideal VB each converge directly. The likely path is a
+first Newton step in which the current-fed gate-line diodes of bias_gen are
+off at the all-zero start, which throws NB_TAIL and the nodes behind the
+tail mirror far outside their range. The PSP model has no step limiting, and
+the HBT thermal limiter is the first place that checks for NaN.
+
+Fix. None yet. Solver options were tried and rejected: noopiter, source
+stepping alone, KLU and nodesets on the gate lines each leave the message at
+some corner or state. A current-limited IREF source in the bench did not
+remove it either. The operating point that gmin stepping reaches is checked
+by the bias bench at every corner (tail currents, VB, steering levels,
+NB_TAIL and the base-collector bias of the conducting devices).
+
+Run. Scratch operating points of the whole switch at all five corners in
+power-down, fast and economy mode, with and without self-heating and with
+the blocks replaced one at a time by ideal sources.
