@@ -24,15 +24,15 @@ the port NB_REF for this.
 
 The elements added to the core are listed in the following table.
 
-=============  =========  =====================  =========================================
-Element        Cell       Size                   Reason
-=============  =========  =====================  =========================================
-CVA, CVB       cb_pairs   cap_cmim 23 x 23 um    0.8 pF, resonance with 0.3 nH near 10 GHz
-RVA, RVB       cb_pairs   rppd w=5u l=0.5u       40 ohm each, 20 ohm on the route
-MKSA, MKSB     steer_quad sg13_hv_nmos 0.3/4 um  1.2 to 1.5 uA on SEL_A and SEL_B
-MKTP, MKTN     steer_quad sg13_hv_nmos 0.3/4 um  1.2 to 1.5 uA on TAIL_P and TAIL_N
-Lroute         kisteer    0.3 nH estimate        VB route, not extracted by Magic
-=============  =========  =====================  =========================================
+==========  ==========  ======================  ============================================
+Element     Cell        Size                    Reason
+==========  ==========  ======================  ============================================
+CVA, CVB    cb_pairs    cap_cmim 23 x 23 um     0.8 pF, resonance with 0.3 nH near 10 GHz
+RVA, RVB    cb_pairs    rppd w=5u l=0.5u        40 ohm each, so 20 ohm damps the route
+MKSA, MKSB  steer_quad  sg13_hv_nmos 0.3/4 um   1.2 to 1.5 uA on SEL_A and SEL_B
+MKTP, MKTN  steer_quad  sg13_hv_nmos 0.3/4 um   1.2 to 1.5 uA on TAIL_P and TAIL_N
+Lroute      kisteer     0.3 nH estimate         VB route, which Magic does not extract
+==========  ==========  ======================  ============================================
 
 2. Results
 ----------

@@ -140,3 +140,37 @@ NB_TAIL and the base-collector bias of the conducting devices).
 Run. Scratch operating points of the whole switch at all five corners in
 power-down, fast and economy mode, with and without self-heating and with
 the blocks replaced one at a time by ideal sources.
+
+6. Collector-emitter voltage through every event
+------------------------------------------------
+
+The vce bench starts from the power-down operating point at 2.625 V, at
+-40 C and 125 C. Each mode runs with CTRL at 0 and at 1 when PD is released.
+With CTRL at 0 the first opposite edge comes 25 ns after the release and
+starts a train of 500 ps, economy mode then changes to fast mode and back,
+and PD is asserted again. With CTRL at 1 the run ends after the first two
+edges, because the later events are the same from either side. The carrier
+is at the rated maximum input of each mode (-10 dBm fast, -14 dBm economy),
+which the economy runs keep through their change to fast mode. It is gated
+off from 6 to 24 ns, where nothing switches, which keeps a corner near
+3 minutes instead of 5.
+
+The bench reads the VCE of the four common-base devices, the four quad
+devices and the two followers of ctrl_driver (VCC minus SEL_A and SEL_B). The
+following table gives the largest VCE of each group from ``signoff sim vce``
+on the schematic.
+
+==========  =====  ========  ========  ==========
+Corner      Temp.  CB pairs  Quad      Followers
+==========  =====  ========  ========  ==========
+tt          -40 C  1.273 V   0.855 V   1.181 V
+tt          125 C  1.116 V   0.760 V   1.038 V
+slow_cold   -40 C  1.288 V   0.865 V   1.207 V
+slow_cold   125 C  1.143 V   0.788 V   1.071 V
+fast_hot    -40 C  1.263 V   0.819 V   1.155 V
+fast_hot    125 C  1.096 V   0.740 V   1.007 V
+==========  =====  ========  ========  ==========
+
+The earlier sequence, PD exit and one edge only, gave 1.2879 V at slow_cold
+and -40 C with the same netlists, against 1.2877 V with the added events, so
+the largest VCE still comes from PD exit and the first edge.
