@@ -124,11 +124,14 @@ silently, before gmin stepping recovers. Replacing every rppd and rhigh with
 an ideal resistor does not change this. Block by block, the NaN needs
 bias_gen driving the gate lines together with the common-base pairs on a VB
 that is not an ideal source. bias_gen alone, the core with ideal gate lines,
-and the core with an ideal VB each converge directly. The likely path is a
-first Newton step in which the current-fed gate-line diodes of bias_gen are
-off at the all-zero start, which throws NB_TAIL and the nodes behind the
-tail mirror far outside their range. The PSP model has no step limiting, and
-the HBT thermal limiter is the first place that checks for NaN.
+and the core with an ideal VB each converge directly. A shunt of 10 kohm on
+every node (a diagnostic run only) removes the message, while 1 Mohm does
+not. The likely path is the first Newton step. The VBIC model starts every
+junction at its critical voltage (about 0.87 V, near 18 mA for Nx = 4) while
+every MOS device is off at the all-zero start, so the first linear solve
+drives the emitter, tail and gate-line nodes far out of range. The PSP model
+has no step limiting, and the HBT thermal limiter is the first place that
+checks for NaN.
 
 Fix. None yet. Solver options were tried and rejected: noopiter, source
 stepping alone, KLU and nodesets on the gate lines each leave the message at
