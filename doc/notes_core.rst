@@ -117,7 +117,7 @@ it first.
 
 Fix. That block bench started from nodesets. The project benches carry no
 nodesets, and the whole switch reaches its operating point through gmin
-stepping (section 3 of the whole-switch notes).
+stepping (whole-switch notes, section 5).
 
 3.3 Tail halves 43 percent above their current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
