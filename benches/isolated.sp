@@ -11,17 +11,17 @@
 .param edge=37.5p width=500p
 
 * ----------------------------------------------------------------------------
-* CTRL pulses after 5.5 ns of idle
+* One CTRL pulse after 5.5 ns of idle, from the idle operating point
 * ----------------------------------------------------------------------------
 
-* A high pulse from idle-low selects port B, then CTRL rests high and a
-* low pulse selects port A.
-.param pulse_b=5.5n rest=7n pulse_a=12.5n
-Vctrl    ctrl_src  0        pwl(0 0 {pulse_b} 0 {pulse_b+edge} {vctl}
-+                               {pulse_b+width} {vctl} {pulse_b+width+edge} 0
-+                               {rest} 0 {rest+edge} {vctl}
-+                               {pulse_a} {vctl} {pulse_a+edge} 0
-+                               {pulse_a+width} 0 {pulse_a+width+edge} {vctl})
+* A high pulse from CTRL low selects port B, a low pulse from CTRL high
+* port A. Each starts from its own operating point, because an idle emitter
+* node that was deselected a few ns before still creeps up and would
+* shorten the wait of its pair.
+.param select_b=1 pulse=5.5n
+.param idle={(1-select_b)*vctl} active={select_b*vctl}
+Vctrl    ctrl_src  0        pwl(0 {idle} {pulse} {idle} {pulse+edge} {active}
++                               {pulse+width} {active} {pulse+width+edge} {idle})
 Veco     eco_src   0        {economy*vctl}
 Vpd      pd_src    0        0
 
@@ -31,19 +31,28 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* fast mode
-tran 0.25p 14n 0 0.5p
-let ctrl = v(ctrl)
-let outa = v(rfa_p) - v(rfa_n)
-let outb = v(rfb_p) - v(rfb_n)
-wrdata isolated_fast.dat ctrl outa outb
-
-* economy mode
-alterparam economy = 1
-reset
-tran 0.25p 14n 0 0.5p
-let ctrl = v(ctrl)
-let outa = v(rfa_p) - v(rfa_n)
-let outb = v(rfb_p) - v(rfb_n)
-wrdata isolated_eco.dat ctrl outa outb
+foreach economy 0 1
+  alterparam economy = $economy
+  foreach select_b 1 0
+    alterparam select_b = $select_b
+    reset
+    tran 0.25p 7.5n 0 0.5p
+    let ctrl = v(ctrl)
+    let outa = v(rfa_p) - v(rfa_n)
+    let outb = v(rfb_p) - v(rfb_n)
+    if $economy = 0
+      if $select_b = 1
+        wrdata isolated_fast_b.dat ctrl outa outb
+      else
+        wrdata isolated_fast_a.dat ctrl outa outb
+      end
+    else
+      if $select_b = 1
+        wrdata isolated_eco_b.dat ctrl outa outb
+      else
+        wrdata isolated_eco_a.dat ctrl outa outb
+      end
+    end
+  end
+end
 .endc

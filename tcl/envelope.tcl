@@ -454,8 +454,19 @@ proc envelope::dip {path settle} {
 # idle level before its CTRL pulse and the envelope's peak. A pulse is two
 # CTRL edges less than 2 ns apart after at least the idle time without an
 # edge. A high pulse from idle-low selects port B, a low pulse port A.
-# Returns a list of {port width control_width}.
+# Returns a list of {port width control_width}, one for each port.
 proc envelope::wavelet_widths {waves} {
+    return [one_wavelet_a_port [scan_wavelets $waves]]
+}
+
+proc envelope::one_wavelet_a_port {result} {
+    if {[llength [lsearch -all -index 0 $result outa]] != 1 || [llength [lsearch -all -index 0 $result outb]] != 1} {
+        error "expected one isolated wavelet on each port, found [llength $result] in all"
+    }
+    return $result
+}
+
+proc envelope::scan_wavelets {waves} {
     variable settle
     variable plateau
     variable idle
@@ -494,9 +505,6 @@ proc envelope::wavelet_widths {waves} {
         lappend result [list $port [expr {$fall - $rise}] [expr {$second - $first}]]
         set previous $second
         incr k
-    }
-    if {[llength [lsearch -all -index 0 $result outa]] != 1 || [llength [lsearch -all -index 0 $result outb]] != 1} {
-        error "expected one isolated wavelet on each port, found [llength $result] in all"
     }
     return $result
 }
@@ -607,7 +615,7 @@ proc envelope::wake {reference_path wake_path band} {
 # ----------------------------------------------------------------------------
 
 proc envelope::main {arguments} {
-    set usage "usage: envelope.tcl edges FILE | steering FILE | width FILE MODE | contrast FILE | dip FILE | wake REFERENCE WAKE"
+    set usage "usage: envelope.tcl edges FILE | steering FILE | width FILE... MODE | contrast FILE | dip FILE | wake REFERENCE WAKE"
     switch -- [lindex $arguments 0] {
         edges {
             if {[llength $arguments] != 2} {
@@ -633,12 +641,16 @@ proc envelope::main {arguments} {
             }
         }
         width {
-            if {[llength $arguments] != 3 || ![regexp {^[a-z]+$} [lindex $arguments 2]]} {
+            if {[llength $arguments] < 3 || ![regexp {^[a-z]+$} [lindex $arguments end]]} {
                 error $usage
             }
-            set mode [lindex $arguments 2]
+            set mode [lindex $arguments end]
+            set found {}
+            foreach path [lrange $arguments 1 end-1] {
+                lappend found {*}[scan_wavelets [prepare $path]]
+            }
             set widths [dict create]
-            foreach wavelet [wavelet_widths [prepare [lindex $arguments 1]]] {
+            foreach wavelet [one_wavelet_a_port $found] {
                 lassign $wavelet port width control
                 set letter [string index $port end]
                 dict set widths $letter $width

@@ -275,6 +275,35 @@ if {[catch {envelope::wavelet_widths [envelope::prepare $path]} message]} {
     report isolated_one_port 0 "no error"
 }
 
+# One wavelet a record, as the isolated bench writes them: port B from a
+# CTRL-low idle (460 ps, the record above) and port A from a CTRL-high idle
+# (470 ps), read together in both orders. Two records of port B must fail.
+set path_a [file join $scratch isolated_only_a.dat]
+write_record $path_a {ctrl outa outb} \
+    {{2.5 - [control_rise $t 5.2e-9] + [control_rise $t 5.7e-9]}
+     {([logistic $t 5.5e-9 60e-12] - [logistic $t 5.97e-9 60e-12]) * $carrier_wave}
+     {(1.0 - [logistic $t 5.5e-9 60e-12] + [logistic $t 5.97e-9 60e-12]) * $carrier_wave}} 7.0e-9
+foreach name {isolated_records_ba isolated_records_ab} paths [list [list $path $path_a] [list $path_a $path]] {
+    set found {}
+    foreach record $paths {
+        lappend found {*}[envelope::scan_wavelets [envelope::prepare $record]]
+    }
+    set widths [dict create]
+    foreach wavelet [envelope::one_wavelet_a_port $found] {
+        dict set widths [lindex $wavelet 0] [lindex $wavelet 1]
+    }
+    report ${name}_port_a [expr {abs([dict get $widths outa] - 470e-12) < 2e-12}] \
+        "read [format %.2f [expr {[dict get $widths outa] * 1e12}]] ps"
+    report ${name}_port_b [expr {abs([dict get $widths outb] - 460e-12) < 2e-12}] \
+        "read [format %.2f [expr {[dict get $widths outb] * 1e12}]] ps"
+}
+set found [concat [envelope::scan_wavelets [envelope::prepare $path]] [envelope::scan_wavelets [envelope::prepare $path]]]
+if {[catch {envelope::one_wavelet_a_port $found} message]} {
+    report isolated_records_bb [string match "*one isolated wavelet on each port*" $message] "message: $message"
+} else {
+    report isolated_records_bb 0 "no error"
+}
+
 # ----------------------------------------------------------------------------
 # Contrast and wake-up
 # ----------------------------------------------------------------------------
