@@ -11,7 +11,7 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist test signoff sim clean
+.PHONY: all netlist test signoff sim crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -45,6 +45,11 @@ signoff: netlist
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Outside CI: the shortest bench of each block at the corner crossings,
+# written to doc/crossings.rst, failures too.
+crossings: netlist
+	tclsh tcl/crossings.tcl sparam rise_fast supply bias
 
 clean:
 	rm -rf build
