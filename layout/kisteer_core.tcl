@@ -1,0 +1,340 @@
+# ============================================================================
+# kisteer_core.tcl         Layout of cb_pairs and steer_quad
+# ============================================================================
+
+# Drawn in microns about the differential axis (x = 0). Each cell is built
+# from one quadrant in local coordinates (u outward from the axis, v away
+# from the cell's horizontal centre line) and mirrored into the other three.
+
+set out build/layout
+
+suspendall
+tech unlock *
+set savedunits [units]
+units microns
+drc off
+
+gds readonly true
+gds rescale false
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# ----------------------------------------------------------------------------
+# Quadrant helpers
+# ----------------------------------------------------------------------------
+
+set side 1
+set half 1
+
+proc quadrant {x y} {
+    global side half
+    set side $x
+    set half $y
+}
+
+proc place {u1 v1 u2 v2} {
+    global side half
+    set xs [lsort -real [list [expr {$side * $u1}] [expr {$side * $u2}]]]
+    set ys [lsort -real [list [expr {$half * $v1}] [expr {$half * $v2}]]]
+    box values [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]
+}
+
+proc rect {layer u1 v1 u2 v2} {
+    place $u1 $v1 $u2 $v2
+    paint $layer
+}
+
+proc pin {name layer u1 v1 u2 v2} {
+    place $u1 $v1 $u2 $v2
+    label $name c $layer
+    port make
+}
+
+# Stack from metal2 up to TopMetal1, centred on (u, v)
+proc stack {u v {top 6}} {
+    set layers {via2 via3 via4 via5}
+    set metals {m3 m4 m5 m6}
+    for {set level 0} {$level < $top - 2} {incr level} {
+        rect [lindex $layers $level] [expr {$u - 0.5}] [expr {$v - 0.5}] [expr {$u + 0.5}] [expr {$v + 0.5}]
+        rect [lindex $metals $level] [expr {$u - 0.6}] [expr {$v - 0.6}] [expr {$u + 0.6}] [expr {$v + 0.6}]
+    }
+    if {$top == 6} {
+        rect m6 [expr {$u - 0.82}] [expr {$v - 0.82}] [expr {$u + 0.82}] [expr {$v + 0.82}]
+    }
+}
+
+# Kit npn13G2 (one emitter) with its origin at (u, v)
+proc npn {u v} {
+    global side half
+    set orient [dict get {"1 1" 0 "-1 1" h "1 -1" v "-1 -1" 180} "$side $half"]
+    getcell npn13G2 $orient child 0 0 parent [expr {$side * $u}]um [expr {$half * $v}]um
+}
+
+# gencell puts a device's lower left corner at the box, so centre it by its size
+proc device {generator name width height u v args} {
+    global side half
+    box position [expr {$side * $u - $width / 2.0}]um [expr {$half * $v - $height / 2.0}]um
+    magic::gencell sg13g2::$generator $name {*}$args
+}
+
+# ============================================================================
+# cb_pairs: pair A above the centre line, pair B below
+# ============================================================================
+
+load cb_pairs -silent
+
+# npn13G2 row, four kit devices of one emitter for Nx = 4
+set pitch      6.7
+set row_start  5.5
+set row_v      25.5
+set row_end    [expr {$row_start + 3 * $pitch}]
+
+# Cp, 12.9 um square, and the base bypass, 20 um square (0.62 pF)
+set cp_size    12.9
+set cp_u       18.65
+set cp_v       8.05
+set bypass     20.0
+set bypass_v   11.6
+
+# RL, rppd 4 um by 2.82 um, centred over its row
+set rl_u       [expr {($row_start + $row_end) / 2.0}]
+set rl_v       [expr {$row_v + 7.0}]
+set vcc_v      [expr {$rl_v + 3.4}]
+set strap_u    33.0
+
+foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
+    quadrant $x $y
+    set polarity [expr {$x < 0 ? "P" : "N"}]
+
+    # transistors
+    for {set k 0} {$k < 4} {incr k} {
+        set u [expr {$row_start + $k * $pitch}]
+        npn $u $row_v
+        rect via1 [expr {$u - 0.8}] [expr {$row_v + 1.01}] [expr {$u + 0.8}] [expr {$row_v + 1.25}]
+        rect via1 [expr {$u - 0.8}] [expr {$row_v - 1.26}] [expr {$u + 0.8}] [expr {$row_v - 1.02}]
+        stack $u $row_v
+    }
+
+    # emitter, collector and base bars
+    rect m2 [expr {$row_start - 0.925}] [expr {$row_v - 0.77}] [expr {$row_end + 0.925}] [expr {$row_v + 0.785}]
+    rect m2 [expr {$row_start - 0.925}] [expr {$row_v + 1.01}] [expr {$row_end + 0.925}] [expr {$row_v + 2.2}]
+    rect m2 0 [expr {$row_v - 2.2}] [expr {$row_end + 0.975}] [expr {$row_v - 1.02}]
+
+    # emitter plate on TopMetal1, from Cp up over the row
+    set plate [expr {$cp_size / 2.0 - 0.2}]
+    rect m6 [expr {$cp_u - $plate}] [expr {$cp_v + $plate - 1.0}] [expr {$cp_u + $plate}] [expr {$row_v + 1.0}]
+    rect m6 [expr {$row_start - 0.82}] [expr {$row_v - 1.0}] [expr {$row_end + 0.82}] [expr {$row_v + 1.0}]
+
+    # Cp, top plate on the emitter
+    device cap_cmim C$pair$polarity [expr {$cp_size + 1.2}] [expr {$cp_size + 1.2}] $cp_u $cp_v w $cp_size l $cp_size
+
+    # input plate bridge to the other pair's Cp
+    set bottom [expr {$cp_size / 2.0 + 0.6}]
+    rect m5 [expr {$cp_u - $bottom}] 0 [expr {$cp_u + $bottom}] [expr {$cp_v - $bottom + 0.1}]
+
+    # RL, collector below and VCC above
+    device rppd R$pair$polarity 4.0 3.68 $rl_u $rl_v w 4 l 2.82 bar 0 guard 0
+    rect m2 [expr {$rl_u - 1.9}] [expr {$row_v + 2.2}] [expr {$rl_u + 1.9}] [expr {$rl_v - 1.5}]
+    rect m2 [expr {$rl_u - 1.9}] [expr {$rl_v + 1.5}] [expr {$rl_u + 1.9}] [expr {$vcc_v + 0.5}]
+    rect via2 [expr {$rl_u - 1.5}] [expr {$vcc_v - 0.4}] [expr {$rl_u + 1.5}] [expr {$vcc_v + 0.4}]
+    rect m3 0 [expr {$vcc_v - 1.0}] [expr {$strap_u + 2.0}] [expr {$vcc_v + 1.0}]
+    rect m3 $strap_u 0 [expr {$strap_u + 2.0}] [expr {$vcc_v + 1.0}]
+
+    # ports of this quadrant
+    pin E$pair\_$polarity m6 [expr {$cp_u - 1.0}] [expr {$row_v - 3.0}] [expr {$cp_u + 1.0}] [expr {$row_v - 2.0}]
+    pin C$pair\_$polarity m2 [expr {$rl_u - 0.5}] [expr {$row_v + 1.4}] [expr {$rl_u + 0.5}] [expr {$row_v + 1.8}]
+    pin IN_$polarity m5 [expr {$cp_u - 1.0}] 0 [expr {$cp_u + 1.0}] 0.5
+}
+
+# base bypass of each pair, bottom plate on GND
+foreach {y pair} {1 A -1 B} {
+    quadrant 1 $y
+    device cap_cmim CBYP$pair [expr {$bypass + 1.2}] [expr {$bypass + 1.2}] 0 $bypass_v w $bypass l $bypass
+    stack 0 [expr {$row_v - 1.61}]
+    rect m6 -0.82 [expr {$bypass_v + $bypass / 2.0 - 1.0}] 0.82 [expr {$row_v - 1.61}]
+}
+
+# VB across the centre line, GND plate bridge and substrate tie
+quadrant 1 1
+rect m6 -0.82 -3.0 0.82 3.0
+rect m5 -10.6 -1.5 10.6 1.5
+rect psc -0.5 -0.5 0.5 0.5
+rect via1 -0.5 -0.5 0.5 0.5
+rect via2 -0.5 -0.5 0.5 0.5
+rect via3 -0.5 -0.5 0.5 0.5
+rect via4 -0.5 -0.5 0.5 0.5
+rect m3 -0.6 -0.6 0.6 0.6
+rect m4 -0.6 -0.6 0.6 0.6
+
+pin VB   m6 -0.8 2.0 0.8 2.8
+pin GND  m5 -9.0 -1.2 -7.0 1.2
+pin VCC  m3 10.0 [expr {$vcc_v - 0.8}] 12.0 [expr {$vcc_v + 0.8}]
+
+select top cell
+select clear
+gds write $out/cb_pairs.gds
+
+# ============================================================================
+# steer_quad: quad rows above, tail mirror and its switches below
+# ============================================================================
+
+load steer_quad -silent
+
+# sg13_hv_nmos unit, 4 fingers of 6 um, centred on (u, v): drains at the
+# outer and middle columns, sources between them, gate contacts on one end
+set unit_pitch 4.4
+set columns    {-1.66 -0.83 0 0.83 1.66}
+set drains     {-1.66 0 1.66}
+set sources    {-0.83 0.83}
+
+proc unit {name u v gate} {
+    global side
+    set count [incr ::units]
+    box position [expr {$side * $u - 1.81}]um [expr {$v - 3.275}]um
+    if {$gate eq "top"} {
+        magic::gencell sg13g2::sg13_hv_nmos $name$count w 6 l 0.45 nf 4 topc 1 botc 0 viagate 0
+    } else {
+        magic::gencell sg13g2::sg13_hv_nmos $name$count w 6 l 0.45 nf 4 topc 0 botc 1 viagate 0
+    }
+}
+set units 0
+
+# Strap chosen columns of a unit at height v on metal3
+proc strap {u v columns} {
+    foreach column $columns {
+        rect via2 [expr {$u + $column - 0.1}] [expr {$v - 0.2}] [expr {$u + $column + 0.1}] [expr {$v + 0.2}]
+    }
+    rect m3 [expr {$u + [lindex $columns 0] - 0.15}] [expr {$v - 0.3}] [expr {$u + [lindex $columns end] + 0.15}] [expr {$v + 0.3}]
+}
+
+# Metal4 riser at u from v1 to v2, with a via3 at each end
+proc riser {u v1 v2} {
+    rect m4 [expr {$u - 0.2}] [expr {min($v1, $v2) - 0.3}] [expr {$u + 0.2}] [expr {max($v1, $v2) + 0.3}]
+    foreach v [list $v1 $v2] {
+        rect via3 [expr {$u - 0.1}] [expr {$v - 0.1}] [expr {$u + 0.1}] [expr {$v + 0.1}]
+    }
+}
+
+# Rows, buses and rails, bottom to top
+set ground_v   -16.5
+set switch_v   -11.5
+set mirror_v   0.0
+set source_v   {SNF -4.1 SNB -5.1 SPF -6.1 SPB -7.1}
+set tail_v     {TAIL_P 4.6 TAIL_N 6.0}
+set quad_b_v   11.2
+set quad_a_v   20.2
+set drop_u     41.0
+
+# mirror units from the axis outward, left half; the right half swaps P and N
+set order      {NF PF NB PB NF PF NB PB}
+
+foreach x {-1 1} {
+    quadrant $x 1
+    set polarity [expr {$x < 0 ? "P" : "N"}]
+
+    # quad rows: A above B, each four kit devices
+    foreach {row v} [list A $quad_a_v B $quad_b_v] {
+        for {set k 0} {$k < 4} {incr k} {
+            set u [expr {$row_start + $k * $pitch}]
+            npn $u $v
+            rect via1 [expr {$u - 0.8}] [expr {$v + 1.01}] [expr {$u + 0.8}] [expr {$v + 1.25}]
+            rect via1 [expr {$u - 0.8}] [expr {$v - 1.26}] [expr {$u + 0.8}] [expr {$v - 1.02}]
+            rect via2 [expr {$u - 0.5}] [expr {$v - 0.5}] [expr {$u + 0.5}] [expr {$v + 0.5}]
+        }
+        rect m2 [expr {$row_start - 0.925}] [expr {$v - 0.77}] [expr {$row_end + 0.925}] [expr {$v + 0.785}]
+        rect m2 [expr {$row_start - 0.925}] [expr {$v + 1.01}] [expr {$row_end + 0.925}] [expr {$v + 2.2}]
+        rect m2 0 [expr {$v - 2.2}] [expr {$row_end + 0.975}] [expr {$v - 1.02}]
+        pin E$row\_$polarity m2 [expr {$row_start}] [expr {$v + 1.4}] [expr {$row_start + 1.0}] [expr {$v + 1.8}]
+    }
+    pin SEL_A m2 0.5 [expr {$quad_a_v - 1.9}] 1.5 [expr {$quad_a_v - 1.3}]
+    pin SEL_B m2 0.5 [expr {$quad_b_v - 1.9}] 1.5 [expr {$quad_b_v - 1.3}]
+
+    # emitters of both rows to the tail, dropped at the outer end on metal4
+    for {set k 0} {$k < 4} {incr k} {
+        set u [expr {$row_start + $k * $pitch}]
+        rect m3 [expr {$u - 0.5}] [expr {$quad_b_v - 0.5}] [expr {$u + 0.5}] [expr {$quad_a_v + 0.5}]
+    }
+    rect m3 [expr {$row_start - 0.5}] [expr {$quad_b_v - 0.5}] [expr {$drop_u + 0.3}] [expr {$quad_b_v + 0.5}]
+    riser $drop_u $quad_b_v [dict get $tail_v TAIL_$polarity]
+
+    # tail mirror units with a dummy at the end
+    for {set k 1} {$k <= 8} {incr k} {
+        set kind [lindex $order [expr {$k - 1}]]
+        if {$x > 0} {
+            set kind [string map {P N N P} [string index $kind 0]][string index $kind 1]
+        }
+        set u [expr {($k - 0.5) * $unit_pitch}]
+        unit M$kind $u $mirror_v top
+        strap $u [expr {$mirror_v + 1.6}] $drains
+        strap $u [expr {$mirror_v - 2.0}] $sources
+        riser $u [expr {$mirror_v + 1.6}] [dict get $tail_v TAIL_[string index $kind 0]]
+        riser $u [expr {$mirror_v - 2.0}] [dict get $source_v S$kind]
+    }
+    set u [expr {8.5 * $unit_pitch}]
+    unit MDUMMY $u $mirror_v top
+    strap $u [expr {$mirror_v - 2.0}] $columns
+    riser $u [expr {$mirror_v - 2.0}] $ground_v
+    rect m1 [expr {$u - 1.5}] [expr {$mirror_v + 3.02}] [expr {$u + 2.55}] [expr {$mirror_v + 3.23}]
+    rect m1 [expr {$u + 2.05}] [expr {$mirror_v + 2.825}] [expr {$u + 2.65}] [expr {$mirror_v + 3.425}]
+    rect m2 [expr {$u + 2.05}] [expr {$mirror_v + 2.825}] [expr {$u + 2.65}] [expr {$mirror_v + 3.425}]
+    rect via1 [expr {$u + 2.2}] [expr {$mirror_v + 2.975}] [expr {$u + 2.5}] [expr {$mirror_v + 3.275}]
+    rect via2 [expr {$u + 2.2}] [expr {$mirror_v + 2.975}] [expr {$u + 2.5}] [expr {$mirror_v + 3.275}]
+    rect m3 [expr {$u + 2.05}] [expr {$mirror_v + 2.825}] [expr {$u + 2.65}] [expr {$mirror_v + 3.425}]
+    riser [expr {$u + 2.35}] [expr {$mirror_v + 3.125}] $ground_v
+
+    # source switches: F next to the axis, B outside it; the drain riser is
+    # moved off the unit's centre, where the mirror unit above drops to its bus
+    foreach {k kind gate} {1 F top 2 B bottom} {
+        set u [expr {($k - 0.5) * $unit_pitch}]
+        unit MS$kind $u $switch_v $gate
+        strap $u [expr {$switch_v + 1.6}] $drains
+        strap $u [expr {$switch_v - 2.0}] $sources
+        riser [expr {$u - 1.2}] [expr {$switch_v + 1.6}] [dict get $source_v S$polarity$kind]
+        riser $u [expr {$switch_v - 2.0}] $ground_v
+    }
+}
+
+# buses across the axis
+quadrant 1 1
+set span [expr {8.0 * $unit_pitch}]
+foreach {name v} [concat $source_v $tail_v] {
+    set reach [expr {[string match TAIL* $name] ? $drop_u + 0.3 : $span}]
+    rect m3 -$reach [expr {$v - 0.3}] $reach [expr {$v + 0.3}]
+}
+rect m3 -[expr {$drop_u + 0.3}] [expr {$ground_v - 0.5}] [expr {$drop_u + 0.3}] [expr {$ground_v + 0.5}]
+
+# gate lines on metal1
+set gate_top    [expr {$mirror_v + 3.02}]
+rect m1 -[expr {$span - 0.6}] $gate_top [expr {$span - 0.6}] [expr {$gate_top + 0.21}]
+set enable_full [expr {$switch_v + 3.02}]
+rect m1 -[expr {$unit_pitch - 0.6}] $enable_full [expr {$unit_pitch - 0.6}] [expr {$enable_full + 0.21}]
+set enable_tail [expr {$switch_v - 3.23}]
+set outer       [expr {1.5 * $unit_pitch}]
+foreach x {-1 1} {
+    quadrant $x 1
+    rect m1 [expr {$outer - 1.46}] $enable_tail [expr {$outer + 1.46}] [expr {$enable_tail + 0.21}]
+    rect m1 [expr {$outer - 1.46}] [expr {$enable_tail - 0.47}] [expr {$outer - 1.03}] [expr {$enable_tail + 0.21}]
+}
+quadrant 1 1
+rect m1 -[expr {$outer - 1.03}] [expr {$enable_tail - 0.47}] [expr {$outer - 1.03}] [expr {$enable_tail - 0.26}]
+
+# substrate tie under the ground bus
+rect psd -[expr {$drop_u - 0.8}] [expr {$ground_v - 0.5}] [expr {$drop_u - 0.8}] [expr {$ground_v + 0.5}]
+rect psc -[expr {$drop_u - 1.0}] [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
+rect via1 -[expr {$drop_u - 1.0}] [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
+rect via2 -[expr {$drop_u - 1.0}] [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
+
+pin NB_TAIL m1 -1.0 $gate_top 1.0 [expr {$gate_top + 0.21}]
+pin EN_FULL m1 -1.0 $enable_full 1.0 [expr {$enable_full + 0.21}]
+pin EN_TAIL m1 -1.0 [expr {$enable_tail - 0.47}] 1.0 [expr {$enable_tail - 0.26}]
+pin GND     m3 -1.0 [expr {$ground_v - 0.4}] 1.0 [expr {$ground_v + 0.4}]
+foreach {name v} $tail_v {
+    place -1.0 [expr {$v - 0.2}] 1.0 [expr {$v + 0.2}]
+    label $name c m3
+}
+
+select top cell
+select clear
+gds write $out/steer_quad.gds
+
+units {*}$savedunits
+quit -noprompt
