@@ -114,14 +114,14 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
         stack $u $row_v
     }
 
-    # emitter, collector and base bars
-    rect m2 [expr {$row_start - 0.925}] [expr {$row_v - 0.77}] [expr {$row_end + 0.925}] [expr {$row_v + 0.785}]
+    # collector and base bars, the emitters joined on TopMetal1 only
     rect m2 [expr {$row_start - 0.925}] [expr {$row_v + 1.01}] [expr {$row_end + 0.925}] [expr {$row_v + 2.2}]
     rect m2 0 [expr {$row_v - 2.2}] [expr {$row_end + 0.975}] [expr {$row_v - 1.02}]
 
-    # emitter plate on TopMetal1, from Cp up over the row
+    # emitter strap on TopMetal1, from Cp up over the row, kept narrow
+    # where it crosses the base and collector bars
     set plate [expr {$cp_size / 2.0 - 0.2}]
-    rect m6 [expr {$cp_u - $plate}] [expr {$cp_v + $plate - 1.0}] [expr {$cp_u + $plate}] [expr {$row_v + 1.0}]
+    rect m6 [expr {$cp_u - 2.0}] [expr {$cp_v + $plate - 1.0}] [expr {$cp_u + 2.0}] [expr {$row_v + 1.0}]
     rect m6 [expr {$row_start - 0.82}] [expr {$row_v - 1.0}] [expr {$row_end + 0.82}] [expr {$row_v + 1.0}]
 
     # Cp, top plate on the emitter
@@ -240,7 +240,6 @@ foreach x {-1 1} {
             rect via1 [expr {$u - 0.8}] [expr {$v - 1.26}] [expr {$u + 0.8}] [expr {$v - 1.02}]
             rect via2 [expr {$u - 0.5}] [expr {$v - 0.5}] [expr {$u + 0.5}] [expr {$v + 0.5}]
         }
-        rect m2 [expr {$row_start - 0.925}] [expr {$v - 0.77}] [expr {$row_end + 0.925}] [expr {$v + 0.785}]
         rect m2 [expr {$row_start - 0.925}] [expr {$v + 1.01}] [expr {$row_end + 0.925}] [expr {$v + 2.2}]
         rect m2 0 [expr {$v - 2.2}] [expr {$row_end + 0.975}] [expr {$v - 1.02}]
         pin E$row\_$polarity m2 [expr {$row_start}] [expr {$v + 1.4}] [expr {$row_start + 1.0}] [expr {$v + 1.8}]
