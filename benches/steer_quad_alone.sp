@@ -7,13 +7,15 @@
 .param vdd=2.5 economy=0
 
 * ----------------------------------------------------------------------------
-* Supply and the tail gate line, one diode unit over its replica switch
+* Supply, the tail gate line over its replica switch, the reference diode
 * ----------------------------------------------------------------------------
 
 Vvcc     vcc       0        {vdd}
 Itail    vcc       nb_tail  250u
 XMDTAIL  nb_tail   nb_tail  src_tail 0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
 XMRTAIL  src_tail  vcc      0        0 sg13_hv_nmos w=6u  l=0.45u ng=1 m=1
+Iref     vcc       nb_ref   50u
+XMDREF   nb_ref    nb_ref   0        0 sg13_hv_nmos w=4.8u l=1u ng=1 m=1
 Ven_tail en_tail   0        {vdd}
 Ven_full en_full   0        {(1-economy)*vdd}
 
@@ -28,7 +30,7 @@ Vea_n    ea_n      0        {0.85*vdd-0.9}
 Veb_p    eb_p      0        {0.85*vdd-0.9}
 Veb_n    eb_n      0        {0.85*vdd-0.9}
 
-xdut sel_a sel_b ea_p ea_n eb_p eb_n nb_tail en_tail en_full 0 steer_quad
+xdut sel_a sel_b ea_p ea_n eb_p eb_n nb_tail en_tail en_full nb_ref 0 steer_quad
 
 .control
 foreach economy 0 1

@@ -85,19 +85,21 @@ load cb_pairs -silent
 # npn13G2 row, four kit devices of one emitter for Nx = 4
 set pitch      6.7
 set row_start  5.5
-set row_v      25.5
+set row_v      28.0
 set row_end    [expr {$row_start + 3 * $pitch}]
 
-# Cp, 12.9 um square, and the base bypass, 20 um square (0.62 pF)
+# Cp, 12.9 um square, and the base bypass of each pair, 23 um square
 set cp_size    12.9
-set cp_u       18.65
+set cp_u       20.15
 set cp_v       8.05
-set bypass     20.0
-set bypass_v   11.6
+set bypass     23.0
+set bypass_v   13.1
 
-# RL, rppd 4 um by 2.82 um, centred over its row
+# RL, rppd 4 um by 2.82 um, centred over its row, and the base damping
+# resistor on the axis between the rows
 set rl_u       [expr {($row_start + $row_end) / 2.0}]
 set rl_v       [expr {$row_v + 7.0}]
+set damp_v     [expr {$row_v + 5.5}]
 set vcc_v      [expr {$rl_v + 3.4}]
 set strap_u    33.0
 
@@ -139,34 +141,43 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
     rect m3 0 [expr {$vcc_v - 1.0}] [expr {$strap_u + 2.0}] [expr {$vcc_v + 1.0}]
     rect m3 $strap_u 0 [expr {$strap_u + 2.0}] [expr {$vcc_v + 1.0}]
 
+    # base bar up to the bypass plate, one stack each side of the axis
+    stack 1.2 [expr {$row_v - 1.61}]
+
+    # substrate tie under the ground plate bridge
+    rect psc 5.5 0 6.5 0.5
+    foreach via {via1 via2 via3 via4} {
+        rect $via 5.5 0 6.5 0.5
+    }
+    rect m3 5.4 0 6.6 0.6
+    rect m4 5.4 0 6.6 0.6
+
     # ports of this quadrant
     pin E$pair\_$polarity m6 [expr {$cp_u - 1.0}] [expr {$row_v - 3.0}] [expr {$cp_u + 1.0}] [expr {$row_v - 2.0}]
     pin C$pair\_$polarity m2 [expr {$rl_u - 0.5}] [expr {$row_v + 1.4}] [expr {$rl_u + 0.5}] [expr {$row_v + 1.8}]
     pin IN_$polarity m5 [expr {$cp_u - 1.0}] 0 [expr {$cp_u + 1.0}] 0.5
 }
 
-# base bypass of each pair, bottom plate on GND
+# each pair's base bypass and damping resistor, on the axis
 foreach {y pair} {1 A -1 B} {
     quadrant 1 $y
-    device cap_cmim CBYP$pair [expr {$bypass + 1.2}] [expr {$bypass + 1.2}] 0 $bypass_v w $bypass l $bypass
-    stack 0 [expr {$row_v - 1.61}]
-    rect m6 -0.82 [expr {$bypass_v + $bypass / 2.0 - 1.0}] 0.82 [expr {$row_v - 1.61}]
+    device cap_cmim CV$pair [expr {$bypass + 1.2}] [expr {$bypass + 1.2}] 0 $bypass_v w $bypass l $bypass
+    rect m6 -2.02 [expr {$bypass_v + $bypass / 2.0 - 1.5}] 2.02 [expr {$row_v - 0.79}]
+    device rppd RV$pair 5.0 1.36 0 $damp_v w 5 l 0.5 bar 0 guard 0
+    rect m2 -0.4 [expr {$row_v - 1.5}] 0.4 [expr {$damp_v - 0.4}]
+    rect via2 -0.3 [expr {$damp_v + 0.39}] 0.3 [expr {$damp_v + 0.59}]
+    rect m3 -0.35 [expr {$damp_v + 0.29}] 0.35 [expr {$damp_v + 0.69}]
+    rect via3 -0.1 [expr {$damp_v + 0.39}] 0.1 [expr {$damp_v + 0.59}]
 }
 
-# VB across the centre line, GND plate bridge and substrate tie
+# VB on metal4 along the axis, from one damping resistor to the other,
+# and the ground plate bridge
 quadrant 1 1
-rect m6 -0.82 -3.0 0.82 3.0
-rect m5 -10.6 -1.5 10.6 1.5
-rect psc -0.5 -0.5 0.5 0.5
-rect via1 -0.5 -0.5 0.5 0.5
-rect via2 -0.5 -0.5 0.5 0.5
-rect via3 -0.5 -0.5 0.5 0.5
-rect via4 -0.5 -0.5 0.5 0.5
-rect m3 -0.6 -0.6 0.6 0.6
-rect m4 -0.6 -0.6 0.6 0.6
+rect m4 -0.2 -[expr {$damp_v + 0.79}] 0.2 [expr {$damp_v + 0.79}]
+rect m5 -12.1 -1.5 12.1 1.5
 
-pin VB   m6 -0.8 2.0 0.8 2.8
-pin GND  m5 -9.0 -1.2 -7.0 1.2
+pin VB   m4 -0.2 -0.5 0.2 0.5
+pin GND  m5 -11.0 -1.2 -9.0 1.2
 pin VCC  m3 10.0 [expr {$vcc_v - 0.8}] 12.0 [expr {$vcc_v + 0.8}]
 
 select top cell
@@ -185,6 +196,18 @@ set unit_pitch 4.4
 set columns    {-1.66 -0.83 0 0.83 1.66}
 set drains     {-1.66 0 1.66}
 set sources    {-0.83 0.83}
+
+# Trickle sink, one finger 0.3 um wide and 4 um long, centred on (u, v);
+# its ends are at u -2.19 and +2.19 and its gate strap is above it
+proc trickle {name u v} {
+    set count [incr ::units]
+    box position [expr {$u - 2.34}]um [expr {$v - 0.425}]um
+    magic::gencell sg13g2::sg13_hv_nmos $name$count w 0.3 l 4 nf 1 topc 1 botc 0 viagate 0
+    foreach end {-2.19 2.19} {
+        box values [expr {$u + $end - 0.15}]um [expr {$v - 0.45}]um [expr {$u + $end + 0.15}]um [expr {$v + 0.01}]um
+        paint m1
+    }
+}
 
 proc unit {name u v gate} {
     global side
@@ -220,8 +243,9 @@ set switch_v   -11.5
 set mirror_v   0.0
 set source_v   {SNF -4.1 SNB -5.1 SPF -6.1 SPB -7.1}
 set tail_v     {TAIL_P 4.6 TAIL_N 6.0}
-set quad_b_v   11.2
-set quad_a_v   20.2
+set quad_b_v   14.0
+set quad_a_v   23.0
+set trickle_v  8.5
 set drop_u     41.0
 
 # mirror units from the axis outward, left half; the right half swaps P and N
@@ -292,6 +316,43 @@ foreach x {-1 1} {
     }
 }
 
+# power-down trickle sinks on the NB_REF line: the tail pair in the band
+# under the quad rows, SEL_B on the axis between them, SEL_A above the rows
+foreach x {-1 1} {
+    quadrant $x 1
+    set polarity [expr {$x < 0 ? "P" : "N"}]
+    set tail [dict get $tail_v TAIL_$polarity]
+    trickle MKT$polarity [expr {$x * 8.0}] $trickle_v
+    rect m2 5.66 [expr {$tail - 0.3}] 5.96 [expr {$trickle_v + 0.05}]
+    rect via2 5.71 [expr {$tail - 0.2}] 5.91 [expr {$tail + 0.2}]
+    rect m2 10.04 [expr {$trickle_v - 0.45}] 10.64 [expr {$trickle_v + 0.05}]
+    rect via2 10.24 [expr {$trickle_v - 0.3}] 10.44 [expr {$trickle_v - 0.1}]
+    rect m3 10.09 [expr {$trickle_v - 0.45}] 10.59 [expr {$trickle_v + 0.05}]
+    riser 10.34 [expr {$trickle_v - 0.2}] $ground_v
+}
+quadrant 1 1
+set top_v [expr {$quad_a_v + 5.0}]
+foreach {v bar} [list $trickle_v $quad_b_v $top_v $quad_a_v] {
+    trickle MKS 0 $v
+    rect m2 -2.34 [expr {min($v - 0.25, $bar - 1.6)}] -2.04 [expr {max($v + 0.05, $bar - 1.6)}]
+    rect m2 -0.3 [expr {$v - 0.25}] 2.34 [expr {$v + 0.05}]
+    rect via2 -0.2 [expr {$v - 0.2}] 0.2 [expr {$v}]
+    rect m3 -0.3 [expr {$v - 0.3}] 0.3 [expr {$v + 0.1}]
+    rect via3 -0.1 [expr {$v - 0.2}] 0.1 [expr {$v}]
+}
+rect m4 -0.2 [expr {$ground_v - 0.3}] 0.2 [expr {$top_v + 0.1}]
+rect via3 -0.1 [expr {$ground_v - 0.1}] 0.1 [expr {$ground_v + 0.1}]
+
+# NB_REF: metal1 across the band, metal3 up to the sink above the rows
+rect m1 -9.98 [expr {$trickle_v + 0.195}] 9.98 [expr {$trickle_v + 0.355}]
+foreach v [list $trickle_v $top_v] {
+    rect m1 -1.2 [expr {$v + 0.195}] -0.8 [expr {$v + 0.6}]
+    rect via1 -1.1 [expr {$v + 0.3}] -0.9 [expr {$v + 0.5}]
+    rect m2 -1.25 [expr {$v + 0.25}] -0.75 [expr {$v + 0.65}]
+    rect via2 -1.1 [expr {$v + 0.35}] -0.9 [expr {$v + 0.55}]
+}
+rect m3 -1.2 [expr {$trickle_v + 0.25}] -0.8 [expr {$top_v + 0.65}]
+
 # buses across the axis
 quadrant 1 1
 set span [expr {8.0 * $unit_pitch}]
@@ -326,6 +387,7 @@ pin NB_TAIL m1 -1.0 $gate_top 1.0 [expr {$gate_top + 0.21}]
 pin EN_FULL m1 -1.0 $enable_full 1.0 [expr {$enable_full + 0.21}]
 pin EN_TAIL m1 -1.0 [expr {$enable_tail - 0.47}] 1.0 [expr {$enable_tail - 0.26}]
 pin GND     m3 -1.0 [expr {$ground_v - 0.4}] 1.0 [expr {$ground_v + 0.4}]
+pin NB_REF  m1 4.0 [expr {$trickle_v + 0.195}] 5.0 [expr {$trickle_v + 0.355}]
 foreach {name v} $tail_v {
     place -1.0 [expr {$v - 0.2}] 1.0 [expr {$v + 0.2}]
     label $name c m3
