@@ -7,14 +7,17 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := cb_pairs steer_quad ctrl_driver base_bias bias_gen
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+DRAWN     := cb_pairs steer_quad
+LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist test signoff sim crossings clean
+.PHONY: all netlist layout views test signoff sim crossings clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -34,21 +37,41 @@ build/netlist/%.spice: cells/%.sch
 	@! grep -i 'not found\|error' build/netlist/$*.log || { echo "xschem reported a problem with $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Drawn core from Magic
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic leaves EXTBlock out of its GDS, so layout/extblock.py adds it.
+$(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py
+	@test -r $(MAGICRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(MAGICRC) is missing"; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kisteer_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "Magic wrote no GDS of $$cell"; exit 1; }; done
+	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; done
+
+views: doc/kisteer_core_layout.png
+
+doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
+	klayout -zz -rd cells="$(LAYOUTS)" -rd png=$@ -r layout/picture.py
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/kisteer_core.toml
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the shortest bench of each block at the corner crossings,
 # written to doc/crossings.rst, failures too.
-crossings: netlist
+crossings: netlist layout
 	tclsh tcl/crossings.tcl sparam rise_fast supply bias
 
 clean:

@@ -84,44 +84,6 @@ T {Cp of 0.25 pF (12.9 x 12.9 um) is 26 ohm at 24.125 GHz and is the series elem
 of the input match. With Rin from 23 to 37 ohm its parallel equivalent stays at 53 to 56 ohm.
 The top plate is on the emitter and the bottom plate on the input net to keep CE small.} 0 360 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 1000 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -150 0 0 {name=CWAP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1000 -180 0 1 {name=l33 lab=CA_P}
-C {lab_pin.sym} 1000 -120 0 1 {name=l34 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=CWAN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1100 -180 0 1 {name=l35 lab=CA_N}
-C {lab_pin.sym} 1100 -120 0 1 {name=l36 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1200 -150 0 0 {name=CWBP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1200 -180 0 1 {name=l37 lab=CB_P}
-C {lab_pin.sym} 1200 -120 0 1 {name=l38 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1300 -150 0 0 {name=CWBN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1300 -180 0 1 {name=l39 lab=CB_N}
-C {lab_pin.sym} 1300 -120 0 1 {name=l40 lab=GND}
-
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWEAP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l41 lab=EA_P}
-C {lab_pin.sym} 1000 30 0 1 {name=l42 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CWEAN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l43 lab=EA_N}
-C {lab_pin.sym} 1100 30 0 1 {name=l44 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWEBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l45 lab=EB_P}
-C {lab_pin.sym} 1200 30 0 1 {name=l46 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CWEBN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l47 lab=EB_N}
-C {lab_pin.sym} 1300 30 0 1 {name=l48 lab=GND}
-
-C {sg13g2_pr/cap_cpara.sym} 1000 150 0 0 {name=CWIP model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1000 120 0 1 {name=l49 lab=IN_P}
-C {lab_pin.sym} 1000 180 0 1 {name=l50 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1100 150 0 0 {name=CWIN model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1100 120 0 1 {name=l51 lab=IN_N}
-C {lab_pin.sym} 1100 180 0 1 {name=l52 lab=GND}
-
-T {Collector nets 15 fF (RL and the output feed). Emitter nets 10 fF for the CB side only,
-since steer_quad carries the quad side. Input nets 25 fF, spanning both pairs
-with the bottom plates of two Cp.} 1000 260 0 0 0.2 0.2 {}
-
 T {base bypass} 0 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=RVA w=5e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 530 0 1 {name=l53 lab=VB}

@@ -100,29 +100,6 @@ at the current density of the replica under the diode and drops the same voltage
 EN_TAIL switches the base half (B), which stays on in economy mode. EN_FULL switches
 the full half (F), which economy mode cuts at its source, so NB_TAIL never moves.} 0 200 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 1000 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -250 0 0 {name=CWEAP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -280 0 1 {name=l49 lab=EA_P}
-C {lab_pin.sym} 1000 -220 0 1 {name=l50 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1100 -250 0 0 {name=CWEAN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 -280 0 1 {name=l51 lab=EA_N}
-C {lab_pin.sym} 1100 -220 0 1 {name=l52 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1200 -250 0 0 {name=CWEBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -280 0 1 {name=l53 lab=EB_P}
-C {lab_pin.sym} 1200 -220 0 1 {name=l54 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1300 -250 0 0 {name=CWEBN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 -280 0 1 {name=l55 lab=EB_N}
-C {lab_pin.sym} 1300 -220 0 1 {name=l56 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWTP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l57 lab=TAIL_P}
-C {lab_pin.sym} 1000 30 0 1 {name=l58 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CWTN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l59 lab=TAIL_N}
-C {lab_pin.sym} 1100 30 0 1 {name=l60 lab=GND}
-
-T {Emitter nets 10 fF, with each quad collector placed at its CB emitter.
-Tail nets 20 fF, from the pair's emitters to two mirror halves.} 1000 100 0 0 0.2 0.2 {}
-
 T {power-down trickle sinks} 0 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MKSA w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l61 lab=SEL_A}
