@@ -49,17 +49,15 @@ proc pin {name layer u1 v1 u2 v2} {
     port make
 }
 
-# Stack from metal2 up to TopMetal1, centred on (u, v)
-proc stack {u v {top 6}} {
-    set layers {via2 via3 via4 via5}
-    set metals {m3 m4 m5 m6}
-    for {set level 0} {$level < $top - 2} {incr level} {
-        rect [lindex $layers $level] [expr {$u - 0.5}] [expr {$v - 0.5}] [expr {$u + 0.5}] [expr {$v + 0.5}]
-        rect [lindex $metals $level] [expr {$u - 0.6}] [expr {$v - 0.6}] [expr {$u + 0.6}] [expr {$v + 0.6}]
+# Stack from metal2 up to TopMetal1, centred on (u, v), kept small to
+# hold down its coupling to the collector and base bars
+proc stack {u v} {
+    foreach via {via2 via3 via4} metal {m3 m4 m5} {
+        rect $via [expr {$u - 0.3}] [expr {$v - 0.3}] [expr {$u + 0.3}] [expr {$v + 0.3}]
+        rect $metal [expr {$u - 0.45}] [expr {$v - 0.45}] [expr {$u + 0.45}] [expr {$v + 0.45}]
     }
-    if {$top == 6} {
-        rect m6 [expr {$u - 0.82}] [expr {$v - 0.82}] [expr {$u + 0.82}] [expr {$v + 0.82}]
-    }
+    rect via5 [expr {$u - 0.35}] [expr {$v - 0.35}] [expr {$u + 0.35}] [expr {$v + 0.35}]
+    rect m6 [expr {$u - 0.82}] [expr {$v - 0.82}] [expr {$u + 0.82}] [expr {$v + 0.82}]
 }
 
 # Kit npn13G2 (one emitter) with its origin at (u, v)
@@ -111,20 +109,23 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
     for {set k 0} {$k < 4} {incr k} {
         set u [expr {$row_start + $k * $pitch}]
         npn $u $row_v
-        rect via1 [expr {$u - 0.8}] [expr {$row_v + 1.01}] [expr {$u + 0.8}] [expr {$row_v + 1.25}]
+        rect m1 [expr {$u - 0.3}] [expr {$row_v + 1.01}] [expr {$u + 0.3}] [expr {$row_v + 3.3}]
+        rect via1 [expr {$u - 0.2}] [expr {$row_v + 2.6}] [expr {$u + 0.2}] [expr {$row_v + 3.2}]
         rect via1 [expr {$u - 0.8}] [expr {$row_v - 1.26}] [expr {$u + 0.8}] [expr {$row_v - 1.02}]
         stack $u $row_v
     }
 
-    # collector and base bars, the emitters joined on TopMetal1 only
-    rect m2 [expr {$row_start - 0.925}] [expr {$row_v + 1.01}] [expr {$row_end + 0.925}] [expr {$row_v + 2.2}]
+    # collector and base bars, the emitters joined on TopMetal1 only. The
+    # collector bar is lifted 1.3 um off the emitters on metal1 risers,
+    # because its coupling to the emitter feeds the input past the idle pair.
+    rect m2 [expr {$row_start - 0.925}] [expr {$row_v + 2.5}] [expr {$row_end + 0.925}] [expr {$row_v + 3.3}]
     rect m2 0 [expr {$row_v - 2.2}] [expr {$row_end + 0.975}] [expr {$row_v - 1.02}]
 
     # emitter strap on TopMetal1, from Cp up over the row, kept narrow
     # where it crosses the base and collector bars
     set plate [expr {$cp_size / 2.0 - 0.2}]
     rect m6 [expr {$cp_u - 2.0}] [expr {$cp_v + $plate - 1.0}] [expr {$cp_u + 2.0}] [expr {$row_v + 1.0}]
-    rect m6 [expr {$row_start - 0.82}] [expr {$row_v - 1.0}] [expr {$row_end + 0.82}] [expr {$row_v + 1.0}]
+    rect m6 [expr {$row_start - 0.82}] [expr {$row_v - 0.82}] [expr {$row_end + 0.82}] [expr {$row_v + 0.82}]
 
     # Cp, top plate on the emitter
     device cap_cmim C$pair$polarity [expr {$cp_size + 1.2}] [expr {$cp_size + 1.2}] $cp_u $cp_v w $cp_size l $cp_size
@@ -135,7 +136,7 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
 
     # RL, collector below and VCC above
     device rppd R$pair$polarity 4.0 3.68 $rl_u $rl_v w 4 l 2.82 bar 0 guard 0
-    rect m2 [expr {$rl_u - 1.9}] [expr {$row_v + 2.2}] [expr {$rl_u + 1.9}] [expr {$rl_v - 1.5}]
+    rect m2 [expr {$rl_u - 1.9}] [expr {$row_v + 2.5}] [expr {$rl_u + 1.9}] [expr {$rl_v - 1.5}]
     rect m2 [expr {$rl_u - 1.9}] [expr {$rl_v + 1.5}] [expr {$rl_u + 1.9}] [expr {$vcc_v + 0.5}]
     rect via2 [expr {$rl_u - 1.5}] [expr {$vcc_v - 0.4}] [expr {$rl_u + 1.5}] [expr {$vcc_v + 0.4}]
     rect m3 0 [expr {$vcc_v - 1.0}] [expr {$strap_u + 2.0}] [expr {$vcc_v + 1.0}]
@@ -154,7 +155,7 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
 
     # ports of this quadrant
     pin E$pair\_$polarity m6 [expr {$cp_u - 1.0}] [expr {$row_v - 3.0}] [expr {$cp_u + 1.0}] [expr {$row_v - 2.0}]
-    pin C$pair\_$polarity m2 [expr {$rl_u - 0.5}] [expr {$row_v + 1.4}] [expr {$rl_u + 0.5}] [expr {$row_v + 1.8}]
+    pin C$pair\_$polarity m2 [expr {$rl_u - 0.5}] [expr {$row_v + 2.7}] [expr {$rl_u + 0.5}] [expr {$row_v + 3.1}]
     pin IN_$polarity m5 [expr {$cp_u - 1.0}] 0 [expr {$cp_u + 1.0}] 0.5
 }
 
