@@ -113,36 +113,86 @@ for 0.6 uA, against 20 uA at 125 C in the stretch row.
 ----------------------------------------------
 
 Symptom. Every run prints "The temperature limiting function received NaN"
-once, at the first operating point, and ngspice then starts dynamic gmin
-stepping, which completes.
+once, at the first operating point. In the bias bench the plain Newton
+iteration fails in all four states, and dynamic gmin stepping then completes
+each of them. The message is printed once per ngspice process only, so later
+failures of the plain iteration stay silent.
 
-Cause. The message comes from the self-heating node of an npn13G2 (the
-thermal limiter of the VBIC model), but no single device causes it. Each of
-the ten HBTs alone with self-heating reproduces it, and with self-heating off
-in every HBT the plain Newton iteration still fails with NaN on every node,
-silently, before gmin stepping recovers. Replacing every rppd and rhigh with
-an ideal resistor does not change this. Block by block, the NaN needs
-bias_gen driving the gate lines together with the common-base pairs on a VB
-that is not an ideal source. bias_gen alone, the core with ideal gate lines,
-and the core with an ideal VB each converge directly. A shunt of 10 kohm on
-every node (a diagnostic run only) removes the message, while 1 Mohm does
-not. The likely path is the first Newton step. The VBIC model starts every
-junction at its critical voltage (about 0.87 V, near 18 mA for Nx = 4) while
-every MOS device is off at the all-zero start, so the first linear solve
-drives the emitter, tail and gate-line nodes far out of range. The PSP model
-has no step limiting, and the HBT thermal limiter is the first place that
-checks for NaN.
+Cause. The plain Newton iteration from the all-zero start diverges, and the
+npn13G2 self-heating node is the first code that checks for NaN. No single
+device causes it. The iteration was followed with a scratch Verilog-A probe
+(compiled with OpenVAF) that prints the voltage of every node at each
+evaluation of the devices, in the bias bench at tt in fast mode with CTRL
+low and with gmin and source stepping turned off. The first linear solve
+starts from the VBIC junctions at their critical voltage and every sg13_hv
+device at 0 V on all terminals, where its only conductance is subthreshold
+leakage. Two things go wrong in that solve:
 
-Fix. None yet. Solver options were tried and rejected: noopiter, source
-stepping alone, KLU and nodesets on the gate lines each leave the message at
-some corner or state. A current-limited IREF source in the bench did not
-remove it either. The operating point that gmin stepping reaches is checked
-by the bias bench at every corner (tail currents, VB, steering levels,
-NB_TAIL and the base-collector bias of the conducting devices).
+- The bench's ideal 50 uA source pushes its current into the IREF line, on
+  which every device (the reference diode, the first mirror and the four
+  trickle sinks of steer_quad) is off, so IREF lands at 5.03e7 V.
+- The CMOS nodes settle at ratios of leakage conductances. The power-down
+  inverter output of bias_gen sits at 1.98 V although PDB is at 2.13 V and
+  should make it 0 V, the three gate lines at 2.305 V and pgate at 2.387 V.
 
-Run. Scratch operating points of the whole switch at all five corners in
-power-down, fast and economy mode, with and without self-heating and with
-the blocks replaced one at a time by ideal sources.
+At that point both devices of each inverter conduct and the diodes are in
+subthreshold, and the PSP model has no step limiting, so the second solve
+overshoots to tens of kilovolts. The iteration then wanders, VB reaches
+3.6e15 V at the tenth evaluation, and at the eleventh every node other than
+the source nodes is NaN at once. The following table gives the probe
+readings of the committed bench.
+
+==========  =========  =========  =========  =========  ===========
+Evaluation  IREF       VB         pd of      NB_TAIL    dT of QSAP
+                                  bias_gen
+==========  =========  =========  =========  =========  ===========
+1           5.03e7 V   1.64 V     1.98 V     2.305 V    64 K
+2           -3.17e7 V  -2.0e4 V   -1.65e4 V  4.5e5 V    -1.48e6 K
+6           -4.28e7 V  9.05e12 V  -2319 V    1.66e4 V   380 K
+10          6.60e6 V   3.60e15 V  -1362 V    4071 V     1135 K
+11          NaN        NaN        NaN        NaN        NaN
+==========  =========  =========  =========  =========  ===========
+
+The r3_cmc warnings on the resistors at VB (voltage above vmax, which is
+9.9e9 V) come from the same evaluations. With self-heating off in every HBT
+the plain iteration still fails, but no node reaches NaN within its 100
+iterations, so the NaN itself comes from the self-heating evaluation of the
+HBTs at the diverged voltages.
+
+Clamping the bench reference to its own supply with an ideal diode keeps
+IREF at 3.2 V in the first solve, but the second solve diverges in the same
+way and the message stays. The divergence is not tied to one block either.
+The following table gives the plain iteration of the bias bench deck with
+blocks replaced by ideal sources (IREF clamped in every row but the first
+two).
+
+================================================  ========  ==============
+Circuit                                           Message   Plain Newton
+================================================  ========  ==============
+Whole switch, bench as committed                  yes       fails
+Whole switch, self-heating off                    no        fails
+Whole switch                                      yes       fails
+ctrl_driver alone, ideal gate lines               yes       fails
+Core, bias_gen and base_bias, ideal driver        yes       fails
+Core and bias_gen, ideal driver and VB            yes       fails
+Core and base_bias, ideal driver and gate lines   no        converges
+bias_gen and base_bias, ideal PDB, no core        no        converges
+================================================  ========  ==============
+
+Fix. None, and the message stays an open item. It cannot be removed in a
+single cell, because ctrl_driver alone and bias_gen with the core each
+produce it. A shunt of 10 kohm on every node (a diagnostic run only) is the
+only change found so far that removes it, while 1 Mohm does not.
+Solver options were tried and rejected: noopiter, source stepping alone,
+KLU and nodesets on the gate lines each leave the message at some corner or
+state. The operating point that gmin stepping reaches is checked by the
+bias bench at every corner (tail currents, VB, steering levels, NB_TAIL and
+the base-collector bias of the conducting devices).
+
+Run. ``signoff sim bias`` at tt, slow_cold and fast_hot (drawn core
+extracted, the other cells on the schematic) prints the message once and
+starts gmin stepping four times per corner, and every bias row is met. The Newton trace and the block table come from
+scratch decks built from the tt run of the bias bench.
 
 6. Collector-emitter voltage through every event
 ------------------------------------------------
