@@ -30,6 +30,8 @@ Rpd      pd_src    pd       50
 Itail    vcc       nb_tail  250u
 XMDTAIL  nb_tail   nb_tail  src_tail 0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
 XMRTAIL  src_tail  vcc      0        0 sg13_hv_nmos w=6u  l=0.45u ng=1 m=1
+Iref     vcc       nb_ref   50u
+XMDREF   nb_ref    nb_ref   0        0 sg13_hv_nmos w=4.8u l=1u ng=1 m=1
 Ief      vcc       nb_ef    250u
 XMDEF    nb_ef     nb_ef    src_ef   0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
 XMREF    src_ef    vcc      0        0 sg13_hv_nmos w=6u  l=0.45u ng=1 m=1
@@ -42,7 +44,7 @@ XMRLS    src_ls    vcc      0        0 sg13_hv_nmos w=6u  l=0.45u ng=1 m=1
 * ----------------------------------------------------------------------------
 
 xdriver  ctrl eco pd nb_ef nb_ls sel_a sel_b en_tail en_full pdb vcc 0 ctrl_driver
-xquad    sel_a sel_b ea_p ea_n eb_p eb_n nb_tail en_tail en_full 0 steer_quad
+xquad    sel_a sel_b ea_p ea_n eb_p eb_n nb_tail en_tail en_full nb_ref 0 steer_quad
 
 * The common-base emitters sit one VBE below VB = 0.85 VCC
 Vea_p    ea_p      0        {0.85*vdd-0.9}
