@@ -8,9 +8,12 @@
 Before design work the plan was worked through against the specification
 alone, case by case, by hand calculation from the kit's npn13G2 VBIC and
 sg13_hv PSP parameters, so each case below was an estimate until the named
-bench ran. A second pass over the plan added case S1. The following table
-gives each failing case, its severity, its fix and the test or run that now
-covers it.
+bench ran. A second pass over the plan added case S1. A reading of the first
+cut's netlists and waveforms added cases C1 to C7, the changes to the plan
+that followed were reviewed as cases P1 to P5, and the new control driver
+was reviewed once more, from the specification, the plan and the driver's own
+design notes alone, as cases D1 to D5. The following table gives each
+failing case, its severity, its fix and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -45,24 +48,25 @@ covers it.
      - Reading one peak per half carrier period moves the 10-90 time of a
        40 to 60 ps edge by -18 to +45 percent with the carrier's phase.
      - Serious
-     - Edges at four carrier phases and an envelope averaged over a sliding
-       half carrier period. The plain half-period RMS still moved a 60 ps
-       first-order edge by up to 9 percent with phase, so the envelope is
-       detected in quadrature at the carrier over the same window, and the
-       detector's own 10-90 time is taken out in root-sum-square.
-     - tests/envelope_test.tcl: 60 ps logistic and first-order edges at eight
-       phases within 5 percent, a 120 ps edge, unequal rise and fall on both
-       ports, delay, contrast, wake-up, and bad inputs.
+     - Edges at four carrier phases, and the envelope detected in
+       quadrature at the carrier, with both products averaged by three
+       half-period boxcars in cascade (a triple zero at twice the carrier).
+       The detector's own 10-90 time of 27.2 ps is taken out in
+       root-sum-square.
+     - tests/envelope_test.tcl: 40, 60 and 100 ps logistic and first-order
+       edges at eight phases within 5 percent (the first-order 40 ps edge at
+       135 and 315 degrees is a listed miss at 8 percent), unequal rise and
+       fall on both ports, delay, contrast, wake-up, and bad inputs.
    * - R4
      - Complementary steering levels from one extra inversion differ by a
        stage delay (40 to 70 ps at slow_cold), which splits the tail during
        the edge and can take both levels low.
      - Serious
-     - The levels come from an NMOS differential pair steering ILS between
-       two load resistors, so they are complementary by construction, driven
-       by chains of equal depth.
-     - skew bench (ctrl_driver loaded by steer_quad), project row
-       steering_skew of at most 10 ps at every corner; vce bench.
+     - The levels come from a differential pair steering ILS between two
+       load resistors, so they are complementary by construction. Since case
+       C1 the pair is an npn13G2 current-mode pair behind one receiver.
+     - Project row steering_skew of at most 10 ps at every corner, read
+       from SEL_A and SEL_B in the macro's own rise_fast run; vce bench.
    * - R5
      - With VB raised to VCC in power-down both emitter nodes float near
        2.15 V, and after PD exit the deselected quad device sits at 1.42 to
@@ -122,3 +126,145 @@ covers it.
        at every corner; vce bench at the rated maximum of each mode; project
        rows rise_fast_max_input, rise_eco_max_input and function_max_input
        at tt.
+   * - C1
+     - Three sg13_hv CMOS levels and an overlap latch put the CTRL-to-envelope
+       delay at 245 to 477 ps, and the two directions differed by up to
+       77 ps at slow_hot, so a 502 ps CTRL period cut wavelets of about 425
+       and 580 ps.
+     - Serious
+     - One sg13_hv receiver, its output scaled by an rppd divider into a
+       window just below VCC against a matched reference divider, then an
+       npn13G2 current-mode pair with a cascoded ILS into the followers.
+       Each isolated wavelet is measured from its own idle operating point.
+     - Project rows delay_fast (at most 250 ps, rise_fast), wavelet_width_difference
+       (at most 10 ps, both modes) and wavelet_offset_fast (a 30 ps band)
+       from the isolated bench at every corner; steering_skew from the
+       macro's own SEL_A and SEL_B.
+   * - C2
+     - The bases of both pairs reached AC ground only through the VB line.
+       With the 0.3 nH route the common-mode input reflection reached 2.3
+       near 35 GHz and the common-mode mu was -1.2.
+     - Serious
+     - A 0.8 pF cap_cmim bypass at each pair's bases inside cb_pairs, drawn
+       and extracted, fed from VB through 40 ohm of rppd a pair. The route's
+       estimated 0.3 nH is in the macro netlist.
+     - stability bench, differential and common mode of every port, 1 to
+       200 GHz, four project rows at every corner; sparam and isolation.
+   * - C3
+     - In power-down the emitter nodes, TAIL_P, TAIL_N, SEL_A and SEL_B were
+       held only by the option rshunt (TAIL_P at 1.397 V against 1.917 V
+       between 1e12 and 1e15 at slow_cold).
+     - Serious
+     - Four trickle sinks of about 1 uA in steer_quad, mirrored from the
+       IREF line, hold SEL_A, SEL_B and both tails, so the followers and the
+       quad set every emitter node. rshunt left the sign-off options.
+     - Every bench runs without rshunt; the vce and wakeup benches start from
+       the power-down operating point; supply_pd_stretch with CTRL low and
+       high.
+   * - C4
+     - The vce bench covered PD exit and one edge only.
+     - Moderate
+     - PD entry, an ECO change both ways and a 500 ps edge train added, at
+       the rated maximum input of each mode, with the driver's new pair in
+       the skew bench.
+     - vce_limit and driver_vce at 2.625 V, -40 C and 125 C, every corner.
+   * - C5
+     - No bench checked the bias that the operating point reached, and every
+       run prints that the temperature limiting function received NaN.
+     - Moderate
+     - The bias bench prints the tail current per side in each mode, VB,
+       both steering levels, NB_TAIL and the junction biases, with project
+       rows. The NaN comes from ngspice's first plain Newton iteration from
+       the all-zero start, which runs away across the whole macro before
+       gmin stepping recovers. It is not removed (open item).
+     - Eight bias rows at every corner; the Newton trace in the whole-switch
+       notes, section 5.
+   * - C6
+     - A symbol renamed in a copy of base_bias.sch left make netlist passing
+       and moved the power-down current from 2.99 to 6.67 uA. A wrong
+       PDK_ROOT gave an empty log.
+     - Serious
+     - The netlist rule fails on "IS MISSING", deletes its output and checks
+       the kit before xschem runs.
+     - tests/netlist_test.tcl in make test, with PDK_ROOT set to nokit.
+   * - C7
+     - Edge levels were read 150 to 210 ps before the next transition or in
+       the record's last 60 ps, on settling outputs, and the half-period
+       detector rippled at twice the carrier.
+     - Serious
+     - Both levels at fixed offsets from each output transition, and the
+       three-boxcar detector of case R3.
+     - tests/envelope_test.tcl, including a creeping train whose three equal
+       edges must read within 0.5 percent of each other.
+   * - P1
+     - A rail-to-rail receiver output on an HBT base gives 2.26 V VCE at
+       2.625 V and -40 C, and moves the pair's emitter node by 0.55 to 1.3 V.
+     - Serious
+     - The receiver drives only the divider window, whose top is VCC, so the
+       pair's node moves by half the window (about 0.18 V).
+     - driver_vce (skew bench) and vce_limit; steering_skew.
+   * - P2
+     - The core makes an isolated wavelet nominally short, and nothing
+       measured its width.
+     - Serious
+     - Isolated bench printing the 50 percent width of each port and mode
+       and its offset from the CTRL width.
+     - wavelet_width_difference and wavelet_offset_fast at every corner.
+   * - P3
+     - Rail clamps in power-down give about 1.9 V quad VCE, or 24 to 34 uA
+       at 125 C.
+     - Serious
+     - Trickle sinks instead of clamps (case C3).
+     - vce bench from the power-down operating point; supply bench.
+   * - P4
+     - A larger tail for a stronger source forward-biases the CB
+       base-collector junction (0.54 V at 4 mA and 2.375 V).
+     - Moderate
+     - The tail stays at 2 mA a side with the rated input of case S1. A
+       larger tail needs RL scaled as 1/IT and new matches.
+     - bias_cb_vbc at every corner; compression rows.
+   * - P5
+     - A bypass of 0.1 to 0.3 pF resonates with a 0.3 nH route at 17 to
+       29 GHz.
+     - Moderate
+     - 0.8 pF a pair, so the resonance lies near 10 GHz, with the route
+       damped by the two 40 ohm resistors in parallel.
+     - stability bench at every corner.
+   * - D1
+     - The receiver's threshold follows VCC and its own device ratio, not
+       vctl, so the A and B widths of isolated wavelets part by about 12 ps
+       where vctl and VCC differ by 0.25 V.
+     - Moderate
+     - Receiver ratio centred so that the width difference is near zero with
+       vctl equal to VCC, which splits the spread between the corners where
+       vctl is above and below VCC.
+     - wavelet_width_difference at every corner.
+   * - D2
+     - Nothing in the driver itself orders ILS after the tail current at
+       wake-up. The order rests on the gate lines' charging.
+     - Moderate
+     - bias_gen loads NB_LS with a MOS capacitor, so NB_LS settles after
+       NB_TAIL. Measured in the driver's own runs, ILS reaches 50 and 90
+       percent after the tail at every corner and temperature tried.
+     - vce bench from the power-down operating point at every corner.
+   * - D3
+     - Nodes between two off devices in the driver (the pair's tail, the
+       sink and switch stacks, a NAND stack) move with rshunt in power-down.
+     - Minor
+     - None. Each is set by the subthreshold leakage of the devices on
+       either side and bears on no VCE or current.
+     - Power-down operating point without rshunt at every corner.
+   * - D4
+     - The driver draws 3.2 mA with CTRL low and 4.5 mA with CTRL high,
+       above the plan's 3.0 mA, because the window divider conducts only with
+       the receiver output low.
+     - Minor
+     - Plan figures superseded by the supply bench.
+     - supply bench, fast mode at tt with CTRL low (supply_fast); the CTRL
+       high figure comes from the driver's own runs.
+   * - D5
+     - The window was stated as 0.36 V at every corner. It runs from 0.32 to
+       0.40 V.
+     - Minor
+     - Control driver notes corrected.
+     - Reading only.
