@@ -43,6 +43,7 @@ Vpd      pd_src    0        pwl(0 {vctl} 1n {vctl} {1n+edge} 0 31.5n 0 {31.5n+ed
 save vcc xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.sel_a xdut.sel_b
 + xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.eb_p xdut.xcore.eb_n
 + xdut.xcore.xquad.tail_p xdut.xcore.xquad.tail_n
++ xdut.xdriver.load_a xdut.xdriver.load_b xdut.xdriver.tail
 
 foreach economy 0 1
   foreach select_b 0 1
@@ -97,6 +98,13 @@ foreach economy 0 1
       let vce_follower_v = next
     end
 
+    * current-mode pair of the driver
+    let vce_pair_v = vecmax(v(xdut.xdriver.load_a) - v(xdut.xdriver.tail))
+    let next = vecmax(v(xdut.xdriver.load_b) - v(xdut.xdriver.tail))
+    if next > vce_pair_v
+      let vce_pair_v = next
+    end
+
     let vce_max_v = vce_cb_v
     if vce_quad_v > vce_max_v
       let vce_max_v = vce_quad_v
@@ -104,9 +112,13 @@ foreach economy 0 1
     if vce_follower_v > vce_max_v
       let vce_max_v = vce_follower_v
     end
+    if vce_pair_v > vce_max_v
+      let vce_max_v = vce_pair_v
+    end
     print vce_cb_v
     print vce_quad_v
     print vce_follower_v
+    print vce_pair_v
     print vce_max_v
   end
 end

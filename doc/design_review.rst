@@ -235,10 +235,12 @@ failing case, its severity, its fix and the test or run that now covers it.
        vctl, so the A and B widths of isolated wavelets part by about 12 ps
        where vctl and VCC differ by 0.25 V.
      - Moderate
-     - Receiver ratio centred so that the width difference is near zero with
-       vctl equal to VCC, which splits the spread between the corners where
-       vctl is above and below VCC.
-     - wavelet_width_difference at every corner.
+     - Receiver ratio centred between the corners where vctl is above and
+       below VCC, the best of three ratios run. The difference stays at up
+       to 11.0 ps at slow_cold and fast_hot, unmet and listed, because the
+       spread between those corners is 22 ps.
+     - wavelet_width_difference at every corner, with its three attempts in
+       the control driver notes, section 4.6.
    * - D2
      - Nothing in the driver itself orders ILS after the tail current at
        wake-up. The order rests on the gate lines' charging.

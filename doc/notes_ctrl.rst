@@ -27,9 +27,9 @@ VCC, so QB carries ILS, load_a stays at VCC and port A is selected.
 
 The two levels are complementary by construction, because the load
 currents always add up to ILS, and the pair never lets both levels fall
-together. The window is 0.36 V wide at every corner (VCC / 6 less a sixth
-of the receiver's low level), which switches the pair fully with margin at
-125 C. Its top is VCC, so neither base of the pair rises above VCC, and the
+together. The window is 0.32 to 0.40 V wide over the corners (VCC / 6 less a
+sixth of the receiver's low level), 0.36 V at tt, which switches the pair
+fully with margin at 125 C. Its top is VCC, so neither base of the pair rises above VCC, and the
 off device of the pair sees at most VBE plus half the window. The shared
 emitter node (tail) follows the higher base and moves by half the window on
 each edge. Any capacitance on that node turns the move into a common-mode
@@ -56,9 +56,9 @@ minimum length of its type (0.45 um NMOS, 0.4 um PMOS).
 ===========================  ======================  ========================================================
 Devices                      Size                    Reason
 ===========================  ======================  ========================================================
-MP0, MN0 (receiver)          4.5u ng=2, 10.5u        21 to 40 fF at CTRL, ratio balances the directions at tt
+MP0, MN0 (receiver)          5.2u ng=2, 10.5u        21 to 40 fF at CTRL, ratio centres the A and B widths over the corners
 MN0S (receiver source)       40u ng=8, on PDB        cuts the window current, low fixed resistance
-RW0 to RW5 (window)          rppd 2u by 1.8u         267 ohm units, window of 0.36 V behind 222 ohm
+RW0 to RW5 (window)          rppd 2u by 1.8u         267 ohm units, window of 0.32 to 0.40 V behind 222 ohm
 RR0 to RR11 (reference)      rppd 1u by 7.5u         2 kohm units, 1.8 kohm Thevenin
 MRN, MRS (replicas)          0.7u, 2.7u              MN0 and MN0S at 1/15, reference at half swing
 QA, QB (pair)                npn13G2 Nx=1            1 mA, smallest emitter, least capacitance on tail
@@ -248,27 +248,46 @@ the two directions differed by up to 48 ps at slow_hot, because every
 sg13_hv stage costs about 100 ps there and the latch is not symmetric in
 time. That chain is replaced by the design of section 1.
 
+4.6 Isolated wavelets of A and B part by 11 to 12 ps at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom. The isolated bench on the drawn core gives a width difference of
+2.8 ps at tt, but 12.2 ps at slow_cold (A shorter) and 9.6 ps at fast_hot
+(A longer), against the project row of 10 ps.
+
+Cause. The A width less the B width is twice the CTRL-rising delay less the
+CTRL-falling delay. The receiver switches at a fixed fraction of VCC, while
+CTRL crosses its own midpoint at half the control level, which is 0.25 V
+away from VCC at the slow and fast corners and of opposite sign between
+them. Temperature adds 5 to 8 ps towards positive at 125 C. The spread from
+slow_cold to fast_hot is 22 ps, so no centring brings both within 10 ps.
+
+Fix. None that holds at every corner without the control level on chip. Three
+receiver ratios were run on the isolated bench, each at tt, slow_cold and
+fast_hot (fast_cold and slow_hot for the first), and the one with the lowest
+worst case is kept. The following table lists them.
+
+==================  =========  ==========  ==========  ===========
+MP0                 tt         slow_cold   fast_hot    worst
+==================  =========  ==========  ==========  ===========
+4.5u ng=2           -2.8 ps    -12.2 ps    +9.6 ps     12.2 ps
+6.5u ng=2           +1.1 ps    -8.6 ps     +13.3 ps    13.3 ps
+5.2u ng=2 (kept)    -1.5 ps    -10.8 ps    +11.0 ps    11.0 ps
+==================  =========  ==========  ==========  ===========
+
+Run. signoff sim of the isolated bench on the drawn core, fast and economy
+mode, the worst of the two given. The row stays unmet with 11.0 ps and is
+listed in signoff/pending. A receiver that tracks the control level needs
+that level as a pin or a detector of CTRL's own high level.
+
 5. Open items
 -------------
 
-CTRL rising less CTRL falling is -4.7 to 4.9 ps at the SEL crossings, and
-the train balance of the envelope delays is -4.7 to 5.8 ps, so isolated
-wavelets on ports A and B can differ by about 9 to 12 ps at slow_cold and
-fast_hot, against a budget of 10 ps. About 3 to 4 ps of that at those two
-corners follows the control level against VCC (section 4.3, and 1.6 ps at
-fast_hot with vctl equal to VCC) and comes with any single receiver on VCC.
-The isolated-wavelet bench will give the figure itself.
+Isolated wavelets of A and B differ by up to 11.0 ps at slow_cold and
+fast_hot (section 4.6).
 
-The vce bench of the macro does not probe the pair QA, QB. The driver_vce
-row covers them awake in the skew bench, and the power-down exit was
-covered by scratch runs only.
-
-In power-down the followers keep SEL_A and SEL_B one leakage VBE below VCC.
-The trickle that holds SEL_A, SEL_B and the emitter nodes in power-down
-belongs to another cell.
-
-The supply current with CTRL high is not printed by any bench, because the
-supply bench holds CTRL low.
+In power-down the followers keep SEL_A and SEL_B one leakage VBE below VCC,
+held there by the trickle sinks in steer_quad.
 
 The skew bench was run with the steer_quad schematic as the load, and with
 8 mismatch seeds at tt only. No skewed process corner (sf, fs) was run.
