@@ -9,10 +9,10 @@ Before design work the plan was worked through against the specification
 alone, case by case, by hand calculation from the kit's npn13G2 VBIC and
 sg13_hv PSP parameters, so each case below was an estimate until the named
 bench ran. A second pass over the plan added case S1. A reading of the first
-cut's netlists and waveforms added cases C1 to C7, the changes to the plan
-that followed were reviewed as cases P1 to P5, and the new control driver
-was reviewed once more, from the specification, the plan and the driver's own
-design notes alone, as cases D1 to D5. The following table gives each
+cut's netlists and waveforms added cases C1 to C7, a pass over the changes to
+the plan that followed added cases P1 to P5, and the new control driver was
+worked through once more, from the specification, the plan and the driver's
+own design notes alone, for cases D1 to D5. The following table gives each
 failing case, its severity, its fix and the test or run that now covers it.
 
 .. list-table::
