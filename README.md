@@ -9,25 +9,31 @@ Two differential common-base pairs share the input through coupling capacitors C
 ```
  RFIN_P/N --[shunt L]--+--Cp--> emitters EA, pair A --> collectors, RL to VCC --[C, L, DC block]--> RFA_P/N
                        +--Cp--> emitters EB, pair B --> collectors, RL to VCC --[C, L, DC block]--> RFB_P/N
-                                      ^        ^    bases of both pairs at VB
+                                      ^        ^    bases of each pair on a 0.8 pF bypass, 40 ohm from VB
                   steering quad ------+--------+    <-- SEL_A, SEL_B
                   tail mirror, two halves a side, cut at the source by EN_TAIL and EN_FULL
- CTRL --> receiver, split, overlap latch --> NMOS level-shift pair (1 mA into 250 ohm) --> followers --> SEL_A, SEL_B
+ CTRL --> receiver --> rppd window below VCC against a matched reference --> npn13G2 pair (1 mA into 269 ohm)
+      --> followers --> SEL_A, SEL_B
  ECO, PD --> mode logic --> EN_TAIL, EN_FULL, PDB
- IREF (50 uA) --> bias_gen --> NB_TAIL, NB_EF, NB_LS            PDB --> base_bias --> VB = 0.85 VCC
+ IREF (50 uA) --> bias_gen --> NB_TAIL, NB_EF, NB_LS; 1 uA trickle sinks on SEL_A, SEL_B, TAIL_P, TAIL_N
+ PDB --> base_bias --> VB = 0.85 VCC, through an estimated 0.3 nH route to the core
 ```
 
-The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. In power-down a keeper divider holds VB at 0.85 VCC, so no emitter node is stranded near VCC at wake-up, and the level-shift current comes up after the tail current.
+The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the CTRL-to-envelope delay stays under 100 ps in fast mode. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device, and the level-shift current comes up after the tail current.
 
-The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice joins cb_pairs and steer_quad, and spice/kisteer.spice is the macro with the lumped matching networks of spice/rf_match.spice. Each matching inductor is a project model with a Q of 12 at 24.125 GHz.
+The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice joins cb_pairs and steer_quad, and spice/kisteer.spice is the macro with the lumped matching networks of spice/rf_match.spice. Each matching inductor is a project model with a Q of 12 at 24.125 GHz. cb_pairs and steer_quad are drawn by layout/kisteer_core.tcl in Magic, and every bench runs their extracted netlists. The following table lists the cells.
 
 | Cell | Contents |
 |---|---|
-| cb_pairs | Two npn13G2 common-base pairs (Nx = 4), rppd loads of 200 ohm, cap_cmim Cp of 0.25 pF |
-| steer_quad | Four npn13G2 steering devices, sg13_hv tail mirror of four 1 mA halves with source switches |
-| ctrl_driver | sg13_hv receiver and split, NAND overlap latch, NMOS level-shift pair, npn13G2 followers with 1 mA sinks, mode logic |
+| cb_pairs | Two npn13G2 common-base pairs (Nx = 4), rppd loads of 200 ohm, cap_cmim Cp of 0.25 pF, a 0.8 pF base bypass and a 40 ohm rppd from VB for each pair; drawn, 5516 um2 |
+| steer_quad | Four npn13G2 steering devices, sg13_hv tail mirror of four 1 mA halves with source switches, four 1 uA trickle sinks; drawn, 3773 um2 |
+| ctrl_driver | sg13_hv receiver, rppd window and reference dividers, npn13G2 current-mode pair with a cascoded 1 mA sink, npn13G2 followers with 1 mA sinks, mode logic |
 | base_bias | rppd divider of 1 kohm Thevenin with switches in both legs, rhigh keeper, 7.4 pF of cap_cmim on VB |
 | bias_gen | IREF diode, first mirror to 100 uA, three 250 uA gate-line diodes, power-down pull-downs |
+
+The drawn core is symmetric about the differential axis. Its P and N halves are mirror images, each pair's bypass and damping resistor lie on the axis, and the tail mirror halves are interleaved in one row of four-finger units with a dummy at each end. doc/notes_layout.rst describes it, and the picture below is written by `make views` (layout/picture.py).
+
+![Drawn core: cb_pairs on the left, steer_quad on the right](doc/kisteer_core_layout.png)
 
 ## 2. Ports
 
@@ -41,58 +47,87 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 | CTRL | input | 0 selects port A, 1 selects port B |
 | ECO | input | 1 selects economy mode (half the tail current), 0 fast mode |
 | PD | input | 1 powers the macro down |
-| IREF | input | 50 uA reference current, sunk by the macro |
+| IREF | input | 50 uA reference current, sunk by the macro, also in power-down |
 | VCC, GND | supply | 2.375 to 2.625 V, -40 to 125 C |
 
 ## 3. Results
 
-Every figure below comes from the schematic (the five leaf cells netlisted from xschem, with estimated wire loads), from one whole `signoff run signoff/kisteer.toml` of `.ci/run` on a clean clone of this revision. No layout is drawn yet, so no figure comes from the extracted layout, and the Verilog-A model is not built, so none comes from the model. The worst value over the five corners is given, with its corner.
+Every figure below comes from the extracted core: cb_pairs and steer_quad drawn and extracted with their capacitance, with ctrl_driver, base_bias and bias_gen as schematics. Each is from `signoff sim signoff/kisteer.toml BENCH --corner C -j 1` of every bench at each of the five corners, on the netlists of this revision. signoff calls such mixed runs "met on the schematic", because three cells are not drawn. The Verilog-A model is not built, so no figure comes from the model. The worst value over the five corners is given, with its corner.
 
 | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
-| Pass gain at 24.125 GHz, fast mode | at least -1 dB | 0.91 dB | slow_hot | sparam | met on the schematic |
-| Isolation to the off port | at least 25 dB | 47.9 dB | fast_hot | isolation | met on the schematic |
-| Isolation with mismatch, 8 seeds a corner | at least 25 dB | 40.3 dB | fast_hot, sample 1 | isolation | met on the schematic |
-| Return loss, every port, state and mode, 23.5 to 24.5 GHz | at most -8 dB | -12.6 dB | fast_cold | sparam | met on the schematic |
-| Return loss goal | at most -12 dB | -12.6 dB | fast_cold | sparam | met on the schematic (stretch) |
-| mu of the selected path, 1 to 100 GHz | at least 1 | 1.006 | slow_cold | sparam | met on the schematic |
-| Fast-mode envelope rise time, 10 to 90 percent | at most 100 ps | 59.8 ps | slow_hot | rise_fast | met on the schematic |
-| Economy-mode envelope rise time | at most 250 ps | 73.8 ps | slow_hot | rise_eco | met on the schematic |
-| Wake-up to within 1 dB of the awake gain | at most 20 ns | 6.05 ns | slow_hot | wakeup | met on the schematic |
-| Fast-mode supply current | at most 18 mA | 8.40 mA | tt | supply | met on the schematic |
-| Power-down supply current at 125 C | at most 20 uA | 3.11 uA | fast_cold | supply | met on the schematic (stretch) |
-| VCE of every npn13G2 at 2.625 V, transients included | at most 1.5 V | 1.285 V | slow_cold, -40 C | vce | met on the schematic |
-| Wavelet contrast, both modes, typical | at least 20 dB | 29.3 dB | tt | wavelet | met on the schematic |
-| Wavelet contrast, both modes, every corner | at least 20 dB | 25.9 dB | slow_hot | wavelet | met on the schematic |
+| Pass gain at 24.125 GHz, fast mode | at least -1 dB | 1.26 dB | slow_hot | sparam | met |
+| Isolation to the off port | at least 25 dB | 42.6 dB | fast_hot | isolation | met |
+| Isolation with mismatch, 8 seeds a corner | at least 25 dB | 41.2 dB | fast_hot, sample 5 | isolation | met |
+| Return loss, every port, state and mode, 23.5 to 24.5 GHz | at most -8 dB | -10.9 dB | slow_hot | sparam | met |
+| Return loss goal | at most -12 dB | -10.9 dB | slow_hot | sparam | missed at slow_hot and fast_hot (stretch) |
+| mu of the selected path, 1 to 100 GHz | at least 1 | 1.0065 | slow_cold | sparam | met |
+| Fast-mode envelope rise time, 10 to 90 percent | at most 100 ps | 49.5 ps | slow_hot | rise_fast | met |
+| Economy-mode envelope rise time | at most 250 ps | 64.5 ps | slow_hot | rise_eco | met |
+| Wake-up to within 1 dB of the awake gain | at most 20 ns | 6.16 ns | slow_hot | wakeup | met |
+| Fast-mode supply current | at most 18 mA | 9.81 mA, CTRL high | tt | supply | met |
+| Power-down supply current at 125 C | at most 20 uA | 5.24 uA | fast_hot | supply | met (stretch) |
+| VCE of every npn13G2 at 2.625 V, transients included | at most 1.5 V | 1.291 V | slow_cold, -40 C | vce | met |
+| Wavelet contrast, both modes, typical | at least 20 dB | 30.6 dB | tt | wavelet | met |
+| Wavelet contrast, both modes, every corner | at least 20 dB | 28.0 dB | slow_hot | wavelet | met |
 | Model rise time against the extracted transistors | at most 20 % | none | | model | not built, listed in signoff/pending |
 
-The project adds rows of its own for the design-review findings and the rated input level. The table below gives them from the same run.
+The project adds rows of its own for the design-review findings, the rated input level and the operating point. The table below gives them from the same runs.
 
 | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
-| Skew between the SEL_A and SEL_B crossings | at most 10 ps | 4.6 ps | slow_cold | skew | met on the schematic |
-| Input 1 dB compression, fast mode | at least -10 dBm | -8.6 dBm | fast_cold | compression | met on the schematic |
-| Input 1 dB compression, economy mode | at least -14 dBm | -13.4 dBm | fast_cold | compression | met on the schematic |
-| Fast-mode rise time at -10 dBm input | at most 100 ps | 43.6 ps | tt | rise_fast | met on the schematic |
-| Economy-mode rise time at -14 dBm input | at most 250 ps | 56.1 ps | tt | rise_eco | met on the schematic |
-| Wavelet contrast at -14 dBm input | at least 20 dB | 30.3 dB | tt | wavelet | met on the schematic |
+| Delay from CTRL to the new envelope's 50 percent point, fast mode | at most 250 ps | 100.0 ps | slow_hot | rise_fast | met |
+| Skew between the SEL_A and SEL_B crossings in the macro | at most 10 ps | 5.4 ps | slow_hot | rise_fast | met |
+| Isolated wavelet width, port A against port B, both modes | at most 10 ps | 11.0 ps | fast_hot | isolated | missed, listed in signoff/pending |
+| Isolated fast-mode width less the CTRL width | -35 to -5 ps | -29.5 ps to -8.7 ps | slow_cold, fast_hot | isolated | met |
+| mu in differential and common mode, 1 to 200 GHz | at least 1 | 1.0006 | slow_cold | stability | met |
+| Largest port reflection, differential and common mode, 1 to 200 GHz | at most 1 | 0.99937 | slow_cold | stability | met |
+| Input 1 dB compression, fast mode | at least -10 dBm | -8.95 dBm | fast_cold | compression | met |
+| Input 1 dB compression, economy mode | at least -14 dBm | -13.69 dBm | fast_cold | compression | met |
+| Fast-mode rise time at -10 dBm input | at most 100 ps | 41.6 ps | tt | rise_fast | met |
+| Economy-mode rise time at -14 dBm input | at most 250 ps | 49.9 ps | tt | rise_eco | met |
+| Wavelet contrast at -14 dBm input | at least 20 dB | 31.5 dB | tt | wavelet | met |
+| Tail current a side, fast and economy mode | 1.7 to 2.3 mA, 0.85 to 1.15 mA | 1.88 to 2.13 mA, 0.94 to 1.07 mA | slow_cold, fast_hot | bias | met |
+| Collector current of the deselected pair | at most 20 uA | 4.2 uA | slow_hot | bias | met |
+| VB as a fraction of VCC | 0.83 to 0.87 | 0.841 to 0.850 | slow_hot, fast_cold | bias | met |
+| Steering swing | 0.2 to 0.3 V | 0.239 to 0.263 V | slow_hot, slow_cold | bias | met |
+| NB_TAIL | 0.8 to 1.15 V | 0.876 to 1.085 V | fast_cold, slow_hot | bias | met |
+| Forward VBC of the conducting quad and CB devices | at most 0.45 V, within 0.3 V | 0.390 V, -0.202 to 0.052 V | fast_hot, fast_cold | bias | met |
+| VCE of the driver's current-mode pair and followers, edges included | at most 1.5 V | 1.187 V | slow_hot, -40 C | skew | met |
 
-The same run printed the following figures, which have no limit of the specification.
+The isolated wavelets of ports A and B differ by 1.5 ps at tt but by 10.8 and 11.0 ps at slow_cold and fast_hot, because the receiver switches at a fraction of VCC while CTRL crosses half the control level, which lies 0.25 V away from VCC at those corners. Three receiver ratios were run and the best is kept (doc/notes_ctrl.rst, section 4.6). The analog configuration of the drawn cells holds one row on each cell alone, from `signoff run signoff/kisteer_core.toml`.
+
+| Figure | Limit | Run | Status |
+|---|---|---|---|
+| DRC of cb_pairs and steer_quad in the kit's deck | no error | drc | met |
+| LVS of cb_pairs and steer_quad | match | lvs | met |
+| Idle emitter-node capacitance in cb_pairs | at most 0.32 pF | cb_pairs_alone | met at every corner |
+| Tail current a side in steer_quad, fast and economy mode | 1.8 to 2.2 mA, 0.9 to 1.1 mA | steer_quad_alone | met at every corner |
+| Selected against deselected emitter current | at least 40 dB | steer_quad_alone | met at every corner |
+
+The same runs printed the following figures, which have no limit.
 
 | Figure | Range over the corners | Run |
 |---|---|---|
-| Economy-mode gain at 24.125 GHz | -1.44 dB (slow_hot) to 0.88 dB | sparam |
-| Economy-mode supply current | 6.10 to 6.69 mA | supply |
-| NB_TAIL at 90 percent after PD falls | 4.03 to 5.48 ns | wakeup |
-| Gain dip on an ECO change under CW | -0.36 dB at worst | wavelet |
-| Delay from CTRL to the new envelope's 50 percent point, fast mode | 245 ps (fast_cold) to 463 ps (slow_hot) | rise_fast |
-| Delay, economy mode | 254 ps (fast_cold) to 477 ps (slow_hot) | rise_eco |
+| Economy-mode gain at 24.125 GHz | -1.27 dB (slow_hot) to 1.00 dB | sparam |
+| Fast-mode envelope fall time, 90 to 10 percent | 30.4 to 73.7 ps (slow_hot) | rise_fast |
+| Economy-mode envelope fall time | 38.5 to 96.3 ps (slow_hot) | rise_eco |
+| Common-mode step at the output pins on each transition, fast mode | 53.8 to 77.1 mV (tt) | rise_fast |
+| Common-mode step, economy mode | 23.3 to 37.1 mV (fast_cold) | rise_eco |
+| Delay from CTRL to the new envelope's 50 percent point, economy mode | 65.5 to 133.6 ps (slow_hot) | rise_eco |
+| Isolated economy-mode width less the CTRL width | -64.9 ps (slow_cold) to -29.9 ps | isolated |
+| Fast-mode supply current, CTRL low and high | 7.97 to 10.51 mA (fast_cold, CTRL high) | supply |
+| Economy-mode supply current | 6.09 to 6.81 mA | supply |
+| Power-down supply current, CTRL low and high, every temperature | 4.52 to 5.30 uA | supply |
+| NB_TAIL at 90 percent after PD falls | 3.94 to 5.46 ns | wakeup |
+| Gain dip on an ECO change under CW | -0.35 dB at worst | wavelet |
+| Area of the drawn core (cb_pairs and steer_quad) | 9289 um2 | lvs |
 
-The delay exceeds the 250 ps that the plan budgets so that a 500 ps wavelet keeps its shape, because every sg13_hv stage of the control driver costs about 100 ps. The contrast rows are read at the centre of each output wavelet and hold. The sign-off verdict of this run is SIGNOFF OPEN, with model_rise the one failing row, and the open items are those of signoff/pending: the Verilog-A model and its bench, the drawn core with its analog configuration, and the planted faults that come with those two parts.
+The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The open items are those of signoff/pending: the Verilog-A model, its bench and its fault, the datasheet, the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
 
 ## 4. Use
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, Tcl, make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, Magic, KLayout (its Python module draws the EXTBlock layer that Magic leaves out, and the picture of the core), netgen, Tcl, make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The main job, the wavelet bench at the typical corner, runs with
 
@@ -100,22 +135,26 @@ The main job, the wavelet bench at the typical corner, runs with
 make sim BENCH=wavelet CORNER=tt
 ```
 
-and the tests of the envelope measurement with
+and the tests of the envelope measurement and of the netlist rule with
 
 ```
 make test
 ```
 
-`make signoff` runs every check, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner.
+`make layout` draws the core into build/layout, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, and `make views` rewrites the picture of the core.
 
 ## 5. Files
+
+The project is laid out as follows.
 
 | Path | Contents |
 |---|---|
 | cells/ | Leaf cells, xschem schematics |
 | spice/ | kisteer_core, the macro and its matching networks |
+| layout/ | Magic Tcl script of the drawn core, the EXTBlock step and the picture script |
 | benches/ | ngspice testbenches, one a bench, around benches/fixture.sp |
-| tcl/envelope.tcl | Envelope measurement: rise, fall, delay, contrast, ECO dip and wake-up |
-| tests/ | Tests of the measurement, their cases, and planted faults |
-| signoff/ | Sign-off configuration, the specification's locked rows and the open items |
-| doc/ | Design review and the notes on each design failure |
+| tcl/envelope.tcl | Envelope measurement: rise, fall, delay, skew, common-mode step, isolated width, contrast, ECO dip and wake-up |
+| tcl/crossings.tcl | The runs of `make crossings` |
+| tests/ | Tests of the measurement and the netlist rule, their cases, listed misses and planted faults |
+| signoff/ | Sign-off configurations of the switch (kisteer.toml) and of the drawn cells (kisteer_core.toml), the specification's locked rows, the open items, and the crossings' configuration |
+| doc/ | Design review, the notes on each block and design failure, the crossings and the picture of the core |
