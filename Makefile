@@ -46,6 +46,7 @@ layout: $(LAYOUTS)
 $(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py
 	@test -r $(MAGICRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(MAGICRC) is missing"; exit 1; }
 	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kisteer_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "Magic wrote no GDS of $$cell"; exit 1; }; done
 	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; done

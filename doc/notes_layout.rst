@@ -130,9 +130,16 @@ mirror units.
 Fix. The trickle sinks' contacts get a short Metal1 extension, and the units
 are generated with gate contacts on Metal1 only, joined by one strap.
 
-4. Planted fault
-----------------
+4. Planted faults
+-----------------
 
 tests/faults/base_strap_missing.patch starts each base bar of cb_pairs at its
 row instead of the axis, a slip that leaves the bases off the bypass and the
-damping resistor. The analog configuration lists it, and LVS catches it.
+damping resistor. tests/faults/quad_bases_crossed.patch crosses the bases of
+the N-side quad devices in the schematic of steer_quad. It was caught by the
+isolation row while the benches ran that schematic, and is now caught by LVS
+against the drawing. The analog configuration lists both, and LVS catches
+both. The circuit fault of the switch's own configuration,
+tests/faults/follower_base_copied.patch, gives the follower of SEL_B the base
+of SEL_A in ctrl_driver, and the isolation row catches it (3.0 dB at tt in a
+scratch run).
