@@ -306,3 +306,23 @@ economy-mode run 6.9 ns.
 
 Run. The wavelet bench at slow_hot (signoff sim, schematic) then read 26.0
 to 31.4 dB, and 29.4 to 34.1 dB at tt.
+
+3.8 Isolated wavelets of port A read long after a short idle
+-------------------------------------------------------------
+
+Symptom. With both isolated wavelets in one record, economy mode read port
+A 18.6 ps longer than port B at tt, while fast mode read 4.8 ps.
+
+Cause. Port B's pulse started from the operating point, but port A's came
+5.5 ns after CTRL had rested high. The idle emitter node of pair A was
+deselected at that rest and still crept up, as its pair's current fell as
+1/t, so pair A waited less for its node to fall. A pulsed radar idles for
+microseconds, which the operating point stands for.
+
+Fix. The isolated bench runs each wavelet in its own transient from its own
+idle operating point, and the width command reads both records together.
+
+Run. isolated at tt (signoff sim, extracted core, the receiver of that
+time): 2.3 ps in economy mode and 3.3 ps in fast mode. Tests
+isolated_records_ba, isolated_records_ab and isolated_records_bb read the two
+records in both orders and refuse two of one port.
