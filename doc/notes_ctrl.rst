@@ -280,6 +280,14 @@ mode, the worst of the two given. The row stays unmet with 11.0 ps and is
 listed in signoff/pending. A receiver that tracks the control level needs
 that level as a pin or a detector of CTRL's own high level.
 
+A receiver 1.5 times as strong (MN0 15.8u ng=2, MN0S 60u, replicas to
+match) narrowed the spread from slow_cold to fast_hot to 19.5 ps, but moved
+tt to -9.5 ps. With MP0 then raised to 14u ng=4 to recentre it, tt read
+-1.0 ps and slow_cold -10.0 ps, and the operating point of the isolated
+bench failed at fast_hot (timestep too small). Neither was kept, because
+the first misses at slow_cold and the second leaves no margin and does not
+converge at one corner.
+
 5. Open items
 -------------
 
