@@ -14,10 +14,10 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist layout views test signoff sim crossings clean
+.PHONY: all netlist layout model views test signoff sim crossings clean
 .DELETE_ON_ERROR:
 
-all: netlist layout
+all: netlist layout model
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -51,6 +51,20 @@ $(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "Magic wrote no GDS of $$cell"; exit 1; }; done
 	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; done
 
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+model: build/model/kisteer.osdi
+
+build/model/kisteer.osdi: model/kisteer.va
+	@mkdir -p build/model
+	openvaf -o $@ $< > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
 views: doc/kisteer_core_layout.png
 
 doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
@@ -63,16 +77,16 @@ doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist layout
+signoff: netlist layout model
 	signoff run $(CONFIG)
 	signoff run signoff/kisteer_core.toml
 
-sim: netlist layout
+sim: netlist layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the shortest bench of each block at the corner crossings,
 # written to doc/crossings.rst, failures too.
-crossings: netlist layout
+crossings: netlist layout model
 	tclsh tcl/crossings.tcl sparam rise_fast supply bias
 
 clean:

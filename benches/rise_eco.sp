@@ -5,4 +5,5 @@
 * ============================================================================
 
 .param economy=1
+.include fixture.sp
 .include edges.sp

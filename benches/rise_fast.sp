@@ -5,4 +5,5 @@
 * ============================================================================
 
 .param economy=0
+.include fixture.sp
 .include edges.sp

@@ -1,0 +1,19 @@
+* ============================================================================
+* kisteer.spice            kisteer macro as its Verilog-A model
+* ============================================================================
+
+* The deck that includes this file defines every parameter below from the
+* block runs of its own corner.
+
+.subckt kisteer RFIN_P RFIN_N RFA_P RFA_N RFB_P RFB_N CTRL ECO PD IREF VCC GND
+Nmodel RFIN_P RFIN_N RFA_P RFA_N RFB_P RFB_N CTRL ECO PD IREF VCC GND kisteer_card
+.ends kisteer
+
+.model kisteer_card kisteer_va
++ gain_fast_db   = {gain_fast_db}     gain_eco_db    = {gain_eco_db}
++ iso_fast_db    = {iso_fast_db}      iso_eco_db     = {iso_eco_db}
++ tau_delay_fast = {tau_delay_fast}   tau_delay_eco  = {tau_delay_eco}
++ tau_on_fast    = {tau_on_fast}      tau_off_fast   = {tau_off_fast}
++ tau_on_eco     = {tau_on_eco}       tau_off_eco    = {tau_off_eco}
++ tau_network    = {tau_network}
++ idd_fast       = {idd_fast}         idd_eco        = {idd_eco}

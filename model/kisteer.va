@@ -1,0 +1,154 @@
+//============================================================================
+// kisteer.va               Behavioural model of the kisteer switch
+//============================================================================
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module kisteer_va(rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, iref, vcc, gnd);
+
+inout rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, iref, vcc, gnd;
+electrical rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, iref, vcc, gnd;
+
+// delay chain, then core and output network sections of each port
+electrical delay1, delay2, delay3;
+electrical core_a, core_b, net_a, net_b;
+electrical awake;
+
+//----------------------------------------------------------------------------
+// Parameters
+//----------------------------------------------------------------------------
+
+// pass gain and isolation at 24.125 GHz, 100 ohm differential
+(*units="dB", desc="pass gain, fast mode"*)              parameter real gain_fast_db  = -0.5    from (-40:20);
+(*units="dB", desc="pass gain, economy mode"*)           parameter real gain_eco_db   = -1.0    from (-40:20);
+(*units="dB", desc="isolation to the off port, fast"*)   parameter real iso_fast_db   = 40      from [0:200);
+(*units="dB", desc="isolation to the off port, economy"*) parameter real iso_eco_db   = 40      from [0:200);
+
+// control path
+(*units="",   desc="receiver threshold over VCC"*)       parameter real vth_ratio     = 0.5     from (0:1);
+(*units="V",  desc="receiver transition width"*)         parameter real vth_width     = 0.02    from (0:inf);
+(*units="F",  desc="capacitance of each control input"*) parameter real c_control     = 30e-15  from [0:inf);
+(*units="s",  desc="delay section, fast mode"*)          parameter real tau_delay_fast = 20e-12 from (0:inf);
+(*units="s",  desc="delay section, economy mode"*)       parameter real tau_delay_eco  = 30e-12 from (0:inf);
+
+// core switching, each port
+(*units="s",  desc="core turn-on, fast mode"*)           parameter real tau_on_fast   = 12e-12  from (0:inf);
+(*units="s",  desc="core turn-off, fast mode"*)          parameter real tau_off_fast  = 15e-12  from (0:inf);
+(*units="s",  desc="core turn-on, economy mode"*)        parameter real tau_on_eco    = 25e-12  from (0:inf);
+(*units="s",  desc="core turn-off, economy mode"*)       parameter real tau_off_eco   = 30e-12  from (0:inf);
+
+// output matching network, from its half bandwidth
+(*units="s",  desc="output network envelope section"*)   parameter real tau_network   = 10e-12  from (0:inf);
+
+// power-down
+(*units="s",  desc="wake-up from power-down"*)           parameter real tau_wake      = 1.5e-9  from (0:inf);
+(*units="s",  desc="entry into power-down"*)             parameter real tau_sleep     = 100e-12 from (0:inf);
+
+// supply and ports
+(*units="A",  desc="supply current, fast mode"*)         parameter real idd_fast      = 9e-3    from [0:inf);
+(*units="A",  desc="supply current, economy mode"*)      parameter real idd_eco       = 6e-3    from [0:inf);
+(*units="A",  desc="supply current, power-down"*)        parameter real idd_pd        = 5e-6    from [0:inf);
+(*units="Ohm",desc="RF port resistance per pin"*)        parameter real r_port        = 50      from (0:inf);
+(*units="Ohm",desc="IREF input resistance"*)             parameter real r_ref         = 20e3    from (0:inf);
+
+// numerical scale of the state nodes
+`define SCALE 1e-12
+`define SHARP 0.02
+
+analog begin : model
+
+    real threshold, select_b, economy, down;
+    real tau_delay, tau_on, tau_off, gain, leak;
+    real chosen, tau_a, tau_b;
+    real vin, out_a, out_b;
+
+    //------------------------------------------------------------------------
+    // Control inputs
+    //------------------------------------------------------------------------
+
+    threshold = vth_ratio * V(vcc, gnd);
+    select_b  = 0.5 * (1 + tanh((V(ctrl, gnd) - threshold) / vth_width));
+    economy   = 0.5 * (1 + tanh((V(eco, gnd)  - threshold) / vth_width));
+    down      = 0.5 * (1 + tanh((V(pd, gnd)   - threshold) / vth_width));
+
+    I(ctrl, gnd) <+ ddt(c_control * V(ctrl, gnd));  // input capacitance
+    I(eco, gnd)  <+ ddt(c_control * V(eco, gnd));
+    I(pd, gnd)   <+ ddt(c_control * V(pd, gnd));
+
+    tau_delay = tau_delay_fast + economy * (tau_delay_eco - tau_delay_fast);
+    tau_on    = tau_on_fast    + economy * (tau_on_eco    - tau_on_fast);
+    tau_off   = tau_off_fast   + economy * (tau_off_eco   - tau_off_fast);
+    gain      = pow(10, (gain_fast_db + economy * (gain_eco_db - gain_fast_db)) / 20);
+    leak      = pow(10, -(iso_fast_db + economy * (iso_eco_db - iso_fast_db)) / 20);
+
+    //------------------------------------------------------------------------
+    // Control delay
+    //------------------------------------------------------------------------
+
+    // Three equal sections, then a smooth threshold at half the swing, so
+    // the chain delays the selection without slowing its edge.
+    I(delay1) <+ `SCALE * ddt(V(delay1));
+    I(delay1) <+ `SCALE * (V(delay1) - select_b) / tau_delay;
+    I(delay2) <+ `SCALE * ddt(V(delay2));
+    I(delay2) <+ `SCALE * (V(delay2) - V(delay1)) / tau_delay;
+    I(delay3) <+ `SCALE * ddt(V(delay3));
+    I(delay3) <+ `SCALE * (V(delay3) - V(delay2)) / tau_delay;
+
+    chosen = 0.5 * (1 + tanh((V(delay3) - 0.5) / `SHARP));
+
+    //------------------------------------------------------------------------
+    // Core sections
+    //------------------------------------------------------------------------
+
+    // Turn-on and turn-off time constants differ, blended by the sign of
+    // the step so that the section stays smooth.
+    tau_a = tau_off + (tau_on - tau_off) * 0.5 * (1 + tanh(((1 - chosen) - V(core_a)) / `SHARP));
+    tau_b = tau_off + (tau_on - tau_off) * 0.5 * (1 + tanh((chosen - V(core_b)) / `SHARP));
+
+    I(core_a) <+ `SCALE * ddt(V(core_a));
+    I(core_a) <+ `SCALE * (V(core_a) - (1 - chosen)) / tau_a;
+    I(core_b) <+ `SCALE * ddt(V(core_b));
+    I(core_b) <+ `SCALE * (V(core_b) - chosen) / tau_b;
+
+    //------------------------------------------------------------------------
+    // Output networks and power-down
+    //------------------------------------------------------------------------
+
+    I(net_a) <+ `SCALE * ddt(V(net_a));
+    I(net_a) <+ `SCALE * (V(net_a) - V(core_a)) / tau_network;
+    I(net_b) <+ `SCALE * ddt(V(net_b));
+    I(net_b) <+ `SCALE * (V(net_b) - V(core_b)) / tau_network;
+
+    I(awake) <+ `SCALE * ddt(V(awake));
+    I(awake) <+ `SCALE * (V(awake) - (1 - down))
+                / (tau_sleep + (tau_wake - tau_sleep) * 0.5 * (1 + tanh(((1 - down) - V(awake)) / `SHARP)));
+
+    //------------------------------------------------------------------------
+    // RF ports
+    //------------------------------------------------------------------------
+
+    vin   = V(rfin_p, rfin_n);
+    out_a = vin * (gain * V(net_a) * V(awake) + leak);
+    out_b = vin * (gain * V(net_b) * V(awake) + leak);
+
+    I(rfin_p, gnd) <+ V(rfin_p, gnd) / r_port;  // matched input
+    I(rfin_n, gnd) <+ V(rfin_n, gnd) / r_port;
+
+    // Each pin drives its own load through r_port, so the differential
+    // output across matched loads is the output voltage itself.
+    I(rfa_p, gnd) <+ (V(rfa_p, gnd) - out_a) / r_port;
+    I(rfa_n, gnd) <+ (V(rfa_n, gnd) + out_a) / r_port;
+    I(rfb_p, gnd) <+ (V(rfb_p, gnd) - out_b) / r_port;
+    I(rfb_n, gnd) <+ (V(rfb_n, gnd) + out_b) / r_port;
+
+    //------------------------------------------------------------------------
+    // Supply and reference
+    //------------------------------------------------------------------------
+
+    I(vcc, gnd)  <+ idd_pd + V(awake) * (idd_fast + economy * (idd_eco - idd_fast) - idd_pd);
+    I(iref, gnd) <+ V(iref, gnd) / r_ref;
+
+end // model
+
+endmodule
