@@ -280,6 +280,17 @@ mode, the worst of the two given. The row stays unmet with 11.0 ps and is
 listed in signoff/pending. A receiver that tracks the control level needs
 that level as a pin or a detector of CTRL's own high level.
 
+A threshold that crosses CTRL's midpoint off by dV moves each CTRL edge by
+dV / vctl times 37.5 ps, and the width difference by four times that, so
+about 60 ps per volt. The receiver's share of VCC puts dV near 0.125 V at
+the slow and fast corners (7.5 ps), and temperature adds about 3 ps. A
+receiver with a fixed threshold, a differential sg13_hv pair against a
+reference of about 1.25 V, would halve the supply term, if the reference
+held within about 2 percent over process and temperature, which needs a
+bandgap reference with its own start-up and stability runs. It would also
+replace the inverter chain on the main supply that the specification's
+block list names, so it was not built.
+
 A receiver 1.5 times as strong (MN0 15.8u ng=2, MN0S 60u, replicas to
 match) narrowed the spread from slow_cold to fast_hot to 19.5 ps, but moved
 tt to -9.5 ps. With MP0 then raised to 14u ng=4 to recentre it, tt read

@@ -185,7 +185,16 @@ produce it. A shunt of 10 kohm on every node (a diagnostic run only) is the
 only change found so far that removes it, while 1 Mohm does not.
 Solver options were tried and rejected: noopiter, source stepping alone,
 KLU and nodesets on the gate lines each leave the message at some corner or
-state. The operating point that gmin stepping reaches is checked by the
+state. Two more were run on the bias bench at tt (scratch
+copies of its deck). True gmin stepping started at 1e-6, 1e-4 and 1e-2 S
+(noopiter with gminsteps of 6, 8 and 10) still prints the message, fails, and falls back
+to source stepping. Skipping plain Newton, gmin and source stepping
+(noopiter gminsteps=0 srcsteps=0) leaves ngspice's transient operating
+point, which removes the message and gives the same bias figures to five
+digits, but its result is the state at the end of a 10 us transient from
+zero and not a DC solution, so a node with a longer time constant (a
+leakage-held node in power-down) would be read unsettled. It was not
+adopted. The operating point that gmin stepping reaches is checked by the
 bias bench at every corner (tail currents, VB, steering levels, NB_TAIL and
 the base-collector bias of the conducting devices).
 

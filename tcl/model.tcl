@@ -222,7 +222,9 @@ proc model::main {} {
     }
 }
 
-if {[catch {model::main} message]} {
-    puts stderr "model: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

@@ -52,7 +52,7 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 
 ## 3. Results
 
-Every figure below comes from the extracted core: cb_pairs and steer_quad drawn and extracted with their capacitance, with ctrl_driver, base_bias and bias_gen as schematics. Each is from `signoff sim signoff/kisteer.toml BENCH --corner C -j 1` of every bench at each of the five corners, on the netlists of this revision. signoff calls such mixed runs "met on the schematic", because three cells are not drawn. The Verilog-A model is not built, so no figure comes from the model. The worst value over the five corners is given, with its corner.
+Every figure below comes from the extracted core: cb_pairs and steer_quad drawn and extracted with their capacitance, with ctrl_driver, base_bias and bias_gen as schematics. Each is from `signoff sim signoff/kisteer.toml BENCH --corner C -j 1` of every bench at each of the five corners, on the netlists of this revision. signoff calls such mixed runs "met on the schematic", because three cells are not drawn. The model row compares the Verilog-A model with those same transistors. The worst value over the five corners is given, with its corner.
 
 | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Every figure below comes from the extracted core: cb_pairs and steer_quad drawn 
 | VCE of every npn13G2 at 2.625 V, transients included | at most 1.5 V | 1.291 V | slow_cold, -40 C | vce | met |
 | Wavelet contrast, both modes, typical | at least 20 dB | 30.6 dB | tt | wavelet | met |
 | Wavelet contrast, both modes, every corner | at least 20 dB | 28.0 dB | slow_hot | wavelet | met |
-| Model rise time against the extracted transistors | at most 20 % | none | | model | not built, listed in signoff/pending |
+| Model rise time against the extracted transistors | at most 20 % | 14.1 % | slow_cold | model | met |
 
 The project adds rows of its own for the design-review findings, the rated input level and the operating point. The table below gives them from the same runs.
 
@@ -123,11 +123,20 @@ The same runs printed the following figures, which have no limit.
 | Gain dip on an ECO change under CW | -0.35 dB at worst | wavelet |
 | Area of the drawn core (cb_pairs and steer_quad) | 9289 um2 | lvs |
 
-The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The open items are those of signoff/pending: the Verilog-A model, its bench and its fault, the datasheet, the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
+The Verilog-A model (model/kisteer.va) takes its parameters at each corner from runs of the core with its driver, of the output network's bandwidth and of the macro's AC gain, in the model bench (tcl/model.tcl), and is then compared with the transistors under the rise_fast stimulus. The following table gives that bench's other figures, from the same runs. doc/notes_model.rst describes the model and its parameters.
+
+| Figure | Range over the corners | Run |
+|---|---|---|
+| Model fast-mode rise time against the transistors | 11.6 (fast_cold) to 14.1 % (slow_cold), model slower at every corner | model |
+| Model fast-mode fall time against the transistors | 7.7 to 21.2 % (fast_cold) | model |
+| Largest delay difference at one edge | 5.0 to 14.9 ps (slow_cold) | model |
+| Gain difference, static state | 0.07 to 0.08 dB | model |
+
+The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The open items are those of signoff/pending: the datasheet, the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
 
 ## 4. Use
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, Magic, KLayout (its Python module draws the EXTBlock layer that Magic leaves out, and the picture of the core), netgen, Tcl, make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (for the model), Magic, KLayout (its Python module draws the EXTBlock layer that Magic leaves out, and the picture of the core), netgen, Tcl, make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The main job, the wavelet bench at the typical corner, runs with
 
@@ -135,13 +144,13 @@ The main job, the wavelet bench at the typical corner, runs with
 make sim BENCH=wavelet CORNER=tt
 ```
 
-and the tests of the envelope measurement and of the netlist rule with
+and the tests of the envelope measurement, the model's parameter rules and the netlist rule with
 
 ```
 make test
 ```
 
-`make layout` draws the core into build/layout, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, and `make views` rewrites the picture of the core.
+`make layout` draws the core into build/layout, `make model` compiles the Verilog-A model into build/model, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, and `make views` rewrites the picture of the core.
 
 ## 5. Files
 
@@ -151,9 +160,11 @@ The project is laid out as follows.
 |---|---|
 | cells/ | Leaf cells, xschem schematics |
 | spice/ | kisteer_core, the macro and its matching networks |
+| model/ | Verilog-A model of the macro and its drop-in subcircuit |
 | layout/ | Magic Tcl script of the drawn core, the EXTBlock step and the picture script |
-| benches/ | ngspice testbenches, one a bench, around benches/fixture.sp |
+| benches/ | ngspice testbenches, one a bench, around benches/fixture.sp (transistors) or benches/model_fixture.sp (model) |
 | tcl/envelope.tcl | Envelope measurement: rise, fall, delay, skew, common-mode step, isolated width, contrast, ECO dip and wake-up |
+| tcl/model.tcl | The model bench: parameters from block runs, and the model against the transistors |
 | tcl/crossings.tcl | The runs of `make crossings` |
 | tests/ | Tests of the measurement and the netlist rule, their cases, listed misses and planted faults |
 | signoff/ | Sign-off configurations of the switch (kisteer.toml) and of the drawn cells (kisteer_core.toml), the specification's locked rows, the open items, and the crossings' configuration |
