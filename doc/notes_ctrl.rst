@@ -291,6 +291,16 @@ bandgap reference with its own start-up and stability runs. It would also
 replace the inverter chain on the main supply that the specification's
 block list names, so it was not built.
 
+A receiver of two inverters, in which each edge passes once through a
+pull-up and once through a pull-down, was run once at tt and at the two
+extreme corners (scratch copies of the isolated bench, the first stage at
+the present receiver's size, the second at twice it, the current-mode
+pair's inputs swapped for the polarity). The first stage's sg13_hv PMOS
+took 151 ps to raise the second stage's gates at tt (driver alone), and
+the width difference grew to 226 ps at tt and 286 ps at slow_cold. A first
+stage strong enough to balance it would load CTRL several times more, so
+this was not pursued.
+
 A receiver 1.5 times as strong (MN0 15.8u ng=2, MN0S 60u, replicas to
 match) narrowed the spread from slow_cold to fast_hot to 19.5 ps, but moved
 tt to -9.5 ps. With MP0 then raised to 14u ng=4 to recentre it, tt read

@@ -194,7 +194,9 @@ point, which removes the message and gives the same bias figures to five
 digits, but its result is the state at the end of a 10 us transient from
 zero and not a DC solution, so a node with a longer time constant (a
 leakage-held node in power-down) would be read unsettled. It was not
-adopted. The operating point that gmin stepping reaches is checked by the
+adopted. Nodesets on all 159 named nodes of the macro, at their values
+from the operating point itself, still print the message, and two of the
+four states still start gmin stepping. The operating point that gmin stepping reaches is checked by the
 bias bench at every corner (tail currents, VB, steering levels, NB_TAIL and
 the base-collector bias of the conducting devices).
 
