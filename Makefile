@@ -91,3 +91,17 @@ crossings: netlist layout model
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+.PHONY: plots
+
+# Outside CI: bench runs into build/plots, curves into doc/plots. The
+# spectrum comes from make spectra, a prerequisite once the Makefile has it.
+SPECTRA := $(if $(shell grep -s '^spectra:' Makefile),spectra)
+
+plots: netlist layout model views $(SPECTRA)
+	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	tclsh tcl/plots.tcl
