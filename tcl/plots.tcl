@@ -98,7 +98,7 @@ proc plots::simulate {bench corner} {
     set log [file join $runs ${bench}_$corner.log]
     puts "signoff sim $bench --corner $corner"
     set status [catch {exec signoff sim $config $bench --corner $corner -j 1 --out $out 2>@1} output]
-    write_file $log $output
+    write_file $log "$output\n"
     if {$status} {
         error "signoff sim of $bench at $corner failed, see $log"
     }
@@ -363,6 +363,8 @@ proc plots::edges {corner} {
     }
     set path [write_blocks edges_$corner [list [envelope_rows $waves 5] [control_rows $table ctrl]]]
     set top [expr {1.3 * [peak $waves]}]
+    set from [expr {floor(([lindex [dict get $waves edges] 0 0] - 0.3e-9) * 1e10) / 10}]
+    set to   [expr {round([dict get $waves stop] * 1e10) / 10.0}]
     set note [format "envelope 10-90 rise %.0f to %.0f ps" [tcl::mathfunc::min {*}$rises] [tcl::mathfunc::max {*}$rises]]
     draw edges_$corner [caption rise_fast $folder $corner] [subst -nocommands {
         set lmargin 9
@@ -372,7 +374,7 @@ proc plots::edges {corner} {
         set xlabel 'time (ns)'
         set ylabel 'differential envelope (mV peak)'
         set y2label 'CTRL (V)'
-        set xrange [0.5:4]
+        set xrange [$from:$to]
         set yrange [0:$top]
         set y2range [-0.5:6]
         set ytics nomirror
@@ -404,6 +406,7 @@ proc plots::isolated {} {
             error "isolated_fast_$letter.dat holds no single wavelet on port [string toupper $letter]"
         }
         lassign [lindex $found 0] port width pulse
+        set begin [lindex [dict get $waves edges] 0 0]
         set title($letter) [format "port %s selected by a %s CTRL pulse of %.0f ps" [string toupper $letter] $level [expr {$pulse * 1e12}]]
         set note($letter) [format "envelope width %.1f ps" [expr {$width * 1e12}]]
         lappend blocks [envelope_rows $waves 5] [control_rows $table ctrl]
@@ -411,6 +414,8 @@ proc plots::isolated {} {
     }
     set path [write_blocks isolated $blocks]
     set top [expr {1.35 * [tcl::mathfunc::max {*}$peaks]}]
+    set from [expr {floor(($begin - 0.3e-9) * 1e10) / 10}]
+    set to   [expr {ceil(($begin + $pulse + 0.7e-9) * 1e10) / 10}]
 
     set panel {
         plot '%PATH%' index %WAVES% using 1:2 with lines lw 1.6 lc rgb '%A%' title 'port A', \
@@ -422,7 +427,7 @@ proc plots::isolated {} {
     set second [string trim [string map [list {*}$colours %WAVES% 2 %CTRL% 3] $panel]]
     draw isolated [caption isolated $folder tt] [subst -nocommands {
         set multiplot layout 1,2 margins 0.09,0.91,0.24,0.87 spacing 0.03,0 title 'Isolated fast-mode wavelets at tt' font ',10'
-        set xrange [5.2:6.7]
+        set xrange [$from:$to]
         set yrange [0:$top]
         set y2range [-0.5:6]
         set xtics 0.5
@@ -483,6 +488,10 @@ proc plots::wakeup {} {
         set note [format "within 1 dB %.2f ns after PD falls" [expr {$time * 1e9}]]
     }
     set top [expr {1.6 * $level}]
+    set to [expr {[lindex $times end] * 1e9}]
+    if {$time ne "Inf"} {
+        set to [expr {min($to, ceil(($released + 3.0 * $time) * 1e9))}]
+    }
     set above [expr {$high + 0.04 * $top}]
     set band [format "1 dB band about the awake level of %.1f mV" $level]
     draw wakeup [caption wakeup $folder tt] [subst -nocommands {
@@ -493,7 +502,7 @@ proc plots::wakeup {} {
         set xlabel 'time (ns)'
         set ylabel 'differential envelope (mV peak)'
         set y2label 'PD (V)'
-        set xrange [0:16]
+        set xrange [0:$to]
         set yrange [0:$top]
         set y2range [-0.5:6]
         set ytics nomirror
