@@ -91,3 +91,12 @@ crossings: netlist layout model
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Pulse-train spectra
+# ----------------------------------------------------------------------------
+
+# Outside CI: long CTRL pulse trains on the Verilog-A model at tt, with
+# parameters from a fresh model bench, written to doc/spectra.rst, failures too.
+spectra: netlist layout model
+	tclsh tcl/spectra.tcl
