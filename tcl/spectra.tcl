@@ -535,17 +535,18 @@ proc spectra::write_report {path} {
     table $handle $rows
     if {[dict exists $timing model widths] && [dict exists $timing transistors widths]} {
         set shares {}
-        foreach mode {fast eco} {
-            set model [expr {[dict get $timing model widths $mode a] + [dict get $timing model widths $mode b]}]
-            set transistors [expr {[dict get $timing transistors widths $mode a] + [dict get $timing transistors widths $mode b]}]
-            lappend shares [expr {100.0 * (1.0 - $transistors / $model)}]
+        foreach mode {fast eco} pulse {500.0 1000.0} {
+            set model [expr {([dict get $timing model widths $mode a] + [dict get $timing model widths $mode b]) / 2}]
+            set transistors [expr {([dict get $timing transistors widths $mode a] + [dict get $timing transistors widths $mode b]) / 2}]
+            lappend shares [expr {100.0 * ($model - $transistors) / ($pulse + $model - 500.0)}]
         }
-        paragraph $handle [format "The model applies one delay to both edges of a wavelet, while\
-            the transistors turn the old pair off sooner than they turn the new pair\
-            on, so the model's wavelets are wider. Because the main lobe scales as\
-            the inverse of the width, the lobes of section 2 are expected to be\
-            about %.0f percent narrower than those of the transistors in fast mode\
-            and %.0f percent in economy mode." {*}$shares]
+        paragraph $handle [format "The model passes both edges of a wavelet through one delay\
+            chain, while the transistors turn the old pair off sooner than they turn\
+            the new pair on, so the model's wavelets are wider. The main lobe scales\
+            as the inverse of the width, so the lobes of section 2 are expected to\
+            be about %.1f percent narrower than those of the transistors for the\
+            500 ps fast-mode pulses and %.1f percent for the 1 ns economy-mode\
+            pulses, if the width difference stays the same at 1 ns." {*}$shares]
     }
 
     paragraph $handle "The time of one record is the wall time between the writes of the\
