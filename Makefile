@@ -14,7 +14,7 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist layout model views test signoff sim crossings clean
+.PHONY: all netlist layout model views test signoff sim crossings spectra plots clean
 .DELETE_ON_ERROR:
 
 all: netlist layout model
@@ -93,15 +93,20 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
+# Pulse-train spectra
+# ----------------------------------------------------------------------------
+
+# Outside CI: long CTRL pulse trains on the Verilog-A model at tt, with
+# parameters from a fresh model bench, written to doc/spectra.rst, failures too.
+spectra: netlist layout model
+	tclsh tcl/spectra.tcl
+
+# ----------------------------------------------------------------------------
 # Datasheet plots
 # ----------------------------------------------------------------------------
 
-.PHONY: plots
-
-# Outside CI: bench runs into build/plots, curves into doc/plots. The
-# spectrum comes from make spectra, a prerequisite once the Makefile has it.
-SPECTRA := $(if $(shell grep -s '^spectra:' Makefile),spectra)
-
-plots: netlist layout model views $(SPECTRA)
+# Outside CI: bench runs into build/plots, curves into doc/plots, the
+# spectrum from make spectra.
+plots: netlist layout model views spectra
 	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh tcl/plots.tcl
