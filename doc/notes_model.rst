@@ -25,14 +25,18 @@ kit's own mosvar model:
 Stage          Content
 =============  ==========================================================
 Receiver       A tanh step of CTRL at half of VCC, with 30 fF of input
-Delay          Three equal sections, then a tanh step at half the swing
+Delay          Three equal sections, then a tanh step at half the swing,
+               for the new pair's turn-on
+Release        The same, shorter, for the old pair's turn-off
 Core           One section per port, its time constant blended between
                turn-on and turn-off by the sign of the step
 Network        One section per port for the output matching network
 Power-down     One section with its own wake and entry time constants
 =============  ==========================================================
 
-Every time constant, the gain and the isolation are blended between fast
+A port's target is on only when both chains select it, so it turns on
+after the delay chain and off after the release chain. Every time
+constant, the gain and the isolation are blended between fast
 and economy mode by the ECO input. The module uses no transition, cross,
 timer, absdelay or idtmod. The RF pins are 50 ohm per pin, the outputs as
 Thevenin sources, so the output across matched loads is the scaled input.
@@ -58,8 +62,10 @@ tau_on, tau_off        benches/model_core.sp: the core, its driver, bias
                        currents gives the worst 10-90 rise and fall, and
                        one section's 10-90 time is ln 9 tau.
 tau_delay              The same run: the mean delay from CTRL to the
-                       current's 50 percent point, less ln 2 tau_on, over
-                       the median of three sections (2.674 tau).
+                       new current's 50 percent point, less ln 2 tau_on,
+                       over the median of three sections (2.674 tau).
+tau_release            The same for the old current's 50 percent point,
+                       less ln 2 tau_off.
 tau_network            benches/model_network.sp: AC transimpedance from
                        the collectors of port A to its pins through the
                        output network, with the core biased. The section
@@ -93,17 +99,21 @@ Figure                 tt       slow_cold  slow_hot  fast_cold  fast_hot
 Model rise (ps)        49.4     50.5       56.4      45.5       49.0
 Transistor rise (ps)   43.7     44.2       49.5      40.8       43.8
 rise_error_pct         13.1     14.1       14.1      11.6       11.9
-fall_error_pct         10.2     7.7        8.0       21.2       15.8
-delay_error_ps         10.1     14.9       5.5       9.7        5.0
+fall_error_pct         9.7      8.8        8.2       24.0       15.9
+delay_error_ps         10.1     14.9       5.5       9.6        5.1
+release_error_ps       4.3      4.0        4.6       3.5        4.3
 gain_error_db          0.07     0.07       0.08      0.07       0.08
 =====================  =======  =========  ========  =========  ========
 
 The model reads 12 to 14 percent slow at every corner, against the row of
 20 percent. The worst edge of the core sets tau_on, and the network is
 taken at its narrower half bandwidth. Both rules lean to the slow side, so
-the error has the same sign everywhere. The fall error reaches 21 percent at
+the error has the same sign everywhere. The fall error reaches 24 percent at
 fast_cold, where the transistors' worst fall (34.7 ps) is faster than the
-core's own worst fall plus the network section. The parameters of the
+core's own worst fall plus the network section. The delay and release
+errors are the largest difference at any one edge, where the model has
+one delay for every edge and the first edge from the static state comes
+later in the transistors. The parameters of the
 five runs are given in the following table.
 
 =====================  =======  =========  ========  =========  ========
@@ -112,9 +122,11 @@ Parameter              tt       slow_cold  slow_hot  fast_cold  fast_hot
 tau_on_fast (ps)       16.8     16.4       19.1      16.3       17.7
 tau_off_fast (ps)      18.9     18.6       31.8      14.3       22.4
 tau_delay_fast (ps)    19.2     20.2       25.1      14.7       19.2
+tau_release_fast (ps)  16.4     17.6       18.8      13.5       15.4
 tau_on_eco (ps)        19.4     18.9       26.8      17.9       20.8
 tau_off_eco (ps)       33.9     38.8       42.1      24.2       32.4
 tau_delay_eco (ps)     24.2     25.4       30.0      18.8       24.0
+tau_release_eco (ps)   13.6     13.4       17.3      11.9       14.0
 tau_network (ps)       11.6     13.2       13.7      10.0       10.3
 gain_fast_db           2.22     2.50       1.27      2.84       1.48
 gain_eco_db            0.06     0.71       -1.26     1.00       -1.13
@@ -149,3 +161,22 @@ the same name that wrapped the model.
 
 Fix. tcl/model.tcl writes and runs every deck in the run folder that
 sign-off empties first, and includes the bench files by absolute path.
+
+5.2 Model wavelets 21 ps too wide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom. ``make spectra`` timed an isolated wavelet on the model and on the
+transistors side by side at tt and read the model's fast-mode wavelets 21
+to 22 ps wider, and its economy-mode wavelets 58 to 59 ps wider.
+
+Cause. Both edges of a wavelet went through one delay chain. In the core
+the old pair lets go as soon as the steering moves, while the new pair
+waits for its emitter node to fall by the steering swing, so every
+transistor wavelet is short by that wait. The model bench compared only
+the new envelope's delay.
+
+Fix. A second chain for the release, with its time constant from the old
+current's 50 percent point in the same core run, and a release_error_ps
+figure in the model bench. At tt the release error is 4.3 ps, and
+doc/spectra.rst gives the wavelets of the rerun.
+

@@ -13,6 +13,7 @@ Nmodel RFIN_P RFIN_N RFA_P RFA_N RFB_P RFB_N CTRL ECO PD IREF VCC GND kisteer_ca
 + gain_fast_db   = {gain_fast_db}     gain_eco_db    = {gain_eco_db}
 + iso_fast_db    = {iso_fast_db}      iso_eco_db     = {iso_eco_db}
 + tau_delay_fast = {tau_delay_fast}   tau_delay_eco  = {tau_delay_eco}
++ tau_release_fast = {tau_release_fast} tau_release_eco = {tau_release_eco}
 + tau_on_fast    = {tau_on_fast}      tau_off_fast   = {tau_off_fast}
 + tau_on_eco     = {tau_on_eco}       tau_off_eco    = {tau_off_eco}
 + tau_network    = {tau_network}

@@ -10,8 +10,9 @@ module kisteer_va(rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, ire
 inout rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, iref, vcc, gnd;
 electrical rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, iref, vcc, gnd;
 
-// delay chain, then core and output network sections of each port
+// delay chains, then core and output network sections of each port
 electrical delay1, delay2, delay3;
+electrical release1, release2, release3;
 electrical core_a, core_b, net_a, net_b;
 electrical awake;
 
@@ -31,6 +32,8 @@ electrical awake;
 (*units="F",  desc="capacitance of each control input"*) parameter real c_control     = 30e-15  from [0:inf);
 (*units="s",  desc="delay section, fast mode"*)          parameter real tau_delay_fast = 20e-12 from (0:inf);
 (*units="s",  desc="delay section, economy mode"*)       parameter real tau_delay_eco  = 30e-12 from (0:inf);
+(*units="s",  desc="release section, fast mode"*)        parameter real tau_release_fast = 10e-12 from (0:inf);
+(*units="s",  desc="release section, economy mode"*)     parameter real tau_release_eco  = 10e-12 from (0:inf);
 
 // core switching, each port
 (*units="s",  desc="core turn-on, fast mode"*)           parameter real tau_on_fast   = 12e-12  from (0:inf);
@@ -59,8 +62,8 @@ electrical awake;
 analog begin : model
 
     real threshold, select_b, economy, down;
-    real tau_delay, tau_on, tau_off, gain, leak;
-    real chosen, tau_a, tau_b;
+    real tau_delay, tau_release, tau_on, tau_off, gain, leak;
+    real chosen, released, target_a, target_b, tau_a, tau_b;
     real vin, out_a, out_b;
 
     //------------------------------------------------------------------------
@@ -76,7 +79,8 @@ analog begin : model
     I(eco, gnd)  <+ ddt(c_control * V(eco, gnd));
     I(pd, gnd)   <+ ddt(c_control * V(pd, gnd));
 
-    tau_delay = tau_delay_fast + economy * (tau_delay_eco - tau_delay_fast);
+    tau_delay   = tau_delay_fast   + economy * (tau_delay_eco   - tau_delay_fast);
+    tau_release = tau_release_fast + economy * (tau_release_eco - tau_release_fast);
     tau_on    = tau_on_fast    + economy * (tau_on_eco    - tau_on_fast);
     tau_off   = tau_off_fast   + economy * (tau_off_eco   - tau_off_fast);
     gain      = pow(10, (gain_fast_db + economy * (gain_eco_db - gain_fast_db)) / 20);
@@ -86,8 +90,10 @@ analog begin : model
     // Control delay
     //------------------------------------------------------------------------
 
-    // Three equal sections, then a smooth threshold at half the swing, so
-    // the chain delays the selection without slowing its edge.
+    // Two chains of three equal sections, each followed by a smooth
+    // threshold at half the swing. The old pair lets go after the release
+    // chain and the new pair conducts after the longer delay chain, so a
+    // port turns on when both chains select it and off when either leaves.
     I(delay1) <+ `SCALE * ddt(V(delay1));
     I(delay1) <+ `SCALE * (V(delay1) - select_b) / tau_delay;
     I(delay2) <+ `SCALE * ddt(V(delay2));
@@ -95,7 +101,17 @@ analog begin : model
     I(delay3) <+ `SCALE * ddt(V(delay3));
     I(delay3) <+ `SCALE * (V(delay3) - V(delay2)) / tau_delay;
 
-    chosen = 0.5 * (1 + tanh((V(delay3) - 0.5) / `SHARP));
+    I(release1) <+ `SCALE * ddt(V(release1));
+    I(release1) <+ `SCALE * (V(release1) - select_b) / tau_release;
+    I(release2) <+ `SCALE * ddt(V(release2));
+    I(release2) <+ `SCALE * (V(release2) - V(release1)) / tau_release;
+    I(release3) <+ `SCALE * ddt(V(release3));
+    I(release3) <+ `SCALE * (V(release3) - V(release2)) / tau_release;
+
+    chosen   = 0.5 * (1 + tanh((V(delay3) - 0.5) / `SHARP));
+    released = 0.5 * (1 + tanh((V(release3) - 0.5) / `SHARP));
+    target_a = (1 - chosen) * (1 - released);
+    target_b = chosen * released;
 
     //------------------------------------------------------------------------
     // Core sections
@@ -103,13 +119,13 @@ analog begin : model
 
     // Turn-on and turn-off time constants differ, blended by the sign of
     // the step so that the section stays smooth.
-    tau_a = tau_off + (tau_on - tau_off) * 0.5 * (1 + tanh(((1 - chosen) - V(core_a)) / `SHARP));
-    tau_b = tau_off + (tau_on - tau_off) * 0.5 * (1 + tanh((chosen - V(core_b)) / `SHARP));
+    tau_a = tau_off + (tau_on - tau_off) * 0.5 * (1 + tanh((target_a - V(core_a)) / `SHARP));
+    tau_b = tau_off + (tau_on - tau_off) * 0.5 * (1 + tanh((target_b - V(core_b)) / `SHARP));
 
     I(core_a) <+ `SCALE * ddt(V(core_a));
-    I(core_a) <+ `SCALE * (V(core_a) - (1 - chosen)) / tau_a;
+    I(core_a) <+ `SCALE * (V(core_a) - target_a) / tau_a;
     I(core_b) <+ `SCALE * ddt(V(core_b));
-    I(core_b) <+ `SCALE * (V(core_b) - chosen) / tau_b;
+    I(core_b) <+ `SCALE * (V(core_b) - target_b) / tau_b;
 
     //------------------------------------------------------------------------
     // Output networks and power-down

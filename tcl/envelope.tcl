@@ -361,6 +361,7 @@ proc envelope::edge_figures {waves} {
                 dict set entry arrival $t50
             } else {
                 dict set entry fall [deembed [expr {$t90 - $t10}] $step $carrier]
+                dict set entry release [expr {$t50 - $time}]
             }
         }
 

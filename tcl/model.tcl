@@ -91,9 +91,11 @@ proc model::mean {values} {
 # Parameters
 # ----------------------------------------------------------------------------
 
-# Core section and control delay of one mode from the core's own edges.
+# Core section and control delays of one mode from the core's own edges.
 # One first-order section has a 10-90 time of ln 9 tau and reaches half
-# way after ln 2 tau, and the delay chain takes the rest of the delay.
+# way after ln 2 tau. The delay chain takes the rest of the delay to the
+# new envelope's 50 percent point, and the release chain the rest of the
+# delay to the old envelope's.
 proc model::core_parameters {figures mode} {
     variable ln9
     variable ln2
@@ -104,7 +106,12 @@ proc model::core_parameters {figures mode} {
     if {$chain <= 0} {
         error "the $mode core delay is shorter than its own section"
     }
-    return [dict create tau_on_$mode $on tau_off_$mode $off tau_delay_$mode [expr {$chain / $chain_median}]]
+    set release [expr {[mean [column $figures release]] - $ln2 * $off}]
+    if {$release <= 0} {
+        error "the $mode core release is shorter than its own section"
+    }
+    return [dict create tau_on_$mode $on tau_off_$mode $off \
+        tau_delay_$mode [expr {$chain / $chain_median}] tau_release_$mode [expr {$release / $chain_median}]]
 }
 
 # Envelope section of the output network, from the narrower -3 dB half
@@ -208,11 +215,13 @@ proc model::main {} {
         puts [format "transistor_%s_ps = %.3f" $key [expr {$transistor_worst * 1e12}]]
         puts [format "%s_error_pct = %.3f" $key [expr {100.0 * abs($model_worst - $transistor_worst) / $transistor_worst}]]
     }
-    set worst 0.0
-    foreach model_delay [column $model_figures delay] transistor_delay [column $transistor_figures delay] {
-        set worst [expr {max($worst, abs($model_delay - $transistor_delay))}]
+    foreach key {delay release} {
+        set worst 0.0
+        foreach model_value [column $model_figures $key] transistor_value [column $transistor_figures $key] {
+            set worst [expr {max($worst, abs($model_value - $transistor_value))}]
+        }
+        puts [format "%s_error_ps = %.3f" $key [expr {$worst * 1e12}]]
     }
-    puts [format "delay_error_ps = %.3f" [expr {$worst * 1e12}]]
     set ratio [expr {[static_level $model_waves] / [static_level $transistor_waves]}]
     puts [format "gain_error_db = %.3f" [expr {abs(20 * log10($ratio))}]]
     dict for {name value} $parameters {

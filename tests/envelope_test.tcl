@@ -115,6 +115,8 @@ report unequal_select_a_fall [within [dict get $entry fall] 150e-12 0.05] \
     "fall [format %.2f [expr {[dict get $entry fall] * 1e12}]] ps"
 report unequal_select_a_delay [within [dict get $entry delay] 120e-12 0.03] \
     "delay [format %.2f [expr {[dict get $entry delay] * 1e12}]] ps"
+report unequal_select_a_release [within [dict get $entry release] 160e-12 0.03] \
+    "release [format %.2f [expr {[dict get $entry release] * 1e12}]] ps"
 
 # The same with CTRL rising, so port B is the selected one
 set path [file join $scratch edge_unequal_b.dat]
@@ -127,6 +129,8 @@ report unequal_select_b_fall [within [dict get $entry fall] 150e-12 0.05] \
     "fall [format %.2f [expr {[dict get $entry fall] * 1e12}]] ps"
 report unequal_select_b_port [expr {[dict get $entry selected] eq "outb"}] \
     "selected [dict get $entry selected]"
+report unequal_select_b_release [within [dict get $entry release] 160e-12 0.03] \
+    "release [format %.2f [expr {[dict get $entry release] * 1e12}]] ps"
 
 # A train whose output lags CTRL by 450 ps of each 500 ps, so every plateau
 # must be read around the output's transitions, not CTRL's

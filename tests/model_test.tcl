@@ -62,17 +62,22 @@ foreach {name rises falls} {
     model_core_worst_first {36e-12 30e-12} {40e-12 38e-12}
 } {
     set figures {}
-    foreach rise $rises fall $falls delay {60e-12 70e-12} {
-        lappend figures [dict create rise $rise fall $fall delay $delay]
+    foreach rise $rises fall $falls delay {60e-12 70e-12} release {30e-12 50e-12} {
+        lappend figures [dict create rise $rise fall $fall delay $delay release $release]
     }
     set result [model::core_parameters $figures fast]
     set on [expr {36e-12 / log(9.0)}]
+    set off [expr {40e-12 / log(9.0)}]
     set chain [expr {(65e-12 - log(2.0) * $on) / $model::chain_median}]
+    set release [expr {(40e-12 - log(2.0) * $off) / $model::chain_median}]
     set ok [expr {abs([dict get $result tau_on_fast] / $on - 1) < 1e-6
-                  && abs([dict get $result tau_off_fast] / (40e-12 / log(9.0)) - 1) < 1e-6
-                  && abs([dict get $result tau_delay_fast] / $chain - 1) < 1e-6}]
+                  && abs([dict get $result tau_off_fast] / $off - 1) < 1e-6
+                  && abs([dict get $result tau_delay_fast] / $chain - 1) < 1e-6
+                  && abs([dict get $result tau_release_fast] / $release - 1) < 1e-6}]
     report $name $ok "$result"
 }
 
-set figures [list [dict create rise 60e-12 fall 60e-12 delay 10e-12]]
-expect_error model_core_delay_too_short {model::core_parameters $figures eco} "*shorter than its own section*"
+set figures [list [dict create rise 60e-12 fall 60e-12 delay 10e-12 release 40e-12]]
+expect_error model_core_delay_too_short {model::core_parameters $figures eco} "*delay is shorter than its own section*"
+set figures [list [dict create rise 20e-12 fall 60e-12 delay 40e-12 release 10e-12]]
+expect_error model_core_release_too_short {model::core_parameters $figures eco} "*release is shorter than its own section*"

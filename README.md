@@ -128,8 +128,9 @@ The Verilog-A model (model/kisteer.va) takes its parameters at each corner from 
 | Figure | Range over the corners | Run |
 |---|---|---|
 | Model fast-mode rise time against the transistors | 11.6 (fast_cold) to 14.1 % (slow_cold), model slower at every corner | model |
-| Model fast-mode fall time against the transistors | 7.7 to 21.2 % (fast_cold) | model |
-| Largest delay difference at one edge | 5.0 to 14.9 ps (slow_cold) | model |
+| Model fast-mode fall time against the transistors | 8.2 to 24.0 % (fast_cold) | model |
+| Largest difference in the new envelope's delay at one edge | 5.1 to 14.9 ps (slow_cold) | model |
+| Largest difference in the old envelope's release at one edge | 3.5 to 4.6 ps (slow_hot) | model |
 | Gain difference, static state | 0.07 to 0.08 dB | model |
 
 The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The open items are those of signoff/pending: the datasheet, the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
