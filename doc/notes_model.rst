@@ -61,11 +61,15 @@ tau_on, tau_off        benches/model_core.sp: the core, its driver, bias
                        train of rise_fast. The envelope of the collector
                        currents gives the worst 10-90 rise and fall, and
                        one section's 10-90 time is ln 9 tau.
-tau_delay              The same run: the mean delay from CTRL to the
-                       new current's 50 percent point, less ln 2 tau_on,
-                       over the median of three sections (2.674 tau).
-tau_release            The same for the old current's 50 percent point,
-                       less ln 2 tau_off.
+tau_delay              The same run: the delay from CTRL to the new
+                       current's 50 percent point on the first edge, which
+                       starts from the static state as every wavelet
+                       does, less ln 2 tau_on, over the median of three
+                       sections (2.674 tau).
+tau_release            The mean delay to the old current's 50 percent
+                       point over the train's edges, because a wavelet
+                       ends a pulse width after it starts, less
+                       ln 2 tau_off.
 tau_network            benches/model_network.sp: AC transimpedance from
                        the collectors of port A to its pins through the
                        output network, with the core biased. The section
@@ -96,24 +100,26 @@ following table gives ``signoff sim signoff/kisteer.toml model --corner C
 =====================  =======  =========  ========  =========  ========
 Figure                 tt       slow_cold  slow_hot  fast_cold  fast_hot
 =====================  =======  =========  ========  =========  ========
-Model rise (ps)        49.4     50.5       56.4      45.5       49.0
+Model rise (ps)        49.4     51.1       56.2      46.3       48.7
 Transistor rise (ps)   43.7     44.2       49.5      40.8       43.8
-rise_error_pct         13.1     14.1       14.1      11.6       11.9
-fall_error_pct         9.7      8.8        8.2       24.0       15.9
-delay_error_ps         10.1     14.9       5.5       9.6        5.1
-release_error_ps       4.3      4.0        4.6       3.5        4.3
+rise_error_pct         13.2     15.6       13.6      13.6       11.3
+fall_error_pct         10.0     8.6        8.4       24.1       15.5
+first_delay_error_ps   1.8      1.0        1.0       3.4        3.2
+delay_error_ps         17.2     22.3       12.0      19.4       13.0
+release_error_ps       3.5      3.2        4.4       2.8        3.3
 gain_error_db          0.07     0.07       0.08      0.07       0.08
 =====================  =======  =========  ========  =========  ========
 
-The model reads 12 to 14 percent slow at every corner, against the row of
+The model reads 11 to 16 percent slow at every corner, against the row of
 20 percent. The worst edge of the core sets tau_on, and the network is
 taken at its narrower half bandwidth. Both rules lean to the slow side, so
 the error has the same sign everywhere. The fall error reaches 24 percent at
 fast_cold, where the transistors' worst fall (34.7 ps) is faster than the
 core's own worst fall plus the network section. The delay and release
-errors are the largest difference at any one edge, where the model has
-one delay for every edge and the first edge from the static state comes
-later in the transistors. The parameters of the
+errors are the largest difference at any one edge. The model has one
+delay, that of the first edge from the static state, and the transistors'
+later edges of the 500 ps train come 12 to 22 ps sooner, because the
+emitter node has not reached its idle excursion again. The parameters of the
 five runs are given in the following table.
 
 =====================  =======  =========  ========  =========  ========
@@ -121,12 +127,12 @@ Parameter              tt       slow_cold  slow_hot  fast_cold  fast_hot
 =====================  =======  =========  ========  =========  ========
 tau_on_fast (ps)       16.8     16.4       19.1      16.3       17.7
 tau_off_fast (ps)      18.9     18.6       31.8      14.3       22.4
-tau_delay_fast (ps)    19.2     20.2       25.1      14.7       19.2
-tau_release_fast (ps)  16.4     17.6       18.8      13.5       15.4
+tau_delay_fast (ps)    23.6     26.1       27.6      19.6       22.1
+tau_release_fast (ps)  16.1     17.3       18.6      13.2       15.0
 tau_on_eco (ps)        19.4     18.9       26.8      17.9       20.8
 tau_off_eco (ps)       33.9     38.8       42.1      24.2       32.4
-tau_delay_eco (ps)     24.2     25.4       30.0      18.8       24.0
-tau_release_eco (ps)   13.6     13.4       17.3      11.9       14.0
+tau_delay_eco (ps)     34.9     40.2       38.1      29.4       30.8
+tau_release_eco (ps)   13.3     13.2       17.2      11.7       13.6
 tau_network (ps)       11.6     13.2       13.7      10.0       10.3
 gain_fast_db           2.22     2.50       1.27      2.84       1.48
 gain_eco_db            0.06     0.71       -1.26     1.00       -1.13
@@ -177,6 +183,10 @@ the new envelope's delay.
 
 Fix. A second chain for the release, with its time constant from the old
 current's 50 percent point in the same core run, and a release_error_ps
-figure in the model bench. At tt the release error is 4.3 ps, and
-doc/spectra.rst gives the wavelets of the rerun.
+figure in the model bench. A rerun still read the wavelets 14 to 15 ps
+wide in fast mode and 30 ps in economy mode, because the delay was the
+mean over the train, whose edges come sooner than the first edge from the
+static state. The delay chain now takes the first edge, as every wavelet
+starts from the static state, and doc/spectra.rst gives the wavelets of
+the rerun.
 

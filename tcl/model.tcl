@@ -94,19 +94,24 @@ proc model::mean {values} {
 # Core section and control delays of one mode from the core's own edges.
 # One first-order section has a 10-90 time of ln 9 tau and reaches half
 # way after ln 2 tau. The delay chain takes the rest of the delay to the
-# new envelope's 50 percent point, and the release chain the rest of the
-# delay to the old envelope's.
+# new envelope's 50 percent point on the first edge, which starts from the
+# static state as every wavelet does. The release chain takes the rest of
+# the delay to the old envelope's 50 percent point, averaged over the
+# train's edges, because a wavelet ends a pulse width after it starts.
 proc model::core_parameters {figures mode} {
     variable ln9
     variable ln2
     variable chain_median
     set on  [expr {[tcl::mathfunc::max {*}[column $figures rise]] / $ln9}]
     set off [expr {[tcl::mathfunc::max {*}[column $figures fall]] / $ln9}]
-    set chain [expr {[mean [column $figures delay]] - $ln2 * $on}]
+    if {[llength $figures] < 2} {
+        error "the $mode core run has fewer than two edges"
+    }
+    set chain [expr {[dict get [lindex $figures 0] delay] - $ln2 * $on}]
     if {$chain <= 0} {
         error "the $mode core delay is shorter than its own section"
     }
-    set release [expr {[mean [column $figures release]] - $ln2 * $off}]
+    set release [expr {[mean [column [lrange $figures 1 end] release]] - $ln2 * $off}]
     if {$release <= 0} {
         error "the $mode core release is shorter than its own section"
     }
@@ -222,6 +227,8 @@ proc model::main {} {
         }
         puts [format "%s_error_ps = %.3f" $key [expr {$worst * 1e12}]]
     }
+    set first [expr {[dict get [lindex $model_figures 0] delay] - [dict get [lindex $transistor_figures 0] delay]}]
+    puts [format "first_delay_error_ps = %.3f" [expr {abs($first) * 1e12}]]
     set ratio [expr {[static_level $model_waves] / [static_level $transistor_waves]}]
     puts [format "gain_error_db = %.3f" [expr {abs(20 * log10($ratio))}]]
     dict for {name value} $parameters {

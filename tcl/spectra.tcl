@@ -540,13 +540,14 @@ proc spectra::write_report {path} {
             set transistors [expr {([dict get $timing transistors widths $mode a] + [dict get $timing transistors widths $mode b]) / 2}]
             lappend shares [expr {100.0 * ($model - $transistors) / ($pulse + $model - 500.0)}]
         }
-        paragraph $handle [format "The model passes both edges of a wavelet through one delay\
-            chain, while the transistors turn the old pair off sooner than they turn\
-            the new pair on, so the model's wavelets are wider. The main lobe scales\
-            as the inverse of the width, so the lobes of section 2 are expected to\
-            be about %.1f percent narrower than those of the transistors for the\
-            500 ps fast-mode pulses and %.1f percent for the 1 ns economy-mode\
-            pulses, if the width difference stays the same at 1 ns." {*}$shares]
+        set phrases {}
+        foreach share $shares {
+            lappend phrases [format "%.1f percent %s" [expr {abs($share)}] [expr {$share > 0 ? "narrower" : "wider"}]]
+        }
+        paragraph $handle [format "The main lobe scales as the inverse of the width, so\
+            the lobes of section 2 are expected to be about %s than those of the\
+            transistors for the 500 ps fast-mode pulses and %s for the 1 ns\
+            economy-mode pulses, if the width difference stays the same at 1 ns." {*}$phrases]
     }
 
     paragraph $handle "The time of one record is the wall time between the writes of the\

@@ -68,8 +68,8 @@ foreach {name rises falls} {
     set result [model::core_parameters $figures fast]
     set on [expr {36e-12 / log(9.0)}]
     set off [expr {40e-12 / log(9.0)}]
-    set chain [expr {(65e-12 - log(2.0) * $on) / $model::chain_median}]
-    set release [expr {(40e-12 - log(2.0) * $off) / $model::chain_median}]
+    set chain [expr {(60e-12 - log(2.0) * $on) / $model::chain_median}]
+    set release [expr {(50e-12 - log(2.0) * $off) / $model::chain_median}]
     set ok [expr {abs([dict get $result tau_on_fast] / $on - 1) < 1e-6
                   && abs([dict get $result tau_off_fast] / $off - 1) < 1e-6
                   && abs([dict get $result tau_delay_fast] / $chain - 1) < 1e-6
@@ -77,7 +77,11 @@ foreach {name rises falls} {
     report $name $ok "$result"
 }
 
-set figures [list [dict create rise 60e-12 fall 60e-12 delay 10e-12 release 40e-12]]
+set figures [list [dict create rise 60e-12 fall 60e-12 delay 10e-12 release 40e-12] \
+    [dict create rise 60e-12 fall 60e-12 delay 90e-12 release 40e-12]]
 expect_error model_core_delay_too_short {model::core_parameters $figures eco} "*delay is shorter than its own section*"
-set figures [list [dict create rise 20e-12 fall 60e-12 delay 40e-12 release 10e-12]]
+set figures [list [dict create rise 20e-12 fall 60e-12 delay 40e-12 release 40e-12] \
+    [dict create rise 20e-12 fall 60e-12 delay 40e-12 release 10e-12]]
 expect_error model_core_release_too_short {model::core_parameters $figures eco} "*release is shorter than its own section*"
+set figures [list [dict create rise 20e-12 fall 20e-12 delay 60e-12 release 60e-12]]
+expect_error model_core_one_edge {model::core_parameters $figures fast} "*fewer than two edges*"

@@ -70,7 +70,7 @@ Every figure below comes from the extracted core: cb_pairs and steer_quad drawn 
 | VCE of every npn13G2 at 2.625 V, transients included | at most 1.5 V | 1.291 V | slow_cold, -40 C | vce | met |
 | Wavelet contrast, both modes, typical | at least 20 dB | 30.6 dB | tt | wavelet | met |
 | Wavelet contrast, both modes, every corner | at least 20 dB | 28.0 dB | slow_hot | wavelet | met |
-| Model rise time against the extracted transistors | at most 20 % | 14.1 % | slow_cold | model | met |
+| Model rise time against the extracted transistors | at most 20 % | 15.6 % | slow_cold | model | met |
 
 The project adds rows of its own for the design-review findings, the rated input level and the operating point. The table below gives them from the same runs.
 
@@ -127,10 +127,11 @@ The Verilog-A model (model/kisteer.va) takes its parameters at each corner from 
 
 | Figure | Range over the corners | Run |
 |---|---|---|
-| Model fast-mode rise time against the transistors | 11.6 (fast_cold) to 14.1 % (slow_cold), model slower at every corner | model |
-| Model fast-mode fall time against the transistors | 8.2 to 24.0 % (fast_cold) | model |
-| Largest difference in the new envelope's delay at one edge | 5.1 to 14.9 ps (slow_cold) | model |
-| Largest difference in the old envelope's release at one edge | 3.5 to 4.6 ps (slow_hot) | model |
+| Model fast-mode rise time against the transistors | 11.3 (fast_hot) to 15.6 % (slow_cold), model slower at every corner | model |
+| Model fast-mode fall time against the transistors | 8.4 to 24.1 % (fast_cold) | model |
+| Difference in the new envelope's delay, first edge from the static state | 1.0 to 3.4 ps (fast_cold) | model |
+| Largest difference in the new envelope's delay at any edge of the train | 12.0 to 22.3 ps (slow_cold) | model |
+| Largest difference in the old envelope's release at one edge | 2.8 to 4.4 ps (slow_hot) | model |
 | Gain difference, static state | 0.07 to 0.08 dB | model |
 
 The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The open items are those of signoff/pending: the datasheet, the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
