@@ -91,3 +91,14 @@ crossings: netlist layout model
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Figure tables of the datasheet
+# ----------------------------------------------------------------------------
+
+.PHONY: figures
+
+# Outside CI: every bench at every corner, three runs at a time, written
+# to doc/figures.rst, failures too.
+figures: netlist layout model
+	tclsh tcl/figures.tcl

@@ -1,0 +1,608 @@
+# ============================================================================
+# figures.tcl              Figure tables of every bench over the corners
+# ============================================================================
+
+set config   signoff/kisteer.toml
+set report   doc/figures.rst
+set folder   build/figures
+set parallel 3
+set typical  tt
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+proc strip_comment {line} {
+    set quoted 0
+    set index 0
+    foreach char [split $line ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$char eq "#" && !$quoted} {
+            return [string range $line 0 [expr {$index - 1}]]
+        }
+        incr index
+    }
+    return $line
+}
+
+proc balanced {text} {
+    set quoted 0
+    set depth 0
+    foreach char [split $text ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char in {[ \{}} {
+            incr depth
+        } elseif {!$quoted && $char in {] \}}} {
+            incr depth -1
+        }
+    }
+    return [expr {$depth <= 0}]
+}
+
+# Only the keys that the tables need are read: a quoted value loses its
+# quotes, and any other value (number, array, inline table) stays raw.
+proc read_config {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+
+    set tables {}
+    set kind top
+    set fields [dict create]
+    set pending ""
+    foreach line [split $text "\n"] {
+        set line [string trim [strip_comment $line]]
+        if {$pending ne ""} {
+            set line "$pending $line"
+            set pending ""
+        }
+        if {$line eq ""} {
+            continue
+        }
+        if {![balanced $line]} {
+            set pending $line
+            continue
+        }
+        if {[regexp {^\[\[?([A-Za-z_]\w*)\]\]?$} $line -> name]} {
+            lappend tables [list $kind $fields]
+            set kind $name
+            set fields [dict create]
+            continue
+        }
+        if {![regexp {^([A-Za-z_]\w*)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path: unreadable line '$line'"
+        }
+        if {[regexp {^"(.*)"$} $value -> inner]} {
+            set value $inner
+        }
+        dict set fields $key $value
+    }
+    if {$pending ne ""} {
+        error "$path: unclosed value at the end"
+    }
+    lappend tables [list $kind $fields]
+    return $tables
+}
+
+proc quoted_list {raw} {
+    set items {}
+    foreach {match item} [regexp -all -inline {"([^"]*)"} $raw] {
+        lappend items $item
+    }
+    return $items
+}
+
+proc key_set {raw} {
+    set keys {}
+    foreach {match key} [regexp -all -inline {([A-Za-z_]\w*)\s*=} $raw] {
+        lappend keys $key
+    }
+    return [lsort -unique $keys]
+}
+
+set tables [read_config $config]
+set top [lindex $tables 0 1]
+if {[dict exists $top include]} {
+    set tables [concat [read_config [dict get $top include]] $tables]
+}
+
+set corners {}
+set benches {}
+set rows {}
+foreach table $tables {
+    lassign $table kind fields
+    switch -- $kind {
+        corner {
+            lappend corners [dict get $fields name]
+        }
+        bench {
+            lappend benches [dict get $fields name]
+        }
+        spec {
+            dict set fields at_keys {}
+            if {[dict exists $fields at]} {
+                dict set fields at_keys [key_set [dict get $fields at]]
+            }
+            if {[dict exists $fields corners]} {
+                dict set fields corners [quoted_list [dict get $fields corners]]
+            }
+            lappend rows $fields
+        }
+    }
+}
+if {$typical ni $corners || [llength $benches] == 0} {
+    puts stderr "figures: $config names no $typical corner or no bench"
+    exit 2
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# The vce bench takes several times longer than any other, so its runs
+# start first to keep the three slots busy to the end.
+set queue {}
+foreach bench [lsort -command {apply {{a b} {expr {($b eq "vce") - ($a eq "vce")}}}} $benches] {
+    foreach corner $corners {
+        lappend queue [list $bench $corner]
+    }
+}
+set running 0
+set output [dict create]
+set status [dict create]
+
+proc start {job} {
+    lassign $job bench corner
+    set out $::folder/${bench}_$corner
+    file delete -force $out
+    set command [list signoff sim $::config $bench --corner $corner -j 1 --out $out]
+    puts "figures: $command"
+    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
+        dict set ::output $job ""
+        dict set ::status $job "no start: $channel"
+        return
+    }
+    fconfigure $channel -blocking 0
+    dict set ::output $job ""
+    fileevent $channel readable [list collect $channel $job]
+    incr ::running
+}
+
+proc collect {channel job} {
+    dict append ::output $job [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set result 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set result [lindex $code 2]
+        } else {
+            set result $message
+        }
+    }
+    dict set ::status $job $result
+    set log [open $::folder/[join $job _].log w]
+    puts -nonewline $log [dict get $::output $job]
+    close $log
+    incr ::running -1
+    puts "figures: [join $job { at }] done, exit status $result"
+    launch
+}
+
+proc launch {} {
+    while {$::running < $::parallel && [llength $::queue]} {
+        set job [lindex $::queue 0]
+        set ::queue [lrange $::queue 1 end]
+        start $job
+    }
+    if {$::running == 0 && ![llength $::queue]} {
+        set ::finished 1
+    }
+}
+
+if {[catch {exec git rev-parse --short HEAD} sources]} {
+    set sources "an unknown commit"
+} elseif {[exec git status --porcelain -- cells spice layout model benches tcl signoff Makefile] ne ""} {
+    append sources " with local changes"
+}
+
+file mkdir $folder
+launch
+vwait finished
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+# Each run prints one line per condition, "BENCH CORNER[ CONDITION]: a=1.2,
+# b=0.5..0.9, ...", a line per row of the configuration, and the list of
+# cells that stayed schematic.
+set values    [dict create]
+set order     [dict create]
+set verdicts  [dict create]
+set schematic [dict create]
+set failures  [dict create]
+
+# The first reason of a run is kept, because later ones follow from it.
+proc fail {bench corner reason} {
+    if {![dict exists $::failures [list $bench $corner]]} {
+        dict set ::failures [list $bench $corner] $reason
+    }
+}
+
+foreach bench $benches {
+    foreach corner $corners {
+        set job [list $bench $corner]
+        set text [dict get $output $job]
+        set result [dict get $status $job]
+        set last [lindex [split [string trim $text] "\n"] end]
+
+        # signoff sim exits with 1 when a row is missed, so that status
+        # counts as a failed run only when no row was missed.
+        if {$result ni {0 1}} {
+            fail $bench $corner "signoff sim ended with '$result' ($last)"
+            continue
+        }
+        foreach file {values.csv table.md} {
+            if {![file readable $folder/${bench}_$corner/spec/$file]} {
+                fail $bench $corner "no spec/$file was written"
+            }
+        }
+
+        set printed 0
+        set missed 0
+        foreach line [split $text "\n"] {
+            if {[regexp "^$bench ${corner}(?: (\[^:\]+))?: (.*)\$" $line -> condition items]} {
+                foreach item [split $items ","] {
+                    set item [string trim $item]
+                    if {![regexp {^([A-Za-z_]\w*)=([^(]+)(\(sigma [^)]*\))?$} $item -> name value]} {
+                        fail $bench $corner "printed '[string trim $items]'"
+                        break
+                    }
+                    set range [split [string map {.. |} $value] |]
+                    if {[llength $range] == 1} {
+                        lappend range $value
+                    }
+                    if {[llength $range] != 2
+                        || ![string is double -strict [lindex $range 0]]
+                        || ![string is double -strict [lindex $range 1]]
+                        || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                        fail $bench $corner "$name printed as $value"
+                        continue
+                    }
+                    set key [list $bench $condition $name]
+                    dict set values $key $corner $range
+                    if {![dict exists $order $key]} {
+                        dict set order $key [dict size $order]
+                    }
+                    incr printed
+                }
+            } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row verdict rest]} {
+                set verdict [string map {" on the schematic" ""} $verdict]
+                if {$verdict ni {met missed}} {
+                    fail $bench $corner "row $row $verdict: $rest"
+                    continue
+                }
+                if {$verdict eq "missed"} {
+                    incr missed
+                }
+                regexp {^([^(]*) \(} $rest -> rest
+                dict set verdicts $row $corner [list $verdict [string trim $rest]]
+            } elseif {[regexp {Schematic of ([^;]+);} $line -> cells]} {
+                dict set schematic $bench $corner $cells
+            }
+        }
+        if {$result == 1 && !$missed} {
+            fail $bench $corner "signoff sim exited with status 1 and missed no row ($last)"
+        }
+        if {!$printed} {
+            fail $bench $corner "no figure was printed"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+proc condition_keys {condition} {
+    if {$condition eq "mismatch"} {
+        return mismatch
+    }
+    set keys {}
+    foreach pair $condition {
+        lappend keys [lindex [split $pair =] 0]
+    }
+    return [lsort -unique $keys]
+}
+
+proc matching_rows {figure condition} {
+    set keys [condition_keys $condition]
+    set found {}
+    foreach row $::rows {
+        if {[dict get $row figure] ne $figure} {
+            continue
+        }
+        if {$keys eq "mismatch"} {
+            set match [dict exists $row samples]
+        } else {
+            set match [expr {![dict exists $row samples] && [dict get $row at_keys] eq $keys}]
+        }
+        if {$match} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+proc limit_text {row {named 1}} {
+    set words {}
+    if {[dict exists $row min] && [dict exists $row max]} {
+        set words "[dict get $row min] to [dict get $row max]"
+    } elseif {[dict exists $row min]} {
+        set words "at least [dict get $row min]"
+    } elseif {[dict exists $row max]} {
+        set words "at most [dict get $row max]"
+    }
+    set notes {}
+    if {$named} {
+        lappend notes [dict get $row name]
+    }
+    if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+        lappend notes stretch
+    }
+    if {[dict exists $row out_of_reach]} {
+        lappend notes "out of reach"
+    }
+    if {[llength $notes]} {
+        append words " ([join $notes {, }])"
+    }
+    return $words
+}
+
+# Corners at which a condition runs: every corner for the plain run and
+# the mismatch run, those of its rows for an added condition.
+proc expected_corners {bench condition} {
+    if {$condition eq "" || $condition eq "mismatch"} {
+        return $::corners
+    }
+    set keys [condition_keys $condition]
+    set found {}
+    foreach row $::rows {
+        if {[lindex [split [dict get $row figure] .] 0] ne $bench || [dict get $row at_keys] ne $keys} {
+            continue
+        }
+        if {[dict exists $row corners]} {
+            lappend found {*}[dict get $row corners]
+        } else {
+            return $::corners
+        }
+    }
+    return [lsort -unique $found]
+}
+
+proc source_of {bench name} {
+    if {$bench ne "model"} {
+        return "extracted core"
+    }
+    switch -glob -- $name {
+        model_*     { return "model" }
+        transistor_* { return "extracted core" }
+        tau_*       { return "block runs, extracted core" }
+        default     { return "model against extracted core" }
+    }
+}
+
+proc unit_of {figure} {
+    foreach row $::rows {
+        if {[dict get $row figure] eq $figure && [dict exists $row unit]} {
+            return [dict get $row unit]
+        }
+    }
+    return ""
+}
+
+proc show {range} {
+    lassign $range low high
+    if {$low eq $high} {
+        return $low
+    }
+    return "$low to $high"
+}
+
+# Simple reStructuredText table, widths from the contents.
+proc rst_table {handle header lines} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach line $lines {
+        set index 0
+        foreach cell $line {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set format [join [lmap width $widths {string cat %-${width}s}] "  "]
+    puts $handle [join $rule "  "]
+    puts $handle [string trimright [format $format {*}$header]]
+    puts $handle [join $rule "  "]
+    foreach line $lines {
+        puts $handle [string trimright [format $format {*}$line]]
+    }
+    puts $handle [join $rule "  "]
+    puts $handle ""
+}
+
+proc title {handle text character} {
+    puts $handle $text
+    puts $handle [string repeat $character [string length $text]]
+    puts $handle ""
+}
+
+proc paragraph {handle text} {
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            puts $handle $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    puts $handle $line
+    puts $handle ""
+}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+set handle [open $report w]
+puts $handle ".. ==========================================================================="
+puts $handle ".. figures.rst              Generated by tcl/figures.tcl, do not edit"
+puts $handle ".. ==========================================================================="
+puts $handle ""
+title $handle "Figures over the corners" =
+paragraph $handle "This file is generated by ``make figures`` (tcl/figures.tcl) on commit\
+    $sources of the netlists and the model. For every bench of $config\
+    and each corner ([join $corners {, }]) it runs ``signoff sim $config BENCH --corner CORNER -j 1\
+    --out $folder/BENCH_CORNER``, $parallel runs at a time, and collects every figure that\
+    the runs printed. cb_pairs and steer_quad are the drawn core, extracted from its GDS\
+    with capacitance. ctrl_driver, base_bias and bias_gen are schematics, so signoff calls\
+    every result \"on the schematic\"."
+paragraph $handle "Each table gives the least value over the corners and the corner where it\
+    falls, the value or range at $typical, and the greatest value with its corner.\
+    A figure printed several times in one run (states, modes, edges, samples) is\
+    taken over all of them. A condition names an added run of the bench, and the\
+    limit is that of the rows of the configuration on the figure under that condition."
+
+set number 0
+foreach bench $benches {
+    incr number
+    title $handle "$number. $bench" -
+
+    set cells {}
+    if {[dict exists $schematic $bench]} {
+        set cells [lsort -unique [dict values [dict get $schematic $bench]]]
+    }
+    set sentence "The $bench bench printed the figures below"
+    if {[llength $cells] == 1} {
+        append sentence ", with the schematic of [lindex $cells 0] and the extracted core"
+    }
+    if {$bench eq "model"} {
+        append sentence ". The model's parameters come from block runs of the extracted\
+            core, the output network and the macro's AC gain at each corner"
+    }
+    paragraph $handle "$sentence."
+
+    set keys {}
+    foreach key [dict keys $values] {
+        if {[lindex $key 0] eq $bench} {
+            lappend keys $key
+        }
+    }
+    set keys [lsort -command {apply {{a b} {expr {[dict get $::order $a] - [dict get $::order $b]}}}} $keys]
+    set lines {}
+    foreach key $keys {
+        lassign $key bench condition name
+        set figure $bench.$name
+        set found [dict get $values $key]
+        set expected [expected_corners $bench $condition]
+        set missing {}
+        foreach corner $expected {
+            if {[dict exists $failures [list $bench $corner]]} {
+                lappend missing "failed at $corner"
+            } elseif {![dict exists $found $corner]} {
+                lappend missing "not printed at $corner"
+                fail $bench $corner "$name not printed"
+            }
+        }
+
+        set least {}
+        set greatest {}
+        dict for {corner range} $found {
+            lassign $range low high
+            if {$least eq "" || $low < [lindex $least 0]} {
+                set least [list $low $corner]
+            }
+            if {$greatest eq "" || $high > [lindex $greatest 0]} {
+                set greatest [list $high $corner]
+            }
+        }
+        if {[llength $missing]} {
+            set least [list failed [join $missing {, }]]
+            set greatest $least
+        }
+        set middle failed
+        if {[dict exists $found $::typical]} {
+            set middle [show [dict get $found $::typical]]
+        }
+
+        set limits [join [lmap row [matching_rows $figure $condition] {limit_text $row}] "; "]
+        set shown $condition
+        if {$expected ne $corners} {
+            set shown [string trim "$condition, [join $expected {, }] only" ", "]
+        }
+        lappend lines [list $name $shown [unit_of $figure] {*}$least $middle {*}$greatest $limits [source_of $bench $name]]
+    }
+    if {[llength $lines]} {
+        rst_table $handle [list Figure Condition Unit Minimum Corner "Typical ($typical)" Maximum Corner Limit Source] $lines
+    } else {
+        paragraph $handle "No figure: every run of this bench failed."
+    }
+}
+
+incr number
+title $handle "$number. Rows" -
+paragraph $handle "The table below copies, for each row of the configuration, the verdict\
+    and the worst value that signoff printed at each corner, the words \"on the\
+    schematic\" left out. A dash marks a corner at which the row does not run."
+set lines {}
+foreach row $rows {
+    set name [dict get $row name]
+    set line [list $name [dict get $row figure] [limit_text $row 0]]
+    foreach corner $corners {
+        if {[dict exists $verdicts $name $corner]} {
+            lassign [dict get $verdicts $name $corner] verdict worst
+            lappend line "$verdict, $worst"
+        } elseif {[dict exists $failures [list [lindex [split [dict get $row figure] .] 0] $corner]]} {
+            lappend line failed
+        } else {
+            lappend line -
+        }
+    }
+    lappend lines $line
+}
+rst_table $handle [list Row Figure Limit {*}$corners] $lines
+
+incr number
+title $handle "$number. Failed runs" -
+if {[dict size $failures]} {
+    paragraph $handle "The runs below failed or printed a figure that is not a number, so\
+        the figures that depend on them read \"failed\" above."
+    set lines {}
+    dict for {job reason} $failures {
+        lappend lines [list {*}$job $reason]
+    }
+    rst_table $handle {Bench Corner Reason} $lines
+} else {
+    paragraph $handle "Every run finished and printed its figures."
+}
+close $handle
+
+puts "figures: wrote $report, [dict size $failures] failed runs"
+exit [expr {[dict size $failures] > 0}]
