@@ -14,7 +14,7 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist layout model views test signoff sim crossings spectra plots clean
+.PHONY: all netlist layout model views test signoff sim crossings spectra plots figures clean
 .DELETE_ON_ERROR:
 
 all: netlist layout model
@@ -110,3 +110,12 @@ spectra: netlist layout model
 plots: netlist layout model views spectra
 	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh tcl/plots.tcl
+
+# ----------------------------------------------------------------------------
+# Figure tables of the datasheet
+# ----------------------------------------------------------------------------
+
+# Outside CI: every bench at every corner, three runs at a time, written
+# to doc/figures.rst, failures too.
+figures: netlist layout model
+	tclsh tcl/figures.tcl
