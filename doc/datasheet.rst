@@ -386,8 +386,10 @@ pass gain and an envelope state, plus the isolation leakage. The envelope
 states are built from first-order sections written with ddt, with no
 transition filter, as follows:
 
-- a control delay of three equal sections, followed by a smooth threshold at
-  half its swing;
+- two control delays of three equal sections, each followed by a smooth
+  threshold at half its swing, one for the new pair's turn-on and a shorter
+  one for the old pair's release, so that a port turns on after the first
+  and off after the second;
 - one core section per port, with separate turn-on and turn-off time
   constants for each mode, because the old pair's current decays more slowly
   than the new pair's rises;
@@ -399,8 +401,9 @@ The model also draws the supply current of the mode it is in, presents
 
 The command bench model (tcl/model.tcl) sets the parameters at each corner
 from block runs of the same corner. The core time constants and the control
-delay come from the collector currents of the extracted core behind the
-control driver (benches/model_core.sp), the output-network section from the
+delays come from the collector currents of the extracted core behind the
+control driver (benches/model_core.sp), the turn-on delay from the first
+edge, which starts from the static state as every wavelet does, the output-network section from the
 half bandwidth of the collector-to-port transimpedance
 (benches/model_network.sp), and the gain, isolation and supply currents from
 an AC and operating-point run of the macro (benches/model_gain.sp). The
@@ -410,8 +413,8 @@ the power-down current and the port resistance keep the defaults of
 model/kisteer.va, so the model is not meant for wake-up or return loss.
 
 The bench then drives the model and the transistors with the same fast-mode
-edge train and compares the worst rise and fall times, every edge's delay
-and the static gain. The following table gives the agreement and the fitted
+edge train and compares the worst rise and fall times, the delay of the
+first edge, every edge's delay and release, and the static gain. The following table gives the agreement and the fitted
 time constants over the five corners, from doc/figures.rst, section 14
 (``make figures``, model bench at each corner). The transistor side is the
 extracted core with the schematic driver and bias cells.

@@ -52,7 +52,7 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 
 ## 3. Results
 
-Every figure below comes from the extracted core: cb_pairs and steer_quad drawn and extracted with their capacitance, with ctrl_driver, base_bias and bias_gen as schematics. Each is from `signoff sim signoff/kisteer.toml BENCH --corner C -j 1` of every bench at each of the five corners, on the netlists of this revision. signoff calls such mixed runs "met on the schematic", because three cells are not drawn. The model row compares the Verilog-A model with those same transistors. The worst value over the five corners is given, with its corner.
+The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, from the tables that `make figures` writes to doc/figures.rst by the same runs as below. Every figure below comes from the extracted core: cb_pairs and steer_quad drawn and extracted with their capacitance, with ctrl_driver, base_bias and bias_gen as schematics. Each is from `signoff sim signoff/kisteer.toml BENCH --corner C -j 1` of every bench at each of the five corners, on the netlists of this revision. signoff calls such mixed runs "met on the schematic", because three cells are not drawn. The model row compares the Verilog-A model with those same transistors. The worst value over the five corners is given, with its corner.
 
 | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The project adds rows of its own for the design-review findings, the rated input
 | Steering swing | 0.2 to 0.3 V | 0.239 to 0.263 V | slow_hot, slow_cold | bias | met |
 | NB_TAIL | 0.8 to 1.15 V | 0.876 to 1.085 V | fast_cold, slow_hot | bias | met |
 | Forward VBC of the conducting quad and CB devices | at most 0.45 V, within 0.3 V | 0.390 V, -0.202 to 0.052 V | fast_hot, fast_cold | bias | met |
-| VCE of the driver's current-mode pair and followers, edges included | at most 1.5 V | 1.187 V | slow_hot, -40 C | skew | met |
+| VCE of the driver's current-mode pair, edges included | at most 1.5 V | 1.187 V | slow_hot, -40 C | skew | met |
 
 The isolated wavelets of ports A and B differ by 1.5 ps at tt but by 10.8 and 11.0 ps at slow_cold and fast_hot, because the receiver switches at a fraction of VCC while CTRL crosses half the control level, which lies 0.25 V away from VCC at those corners. Three receiver ratios were run and the best is kept (doc/notes_ctrl.rst, section 4.6). The analog configuration of the drawn cells holds one row on each cell alone, from `signoff run signoff/kisteer_core.toml`.
 
@@ -134,7 +134,7 @@ The Verilog-A model (model/kisteer.va) takes its parameters at each corner from 
 | Largest difference in the old envelope's release at one edge | 2.8 to 4.4 ps (slow_hot) | model |
 | Gain difference, static state | 0.07 to 0.08 dB | model |
 
-The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The open items are those of signoff/pending: the datasheet, the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
+The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The driver's followers reach 1.199 V at slow_cold, -40 C, in the same runs (vce_follower_v, no row). The open items are those of signoff/pending: the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
 
 ## 4. Use
 
@@ -152,7 +152,7 @@ and the tests of the envelope measurement, the model's parameter rules and the n
 make test
 ```
 
-`make layout` draws the core into build/layout, `make model` compiles the Verilog-A model into build/model, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, and `make views` rewrites the picture of the core.
+`make layout` draws the core into build/layout, `make model` compiles the Verilog-A model into build/model, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, `make views` rewrites the picture of the core, `make spectra` runs the long pulse trains on the model and rewrites doc/spectra.rst, `make plots` (which installs gnuplot from Debian's packages when it is missing) redraws the datasheet's curves in doc/plots, and `make figures` runs every bench at every corner and rewrites the datasheet's figure tables in doc/figures.rst.
 
 ## 5. Files
 
@@ -168,6 +168,7 @@ The project is laid out as follows.
 | tcl/envelope.tcl | Envelope measurement: rise, fall, delay, skew, common-mode step, isolated width, contrast, ECO dip and wake-up |
 | tcl/model.tcl | The model bench: parameters from block runs, and the model against the transistors |
 | tcl/crossings.tcl | The runs of `make crossings` |
+| tcl/spectra.tcl, tcl/plots.tcl, tcl/figures.tcl | The runs and reports of `make spectra`, `make plots` and `make figures` |
 | tests/ | Tests of the measurement and the netlist rule, their cases, listed misses and planted faults |
 | signoff/ | Sign-off configurations of the switch (kisteer.toml) and of the drawn cells (kisteer_core.toml), the specification's locked rows, the open items, and the crossings' configuration |
-| doc/ | Design review, the notes on each block and design failure, the crossings and the picture of the core |
+| doc/ | Datasheet (datasheet.rst) with its generated figure tables, spectra and plots, the design review, the notes on each block and design failure, the crossings and the picture of the core |
