@@ -122,7 +122,7 @@ Every figure of this section comes from transistors, with the drawn core
 ctrl_driver, base_bias and bias_gen as schematics. Each was printed by
 ``signoff sim signoff/kisteer.toml BENCH --corner CORNER -j 1`` at each of
 the five corners and is copied from doc/figures.rst, written by
-``make figures`` on commit 0e14582. The Run column names the bench and the
+``make figures`` on commit 76ac026. The Run column names the bench and the
 section of doc/figures.rst. The minimum and maximum are taken over the five
 corners and over every state, mode, edge or seed that the bench prints, and
 the typical value is that of tt, given as a range where the bench prints
@@ -371,6 +371,25 @@ from the Verilog-A model. Each image carries the run that made it.
    written by ``make spectra``, gives the records and their spectral figures
    in both modes.
 
+The spectral figures of the model's pulse trains at tt are given below,
+from doc/spectra.rst (``make spectra``, 400 ns records, CTRL idling low so
+that each pulse selects port B). The idle carrier is the carrier line of
+the idle port against that of the selected port.
+
+=======  =======  ======  ============  =========  ==============  ============
+Mode     Width    PRF     Line spacing  Main lobe  First sidelobe  Idle carrier
+=======  =======  ======  ============  =========  ==============  ============
+fast     500 ps   10 MHz  10.0000 MHz   4.150 GHz  -13.89 dB       40.28 dB
+fast     500 ps   20 MHz  20.0000 MHz   4.149 GHz  -13.91 dB       36.73 dB
+fast     500 ps   50 MHz  50.0000 MHz   4.149 GHz  -13.88 dB       30.58 dB
+economy  1000 ps  10 MHz  10.0000 MHz   2.089 GHz  -13.60 dB       35.78 dB
+economy  1000 ps  20 MHz  20.0000 MHz   2.092 GHz  -13.59 dB       31.66 dB
+economy  1000 ps  50 MHz  50.0000 MHz   2.089 GHz  -13.57 dB       24.87 dB
+=======  =======  ======  ============  =========  ==============  ============
+
+The main lobe is wider than 2/T of the CTRL pulse, because the core
+shortens every wavelet (section 4.3).
+
 .. figure:: kisteer_core_layout.png
 
    The drawn core, cb_pairs on the left and steer_quad on the right, written
@@ -414,36 +433,44 @@ model/kisteer.va, so the model is not meant for wake-up or return loss.
 
 The bench then drives the model and the transistors with the same fast-mode
 edge train and compares the worst rise and fall times, the delay of the
-first edge, every edge's delay and release, and the static gain. The following table gives the agreement and the fitted
-time constants over the five corners, from doc/figures.rst, section 14
+first edge, every edge's delay and release, and the static gain. The
+following table gives the agreement and the fitted time constants over the
+five corners, from doc/figures.rst, section 14
 (``make figures``, model bench at each corner). The transistor side is the
 extracted core with the schematic driver and bias cells.
 
-===========================================  =======  =======  =======  ====  ==========  ============================
-Figure                                       Minimum  Typical  Maximum  Unit  Limit       Source
-===========================================  =======  =======  =======  ====  ==========  ============================
-Fast-mode rise time of the model             45.525   49.402   56.438   ps                model
-Fast-mode rise time of the transistors       40.779   43.665   49.473   ps                extracted core
-Rise time error (model.rise_error_pct)       11.637   13.14    14.138   %     at most 20  model against extracted core
-Fast-mode fall time of the model             42.014   53.088   79.554   ps                model
-Fast-mode fall time of the transistors       34.658   48.172   73.654   ps                extracted core
-Fall time error (model.fall_error_pct)       7.732    10.206   21.224   %                 model against extracted core
-Largest delay error over the edges           5.049    10.056   14.907   ps                model against extracted core
-Static gain error                            0.071    0.073    0.081    dB                model against extracted core
-Core turn-on, fast mode (tau_on_fast)        16.32    16.78    19.127   ps                block runs, extracted core
-Core turn-off, fast mode (tau_off_fast)      14.317   18.863   31.784   ps                block runs, extracted core
-Delay section, fast mode (tau_delay_fast)    14.686   19.197   25.11    ps                block runs, extracted core
-Core turn-on, economy mode (tau_on_eco)      17.875   19.361   26.844   ps                block runs, extracted core
-Core turn-off, economy mode (tau_off_eco)    24.199   33.9     42.055   ps                block runs, extracted core
-Delay section, economy mode (tau_delay_eco)  18.828   24.199   30.026   ps                block runs, extracted core
-Output network section (tau_network)         10.043   11.63    13.661   ps                block runs, extracted core
-===========================================  =======  =======  =======  ====  ==========  ============================
+===============================================  =======  =======  =======  ====  ==========  ============================
+Figure                                           Minimum  Typical  Maximum  Unit  Limit       Source
+===============================================  =======  =======  =======  ====  ==========  ============================
+Fast-mode rise time of the model                 46.311   49.435   56.221   ps                model
+Fast-mode rise time of the transistors           40.779   43.665   49.473   ps                extracted core
+Rise time error (model.rise_error_pct)           11.27    13.214   15.642   %     at most 20  model against extracted core
+Fast-mode fall time of the model                 42.994   52.995   79.82    ps                model
+Fast-mode fall time of the transistors           34.658   48.172   73.654   ps                extracted core
+Fall time error (model.fall_error_pct)           8.371    10.012   24.052   %                 model against extracted core
+Delay error, first edge                          0.976    1.812    3.39     ps                model against extracted core
+Largest delay error over the edges               11.99    17.222   22.285   ps                model against extracted core
+Largest release error over the edges             2.783    3.452    4.351    ps                model against extracted core
+Static gain error                                0.071    0.073    0.081    dB                model against extracted core
+Core turn-on, fast mode (tau_on_fast)            16.32    16.78    19.127   ps                block runs, extracted core
+Core turn-off, fast mode (tau_off_fast)          14.317   18.863   31.784   ps                block runs, extracted core
+Delay section, fast mode (tau_delay_fast)        19.568   23.603   27.586   ps                block runs, extracted core
+Release section, fast mode (tau_release_fast)    13.198   16.099   18.649   ps                block runs, extracted core
+Core turn-on, economy mode (tau_on_eco)          17.875   19.361   26.844   ps                block runs, extracted core
+Core turn-off, economy mode (tau_off_eco)        24.199   33.9     42.055   ps                block runs, extracted core
+Delay section, economy mode (tau_delay_eco)      29.42    34.894   40.184   ps                block runs, extracted core
+Release section, economy mode (tau_release_eco)  11.655   13.322   17.17    ps                block runs, extracted core
+Output network section (tau_network)             10.043   11.63    13.661   ps                block runs, extracted core
+===============================================  =======  =======  =======  ====  ==========  ============================
 
-The rise time agrees within 14.138 percent at every corner, against the
+The rise time agrees within 15.642 percent at every corner, against the
 specification's 20 percent. The fall time has no limit, and its error
-reaches 21.224 percent at fast_cold. The model's worst rise and fall are
+reaches 24.052 percent at fast_cold. The model's worst rise and fall are
 slower than the transistors' at every corner, and its core sections take
-the slowest edge of the block runs.
+the slowest edge of the block runs. The model's delay is that of the first
+edge from the static state, within 3.39 ps of the transistors', while the
+later edges of the 500 ps train come up to 22.285 ps sooner in the
+transistors. doc/notes_model.rst describes the model and its bench.
 
 The spectra of long pulse trains come from this model, written to
 doc/spectra.rst by ``make spectra`` (section 6).
