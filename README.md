@@ -136,6 +136,8 @@ The Verilog-A model (model/kisteer.va) takes its parameters at each corner from 
 
 The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The driver's followers reach 1.199 V at slow_cold, -40 C, in the same runs (vce_follower_v, no row). The open items are those of signoff/pending: the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
 
+The release check, `signoff run signoff/kisteer.toml --release`, was run once on the sources of this revision (before the last change, which touched only the report writers of the outside-CI scripts). Its verdict was SIGNOFF OPEN (not signed off), with exit status 0: the lock and both planted faults of the configuration passed, and the specification's check passed 34 of its 35 items, model_rise among them. The one open item is the isolated wavelets' width difference, 10.974 ps at fast_hot against 10 ps, which is recorded as out of reach after three attempts and may stand at a release. The drawn cells' configuration was not run with --release.
+
 ## 4. Use
 
 The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (for the model), Magic, KLayout (its Python module draws the EXTBlock layer that Magic leaves out, and the picture of the core), netgen, Tcl, make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
