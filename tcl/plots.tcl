@@ -208,7 +208,6 @@ proc plots::draw {name caption script} {
     set preamble [join [list \
         "set terminal pngcairo size $width,$height noenhanced font 'DejaVu Sans,9' linewidth 1.2" \
         "set output '$png'" \
-        "set encoding utf8" \
         "set grid lc rgb '#dcdcdc' lw 0.8" \
         "set border lc rgb '#404040'" \
         "set key noautotitle" \
