@@ -121,9 +121,10 @@ Every figure of this section comes from transistors, with the drawn core
 (cb_pairs and steer_quad) extracted from its layout with capacitance and
 ctrl_driver, base_bias and bias_gen as schematics. Each was printed by
 ``signoff sim signoff/kisteer.toml BENCH --corner CORNER -j 1`` at each of
-the five corners and is copied from doc/figures.rst, written by
+the five corners and is copied from the report of figures over the corners,
+written by
 ``make figures`` on commit 76ac026. The Run column names the bench and the
-section of doc/figures.rst. The minimum and maximum are taken over the five
+section of that report. The minimum and maximum are taken over the five
 corners and over every state, mode, edge or seed that the bench prints, and
 the typical value is that of tt, given as a range where the bench prints
 several. A limit in parentheses belongs to the project and not to the
@@ -154,7 +155,8 @@ Largest port reflection, common mode        0.99933  0.99935               0.999
 The lowest gain and the worst return loss fall at slow_hot, and the lowest
 isolation at fast_hot, 41.194 dB in the worst of its eight seeds. The return
 loss goal of -12 dB is missed at slow_hot (-10.86291 dB) and fast_hot
-(-11.65852 dB) and met at the other corners (doc/figures.rst, section 15).
+(-11.65852 dB) and met at the other corners (figures over the corners,
+section 15).
 The stability figures fall at 200 GHz, where the output series inductors
 leave the ports almost purely reactive.
 
@@ -190,7 +192,7 @@ Every maximum of the edges and the delay falls at slow_hot. The economy fall
 time is the longest edge, because the old pair's current decays as 1/t.
 
 The same benches were run at the rated maximum input (rf_dbm condition of
-doc/figures.rst). The specification's limits apply, and the sign-off holds
+the figures over the corners). The specification's limits apply, and the sign-off holds
 these rows at tt, while the table covers all five corners.
 
 ======================================  =======  ================  =======  ====  =============  ============
@@ -225,8 +227,8 @@ The width difference is unmet. It reaches 10.847 ps at slow_cold and
 three corners. The receiver switches at a fraction of VCC, while CTRL
 crosses half of the control level, and the control level lies 0.25 V above
 VCC at the slow corners and 0.25 V below it at the fast corners. Three receiver
-ratios were run, and the one kept has the lowest worst case (doc/attempts/,
-and section 4.6 of doc/notes_ctrl.rst). A receiver that tracks the control
+ratios were run, and the one kept has the lowest worst case (the attempt notes
+on the width difference, and the control driver design notes, section 4.6). A receiver that tracks the control
 level would need that level on a pin. The fast-mode offset spreads over
 20.8 ps across the corners.
 
@@ -300,8 +302,8 @@ VBC of the conducting common-base devices   -0.202    -0.17536 to 0.021917  0.05
 -----------------------
 
 The mode pins set the state of the macro as follows. The supply currents
-are those of the supply bench at tt (doc/figures.rst, section 7, extracted
-core).
+are those of the supply bench at tt (figures over the corners, section 7,
+extracted core).
 
 ==  ===  ====  ==============  ===========  ====================
 PD  ECO  CTRL  Selected port   Tail a side  Supply current at tt
@@ -367,12 +369,13 @@ from the Verilog-A model. Each image carries the run that made it.
 .. figure:: plots/spectrum.png
 
    Spectrum of a fast-mode pulse train on the selected and the idle port,
-   from the Verilog-A model with the parameters of tt. doc/spectra.rst,
+   from the Verilog-A model with the parameters of tt. The pulse-train spectra
+   report,
    written by ``make spectra``, gives the records and their spectral figures
    in both modes.
 
 The spectral figures of the model's pulse trains at tt are given below,
-from doc/spectra.rst (``make spectra``, 400 ns records, CTRL idling low so
+from the pulse-train spectra report (``make spectra``, 400 ns records, CTRL idling low so
 that each pulse selects port B). The idle carrier is the carrier line of
 the idle port against that of the selected port.
 
@@ -435,7 +438,7 @@ The bench then drives the model and the transistors with the same fast-mode
 edge train and compares the worst rise and fall times, the delay of the
 first edge, every edge's delay and release, and the static gain. The
 following table gives the agreement and the fitted time constants over the
-five corners, from doc/figures.rst, section 14
+five corners, from the figures over the corners, section 14
 (``make figures``, model bench at each corner). The transistor side is the
 extracted core with the schematic driver and bias cells.
 
@@ -470,10 +473,10 @@ slower than the transistors' at every corner, and its core sections take
 the slowest edge of the block runs. The model's delay is that of the first
 edge from the static state, within 3.39 ps of the transistors', while the
 later edges of the 500 ps train come up to 22.285 ps sooner in the
-transistors. doc/notes_model.rst describes the model and its bench.
+transistors. The model notes describe the model and its bench.
 
 The spectra of long pulse trains come from this model, written to
-doc/spectra.rst by ``make spectra`` (section 6).
+the pulse-train spectra report by ``make spectra`` (section 6).
 
 8. Layout and area
 ------------------
@@ -487,8 +490,8 @@ runs its extracted netlist with capacitance. ctrl_driver, base_bias and
 bias_gen are not drawn.
 
 The areas of the drawn cells below come from the sign-off of the drawn cells
-(``signoff run signoff/kisteer_core.toml``), as recorded in README.md,
-section 1, and doc/notes_layout.rst, section 1. That run was not repeated
+(``signoff run signoff/kisteer_core.toml``), as recorded in the README,
+section 1, and the drawn core notes, section 1. That run was not repeated
 for this datasheet.
 
 ==========  ========  ==========  =====
@@ -557,16 +560,19 @@ The best figure is the worst corner of the receiver ratio that was kept.
 The following items are open as well:
 
 - Every run prints once that the temperature limiting function of the
-  npn13G2 received NaN, at the first operating point. ngspice's plain Newton
-  iteration from the all-zero start runs away across the macro before gmin
-  stepping recovers, and the bias bench checks the operating point that is
-  reached (doc/notes_integration.rst, section 5).
+  npn13G2 received NaN, at the first operating point. In ngspice's plain
+  Newton iteration from the all-zero start the CMOS outputs of the control
+  and power-down logic swing by kilovolts, and the HBTs whose current paths
+  they drive take it into self-heating; gmin stepping then reaches the
+  operating point, which the bias bench checks (whole-switch notes, section
+  5). It is out of reach after three recorded attempts (the attempt notes
+  on the first operating point, attempts 1 to 3).
 - ctrl_driver, base_bias and bias_gen are not drawn, so every figure of
   section 4 holds the extracted core with these three cells as schematics,
   and the macro area of section 8 is an estimate.
 - The corner crossings (slow and cold at high supply, fast and hot at low
   supply, passives against transistors) were run once for the shortest bench
-  of each block, and doc/crossings.rst holds the result. They were not run
+  of each block, and the corner crossings report holds the result. They were not run
   again for this datasheet.
 - Mismatch was run on isolation only (8 seeds a corner). No skewed process
   corner (sf, fs) was run.

@@ -175,10 +175,13 @@ failing case, its severity, its fix and the test or run that now covers it.
      - The bias bench prints the tail current per side in each mode, VB,
        both steering levels, NB_TAIL and the junction biases, with project
        rows. The NaN comes from ngspice's first plain Newton iteration from
-       the all-zero start, which runs away across the whole macro before
-       gmin stepping recovers. It is not removed (open item).
-     - Eight bias rows at every corner; the Newton trace in the whole-switch
-       notes, section 5.
+       the all-zero start: the CMOS outputs of the control and power-down
+       logic start undefined and swing by kilovolts, and the HBTs whose
+       current paths they drive take it into self-heating. It is not
+       removed (open item, out of reach after three recorded attempts).
+     - Eight bias rows at every corner; the Newton trace and the device
+       trace in the whole-switch notes, section 5; the attempt notes on
+       the first operating point, attempts 1 to 3.
    * - C6
      - A symbol renamed in a copy of base_bias.sch left make netlist passing
        and moved the power-down current from 2.99 to 6.67 uA. A wrong

@@ -179,10 +179,67 @@ Core and base_bias, ideal driver and gate lines   no        converges
 bias_gen and base_bias, ideal PDB, no core        no        converges
 ================================================  ========  ==============
 
-Fix. None, and the message stays an open item. It cannot be removed in a
-single cell, because ctrl_driver alone and bias_gen with the core each
-produce it. A shunt of 10 kohm on every node (a diagnostic run only) is the
-only change found so far that removes it, while 1 Mohm does not.
+The trace was then taken down to the devices, in scratch decks built from
+the bias bench at tt (cells as in that run, one operating point each). In
+ctrl_driver alone, with VCC, NB_EF and NB_LS from sources and CTRL, ECO and
+PD at 0 V, the message and gmin stepping go away when PDB comes from a
+source instead of its output inverter (MPPB, MNPB). They stay when only
+some of the five switches on PDB are moved to a source: MN0S, MRS or MLSS
+alone, both follower switches (MEAS, MEBS), or all but those two. The smallest circuit found that prints it has six devices: one
+follower (RLA, QFA) with its sink (MEA, gate from a source) and PD switch
+(MEAS), and the PDB inverter with its input from a source. It converges
+without the message with self-heating off in QFA (selft=0), with the NMOS of
+the inverter left out, or with PDB pulled to VCC through 1, 10 or 100 kohm.
+In the whole driver a pull-up of 100 ohm, 1 kohm, 10 kohm or 1 Mohm on PDB
+leaves the message, and so does driving pd_i (the inverter's input) from a
+source; both together remove it (pull-ups of 1 kohm, 100 kohm and 1 Mohm
+run). Each inverter output of the logic starts undefined, and each needs a
+level of its own in the first step. A resistor that gives it one draws
+current in the other state, 2.5 uA a node at 1 Mohm in power-down.
+
+In the whole switch the following gates were then moved from the logic that
+drives them to sources at their operating levels: the five PDB switches of
+ctrl_driver, M5 and M7 of bias_gen and its three gate-line pull-downs (M17
+to M19), M3 and M4 of base_bias, and every EN_TAIL and EN_FULL gate of the extracted
+steer_quad. The following table gives the result, one operating point in
+each of the bench's four states (CTRL and ECO low or high).
+
+================================  =========  ===========  =============
+Circuit                           Corner     Message      Gmin stepping
+================================  =========  ===========  =============
+Bench as committed                tt         4 of 4       4 of 4
+Every logic-driven gate a source  tt         3 of 4       3 of 4
+Bench as committed                slow_cold  4 of 4       4 of 4
+Every logic-driven gate a source  slow_cold  4 of 4       4 of 4
+Bench as committed                fast_hot   4 of 4       4 of 4
+Every logic-driven gate a source  fast_hot   4 of 4       4 of 4
+================================  =========  ===========  =============
+
+The one clean state is CTRL and ECO low at tt. Leaving out any one group of
+those gates (the driver's switches, the steer_quad enables, the base_bias
+switches, M5 and M7 of bias_gen, or its pull-downs) brings the message back
+in that state too. With CTRL high the receiver's output, a CMOS node as well,
+feeds the level-shift pair through the window resistors.
+
+Cause, as far as traced. A CMOS output starts the plain Newton iteration
+undefined, at a ratio of leakage conductances, and the PSP model of the
+sg13_hv devices has no step limiting, so it swings by kilovolts in the first
+steps. Wherever such a node drives a device in the current path of an
+npn13G2, that HBT's self-heating evaluation sees the swing and its
+temperature node goes to NaN. In this macro every current path of an HBT
+has such a device (the PD switches, the enables of the tail, the gate lines
+of bias_gen) and the receiver on CTRL is one, so the failure moves with the
+state and the corner instead of staying with one device.
+
+Fix. None, and the message stays an open item, out of reach after three
+recorded attempts (the attempt notes on the first operating point, attempts
+1 to 3). Removing it would need every current path of an HBT free of
+CMOS-driven devices in the first Newton steps. The specification's control
+driver is an sg13_hv inverter chain, and the plan's has ECO and PD logic
+and switched NMOS sinks (kisteer architecture, section 3), and even with every such
+gate held exactly the message stays in eleven of the twelve states run. A
+shunt of 10 kohm on every node (a diagnostic run only) also removes it,
+while 1 Mohm does not.
 Solver options were tried and rejected: noopiter, source stepping alone,
 KLU and nodesets on the gate lines each leave the message at some corner or
 state. Two more were run on the bias bench at tt (scratch
@@ -198,7 +255,9 @@ adopted. Nodesets on all 159 named nodes of the macro, at their values
 from the operating point itself, still print the message, and two of the
 four states still start gmin stepping. The operating point that gmin stepping reaches is checked by the
 bias bench at every corner (tail currents, VB, steering levels, NB_TAIL and
-the base-collector bias of the conducting devices).
+the base-collector bias of the conducting devices). In the scratch decks of
+the whole switch above, the bias figures agreed with the bench as committed
+to seven digits or better, whether gmin stepping was needed or not.
 
 Run. ``signoff sim bias`` at tt, slow_cold and fast_hot (drawn core
 extracted, the other cells on the schematic) prints the message once and

@@ -187,6 +187,6 @@ figure in the model bench. A rerun still read the wavelets 14 to 15 ps
 wide in fast mode and 30 ps in economy mode, because the delay was the
 mean over the train, whose edges come sooner than the first edge from the
 static state. The delay chain now takes the first edge, as every wavelet
-starts from the static state, and doc/spectra.rst gives the wavelets of
+starts from the static state, and the pulse-train spectra report gives the wavelets of
 the rerun.
 

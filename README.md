@@ -31,7 +31,7 @@ The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice jo
 | base_bias | rppd divider of 1 kohm Thevenin with switches in both legs, rhigh keeper, 7.4 pF of cap_cmim on VB |
 | bias_gen | IREF diode, first mirror to 100 uA, three 250 uA gate-line diodes, power-down pull-downs |
 
-The drawn core is symmetric about the differential axis. Its P and N halves are mirror images, each pair's bypass and damping resistor lie on the axis, and the tail mirror halves are interleaved in one row of four-finger units with a dummy at each end. doc/notes_layout.rst describes it, and the picture below is written by `make views` (layout/picture.py).
+The drawn core is symmetric about the differential axis. Its P and N halves are mirror images, each pair's bypass and damping resistor lie on the axis, and the tail mirror halves are interleaved in one row of four-finger units with a dummy at each end. The drawn core notes describe it, and the picture below is written by `make views` (layout/picture.py).
 
 ![Drawn core: cb_pairs on the left, steer_quad on the right](doc/kisteer_core_layout.png)
 
@@ -95,7 +95,7 @@ The project adds rows of its own for the design-review findings, the rated input
 | Forward VBC of the conducting quad and CB devices | at most 0.45 V, within 0.3 V | 0.390 V, -0.202 to 0.052 V | fast_hot, fast_cold | bias | met |
 | VCE of the driver's current-mode pair, edges included | at most 1.5 V | 1.187 V | slow_hot, -40 C | skew | met |
 
-The isolated wavelets of ports A and B differ by 1.5 ps at tt but by 10.8 and 11.0 ps at slow_cold and fast_hot, because the receiver switches at a fraction of VCC while CTRL crosses half the control level, which lies 0.25 V away from VCC at those corners. Three receiver ratios were run and the best is kept (doc/notes_ctrl.rst, section 4.6). The analog configuration of the drawn cells holds one row on each cell alone, from `signoff run signoff/kisteer_core.toml`.
+The isolated wavelets of ports A and B differ by 1.5 ps at tt but by 10.8 and 11.0 ps at slow_cold and fast_hot, because the receiver switches at a fraction of VCC while CTRL crosses half the control level, which lies 0.25 V away from VCC at those corners. Three receiver ratios were run and the best is kept (control driver design notes, section 4.6). The analog configuration of the drawn cells holds one row on each cell alone, from `signoff run signoff/kisteer_core.toml`.
 
 | Figure | Limit | Run | Status |
 |---|---|---|---|
@@ -123,7 +123,7 @@ The same runs printed the following figures, which have no limit.
 | Gain dip on an ECO change under CW | -0.35 dB at worst | wavelet |
 | Area of the drawn core (cb_pairs and steer_quad) | 9289 um2 | lvs |
 
-The Verilog-A model (model/kisteer.va) takes its parameters at each corner from runs of the core with its driver, of the output network's bandwidth and of the macro's AC gain, in the model bench (tcl/model.tcl), and is then compared with the transistors under the rise_fast stimulus. The following table gives that bench's other figures, from the same runs. doc/notes_model.rst describes the model and its parameters.
+The Verilog-A model (model/kisteer.va) takes its parameters at each corner from runs of the core with its driver, of the output network's bandwidth and of the macro's AC gain, in the model bench (tcl/model.tcl), and is then compared with the transistors under the rise_fast stimulus. The following table gives that bench's other figures, from the same runs. The model notes describe the model and its parameters.
 
 | Figure | Range over the corners | Run |
 |---|---|---|
@@ -134,9 +134,9 @@ The Verilog-A model (model/kisteer.va) takes its parameters at each corner from 
 | Largest difference in the old envelope's release at one edge | 2.8 to 4.4 ps (slow_hot) | model |
 | Gain difference, static state | 0.07 to 0.08 dB | model |
 
-The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The driver's followers reach 1.199 V at slow_cold, -40 C, in the same runs (vce_follower_v, no row). The open items are those of signoff/pending: the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and doc/crossings.rst holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
+The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The driver's followers reach 1.199 V at slow_cold, -40 C, in the same runs (vce_follower_v, no row). The open items are those of signoff/pending: the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Both are out of reach after three recorded attempts each; the NaN comes from the CMOS outputs of the control and power-down logic, which start the plain Newton iteration undefined and swing by kilovolts into the current paths of the HBTs (whole-switch notes, section 5). Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and the corner crossings report holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
 
-The release check, `signoff run signoff/kisteer.toml --release`, was run once on the sources of this revision (before the last change, which touched only the report writers of the outside-CI scripts). Its verdict was SIGNOFF OPEN (not signed off), with exit status 0: the lock and both planted faults of the configuration passed, and the specification's check passed 34 of its 35 items, model_rise among them. The one open item is the isolated wavelets' width difference, 10.974 ps at fast_hot against 10 ps, which is recorded as out of reach after three attempts and may stand at a release. The drawn cells' configuration was not run with --release.
+The release check, `signoff run signoff/kisteer.toml --release`, was run once, on commit 7c00b8b. The changes since then touch only the report writers and the plot script of the outside-CI runs, the notes and the reasons given for the open items. Its verdict was SIGNOFF OPEN (not signed off), with exit status 0: the lock and both planted faults of the configuration passed, and the specification's check passed 34 of its 35 items, model_rise among them. The one open item is the isolated wavelets' width difference, 10.974 ps at fast_hot against 10 ps, which is recorded as out of reach after three attempts and may stand at a release. The drawn cells' configuration was not run with --release.
 
 ## 4. Use
 
