@@ -121,10 +121,9 @@ Every figure of this section comes from transistors, with the drawn core
 (cb_pairs and steer_quad) extracted from its layout with capacitance and
 ctrl_driver, base_bias and bias_gen as schematics. Each was printed by
 ``signoff sim signoff/kisteer.toml BENCH --corner CORNER -j 1`` at each of
-the five corners and is copied from the report of figures over the corners,
-written by
-``make figures`` on commit 76ac026. The Run column names the bench and the
-section of that report. The minimum and maximum are taken over the five
+the five corners and is copied from the report of figures over the
+corners, written by ``make figures`` on commit 76ac026. The Run column
+names the bench and the section of that report. The minimum and maximum are taken over the five
 corners and over every state, mode, edge or seed that the bench prints, and
 the typical value is that of tt, given as a range where the bench prints
 several. A limit in parentheses belongs to the project and not to the
@@ -192,8 +191,8 @@ Every maximum of the edges and the delay falls at slow_hot. The economy fall
 time is the longest edge, because the old pair's current decays as 1/t.
 
 The same benches were run at the rated maximum input (rf_dbm condition of
-the figures over the corners). The specification's limits apply, and the sign-off holds
-these rows at tt, while the table covers all five corners.
+the figures over the corners). The specification's limits apply, and the
+sign-off holds these rows at tt, while the table covers all five corners.
 
 ======================================  =======  ================  =======  ====  =============  ============
 Parameter                               Minimum  Typical           Maximum  Unit  Limit          Run
@@ -227,9 +226,10 @@ The width difference is unmet. It reaches 10.847 ps at slow_cold and
 three corners. The receiver switches at a fraction of VCC, while CTRL
 crosses half of the control level, and the control level lies 0.25 V above
 VCC at the slow corners and 0.25 V below it at the fast corners. Three receiver
-ratios were run, and the one kept has the lowest worst case (the attempt notes
-on the width difference, and the control driver design notes, section 4.6). A receiver that tracks the control
-level would need that level on a pin. The fast-mode offset spreads over
+ratios were run, and the one kept has the lowest worst case (the attempt
+notes on the width difference, and the control driver design notes, section
+4.6). A receiver that tracks the control level would need that level on a
+pin. The fast-mode offset spreads over
 20.8 ps across the corners.
 
 4.4 Supply, power-down and wake-up
@@ -369,14 +369,13 @@ from the Verilog-A model. Each image carries the run that made it.
 .. figure:: plots/spectrum.png
 
    Spectrum of a fast-mode pulse train on the selected and the idle port,
-   from the Verilog-A model with the parameters of tt. The pulse-train spectra
-   report,
-   written by ``make spectra``, gives the records and their spectral figures
-   in both modes.
+   from the Verilog-A model with the parameters of tt. The pulse-train
+   spectra report, written by ``make spectra``, gives the records and their
+   spectral figures in both modes.
 
 The spectral figures of the model's pulse trains at tt are given below,
-from the pulse-train spectra report (``make spectra``, 400 ns records, CTRL idling low so
-that each pulse selects port B). The idle carrier is the carrier line of
+from the pulse-train spectra report (``make spectra``, 400 ns records, CTRL
+idling low so that each pulse selects port B). The idle carrier is the carrier line of
 the idle port against that of the selected port.
 
 =======  =======  ======  ============  =========  ==============  ============
@@ -572,7 +571,7 @@ The following items are open as well:
   and the macro area of section 8 is an estimate.
 - The corner crossings (slow and cold at high supply, fast and hot at low
   supply, passives against transistors) were run once for the shortest bench
-  of each block, and the corner crossings report holds the result. They were not run
-  again for this datasheet.
+  of each block, and the corner crossings report holds the result. They
+  were not run again for this datasheet.
 - Mismatch was run on isolation only (8 seeds a corner). No skewed process
   corner (sf, fs) was run.

@@ -185,23 +185,25 @@ ctrl_driver alone, with VCC, NB_EF and NB_LS from sources and CTRL, ECO and
 PD at 0 V, the message and gmin stepping go away when PDB comes from a
 source instead of its output inverter (MPPB, MNPB). They stay when only
 some of the five switches on PDB are moved to a source: MN0S, MRS or MLSS
-alone, both follower switches (MEAS, MEBS), or all but those two. The smallest circuit found that prints it has six devices: one
-follower (RLA, QFA) with its sink (MEA, gate from a source) and PD switch
+alone, both follower switches (MEAS, MEBS), or all but those two. The
+smallest circuit found that prints it has six devices: one follower (RLA,
+QFA) with its sink (MEA, gate from a source) and PD switch
 (MEAS), and the PDB inverter with its input from a source. It converges
 without the message with self-heating off in QFA (selft=0), with the NMOS of
 the inverter left out, or with PDB pulled to VCC through 1, 10 or 100 kohm.
 In the whole driver a pull-up of 100 ohm, 1 kohm, 10 kohm or 1 Mohm on PDB
 leaves the message, and so does driving pd_i (the inverter's input) from a
 source; both together remove it (pull-ups of 1 kohm, 100 kohm and 1 Mohm
-run). Each inverter output of the logic starts undefined, and each needs a
-level of its own in the first step. A resistor that gives it one draws
-current in the other state, 2.5 uA a node at 1 Mohm in power-down.
+run). Both inverter outputs tried start undefined, and each needed a level
+of its own in the first step; the other logic nodes were not tried one by
+one. A resistor that gives a node such a level draws current in the other
+state, 2.5 uA a node at 1 Mohm in power-down.
 
 In the whole switch the following gates were then moved from the logic that
 drives them to sources at their operating levels: the five PDB switches of
 ctrl_driver, M5 and M7 of bias_gen and its three gate-line pull-downs (M17
-to M19), M3 and M4 of base_bias, and every EN_TAIL and EN_FULL gate of the extracted
-steer_quad. The following table gives the result, one operating point in
+to M19), M3 and M4 of base_bias, and every EN_TAIL and EN_FULL gate of the
+extracted steer_quad. The following table gives the result, one operating point in
 each of the bench's four states (CTRL and ECO low or high).
 
 ================================  =========  ===========  =============
@@ -236,8 +238,9 @@ recorded attempts (the attempt notes on the first operating point, attempts
 1 to 3). Removing it would need every current path of an HBT free of
 CMOS-driven devices in the first Newton steps. The specification's control
 driver is an sg13_hv inverter chain, and the plan's has ECO and PD logic
-and switched NMOS sinks (kisteer architecture, section 3), and even with every such
-gate held exactly the message stays in eleven of the twelve states run. A
+and switched NMOS sinks (kisteer architecture, section 3). Even with every
+such gate held exactly the message stays in eleven of the twelve states
+run. A
 shunt of 10 kohm on every node (a diagnostic run only) also removes it,
 while 1 Mohm does not.
 Solver options were tried and rejected: noopiter, source stepping alone,

@@ -41,8 +41,9 @@ fast_hot   4 of 4              4 of 4
 =========  ==================  ==================
 
 Result: best 3 of 4 states at tt, with every logic-driven gate held by an
-ideal source, which no device can do. A resistor per logic node gave the
-driver alone a defined start, but it draws 2.5 uA a node at 1 Mohm in the
-other state, and holding the gates exactly still leaves the message in
-eleven of twelve states. The bias figures of the held decks agree with the
+ideal source, which no device can do. In the driver alone a pull-up on
+PDB, with pd_i held by a source, gave a clean start. A resistor on each
+logic node in its place was not run: it would draw 2.5 uA a node at 1 Mohm
+in the other state, and holding the gates exactly still leaves the message
+in eleven of twelve states. The bias figures of the held decks agree with the
 bench as committed to seven digits or better.
