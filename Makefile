@@ -3,7 +3,6 @@
 # ============================================================================
 
 SHELL     := /bin/bash
-PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := cb_pairs steer_quad ctrl_driver base_bias bias_gen
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
@@ -14,10 +13,23 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist layout model views test signoff sim crossings spectra plots figures clean
+.PHONY: all kit netlist layout model views test signoff sim crossings spectra plots figures clean
 .DELETE_ON_ERROR:
 
 all: netlist layout model
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+
+# Magic, xschem and the sign-off read the kit through the environment, so
+# an unset PDK_ROOT is stopped here rather than deep in a tool's log.
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: export PDK_ROOT as the folder that holds ihp-sg13g2"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit (no $(PDK_ROOT)/ihp-sg13g2)"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -27,7 +39,7 @@ netlist: $(NETLISTS)
 
 # xschem exits 0 on a missing symbol and only marks it in the netlist, and
 # exits 1 with an empty log when the kit is absent, so both are checked here.
-build/netlist/%.spice: cells/%.sch
+build/netlist/%.spice: cells/%.sch | kit
 	@test -r $(XSCHEMRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(XSCHEMRC) is missing"; exit 1; }
 	@mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -43,7 +55,7 @@ build/netlist/%.spice: cells/%.sch
 layout: $(LAYOUTS)
 
 # Magic leaves EXTBlock out of its GDS, so layout/extblock.py adds it.
-$(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py
+$(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py | kit
 	@test -r $(MAGICRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(MAGICRC) is missing"; exit 1; }
 	@mkdir -p build/layout
 	@rm -f $(LAYOUTS)
@@ -57,7 +69,7 @@ $(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py
 
 model: build/model/kisteer.osdi
 
-build/model/kisteer.osdi: model/kisteer.va
+build/model/kisteer.osdi: model/kisteer.va | kit
 	@mkdir -p build/model
 	openvaf -o $@ $< > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
@@ -77,16 +89,16 @@ doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist layout model
+signoff: kit netlist layout model
 	signoff run $(CONFIG)
 	signoff run signoff/kisteer_core.toml
 
-sim: netlist layout model
+sim: kit netlist layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the shortest bench of each block at the corner crossings,
 # written to doc/crossings.rst, failures too.
-crossings: netlist layout model
+crossings: kit netlist layout model
 	tclsh tcl/crossings.tcl sparam rise_fast supply bias
 
 clean:
@@ -97,8 +109,15 @@ clean:
 # ----------------------------------------------------------------------------
 
 # Outside CI: long CTRL pulse trains on the Verilog-A model at tt, with
-# parameters from a fresh model bench, written to doc/spectra.rst, failures too.
-spectra: netlist layout model
+# parameters from a fresh model bench, written to doc/spectra.rst, failures
+# too. They are run again only when a source is newer than their outputs.
+SPECTRA_SOURCES := tcl/spectra.tcl tcl/model.tcl tcl/envelope.tcl $(wildcard benches/*.sp) \
+                   $(wildcard spice/*.spice) model/kisteer.spice $(NETLISTS) $(LAYOUTS) \
+                   build/model/kisteer.osdi
+
+spectra: doc/spectra.rst build/spectra/spectrum_fast.dat
+
+doc/spectra.rst build/spectra/spectrum_fast.dat &: $(SPECTRA_SOURCES) | kit
 	tclsh tcl/spectra.tcl
 
 # ----------------------------------------------------------------------------
@@ -107,8 +126,8 @@ spectra: netlist layout model
 
 # Outside CI: bench runs into build/plots, curves into doc/plots, the
 # spectrum from make spectra.
-plots: netlist layout model views spectra
-	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+plots: kit netlist layout model views spectra
+	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
 	tclsh tcl/plots.tcl
 
 # ----------------------------------------------------------------------------
@@ -117,5 +136,5 @@ plots: netlist layout model views spectra
 
 # Outside CI: every bench at every corner, three runs at a time, written
 # to doc/figures.rst, failures too.
-figures: netlist layout model
+figures: kit netlist layout model
 	tclsh tcl/figures.tcl

@@ -44,6 +44,7 @@ save vcc xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.sel_a xdut.sel_b
 + xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.eb_p xdut.xcore.eb_n
 + xdut.xcore.xquad.tail_p xdut.xcore.xquad.tail_n
 + xdut.xdriver.load_a xdut.xdriver.load_b xdut.xdriver.tail
++ xdut.vb xdut.xcore.xpairs.base_a xdut.xcore.xpairs.base_b
 
 foreach economy 0 1
   foreach select_b 0 1
@@ -115,11 +116,60 @@ foreach economy 0 1
     if vce_pair_v > vce_max_v
       let vce_max_v = vce_pair_v
     end
+    * forward base-collector bias, quad and common-base devices
+    * The bias rows take each pair's common mode, which the differential
+    * carrier leaves out; the peaks with the carrier are printed apart.
+    let ea_cm = (v(xdut.xcore.ea_p) + v(xdut.xcore.ea_n))/2
+    let eb_cm = (v(xdut.xcore.eb_p) + v(xdut.xcore.eb_n))/2
+    let ca_cm = (v(xdut.ca_p) + v(xdut.ca_n))/2
+    let cb_cm = (v(xdut.cb_p) + v(xdut.cb_n))/2
+    let vbc_quad_v = vecmax(v(xdut.sel_a) - ea_cm)
+    let next = vecmax(v(xdut.sel_b) - eb_cm)
+    if next > vbc_quad_v
+      let vbc_quad_v = next
+    end
+    let vbc_cb_v = vecmax(v(xdut.xcore.xpairs.base_a) - ca_cm)
+    let next = vecmax(v(xdut.xcore.xpairs.base_b) - cb_cm)
+    if next > vbc_cb_v
+      let vbc_cb_v = next
+    end
+
+    let vbc_quad_peak_v = vecmax(v(xdut.sel_a) - v(xdut.xcore.ea_p))
+    let next = vecmax(v(xdut.sel_a) - v(xdut.xcore.ea_n))
+    if next > vbc_quad_peak_v
+      let vbc_quad_peak_v = next
+    end
+    let next = vecmax(v(xdut.sel_b) - v(xdut.xcore.eb_p))
+    if next > vbc_quad_peak_v
+      let vbc_quad_peak_v = next
+    end
+    let next = vecmax(v(xdut.sel_b) - v(xdut.xcore.eb_n))
+    if next > vbc_quad_peak_v
+      let vbc_quad_peak_v = next
+    end
+    let vbc_cb_peak_v = vecmax(v(xdut.xcore.xpairs.base_a) - v(xdut.ca_p))
+    let next = vecmax(v(xdut.xcore.xpairs.base_a) - v(xdut.ca_n))
+    if next > vbc_cb_peak_v
+      let vbc_cb_peak_v = next
+    end
+    let next = vecmax(v(xdut.xcore.xpairs.base_b) - v(xdut.cb_p))
+    if next > vbc_cb_peak_v
+      let vbc_cb_peak_v = next
+    end
+    let next = vecmax(v(xdut.xcore.xpairs.base_b) - v(xdut.cb_n))
+    if next > vbc_cb_peak_v
+      let vbc_cb_peak_v = next
+    end
+
     print vce_cb_v
     print vce_quad_v
     print vce_follower_v
     print vce_pair_v
     print vce_max_v
+    print vbc_quad_v
+    print vbc_cb_v
+    print vbc_quad_peak_v
+    print vbc_cb_peak_v
   end
 end
 .endc

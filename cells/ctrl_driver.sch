@@ -189,9 +189,17 @@ C {lab_pin.sym} 920 270 0 1 {name=l101 lab=ef_source_b}
 C {lab_pin.sym} 880 300 0 0 {name=l102 lab=PDB}
 C {lab_pin.sym} 920 330 0 1 {name=l103 lab=GND}
 C {lab_pin.sym} 920 300 0 1 {name=l104 lab=GND}
+C {sg13g2_pr/rppd.sym} 760 150 0 0 {name=RBA w=0.5u l=27u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 120 0 1 {name=l200 lab=SEL_A}
+C {lab_pin.sym} 760 180 0 1 {name=l201 lab=ef_source_a}
+C {sg13g2_pr/rppd.sym} 1060 150 0 0 {name=RBB w=0.5u l=27u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1060 120 0 1 {name=l202 lab=SEL_B}
+C {lab_pin.sym} 1060 180 0 1 {name=l203 lab=ef_source_b}
 T {QFA, QFB: Nx=2 at 1 mA, VBE about 0.85 V.
 MEA, MEB: four sink units each, 1 mA on NB_EF.
-MEAS, MEBS: four replica switches each, on PDB.} 560 380 0 0 0.2 0.2 {}
+MEAS, MEBS: four replica switches each, on PDB.
+RBA, RBB: 15 kohm bleeds, on with PDB ahead of NB_EF, so
+each follower carries 70 to 140 uA before the tail conducts.} 560 380 0 0 0.2 0.2 {}
 T {estimated wire loads} 1180 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWLA model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l105 lab=load_a}

@@ -309,6 +309,29 @@ bench failed at fast_hot (timestep too small). Neither was kept, because
 the first misses at slow_cold and the second leaves no margin and does not
 converge at one corner.
 
+4.7 Quad forward bias of 0.55 V at wake-up
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With PD released at -40 C and 2.625 V, both steering levels rose from
+their power-down level of 1.87 V to 1.98 V about 2.6 ns after PD fell,
+while the emitter nodes sat at 1.48 V, so every quad device saw 0.55 V of
+forward VBC before the tail conducted. The followers carried only their
+1 uA trickle then, and the rise of NB_EF coupled through the gate-drain
+capacitance of the 96 um sinks MEA and MEB into SEL_A and SEL_B, which
+only the trickle could discharge. The sinks themselves conduct only once
+NB_EF passes threshold, and NB_EF and NB_TAIL start together from equal
+250 uA diodes.
+
+A 15 kohm rppd bleed from each steering level to its sink's switched
+source (RBA, RBB) now conducts as soon as PDB rises, ahead of NB_EF and
+NB_TAIL, so each follower carries 70 to 140 uA over the corners before
+the tail conducts. It is cut with the sinks in power-down, so the
+power-down current is unchanged, and it adds about 0.12 mA in the awake
+states. The vce bench prints the largest forward VBC of the quad and CB
+devices over power-down exit, the train and both mode changes, on each
+pair's common mode (vbc_quad_v, vbc_cb_v), beside the peaks with the
+carrier (vbc_quad_peak_v, vbc_cb_peak_v), which add its differential swing.
+
 5. Open items
 -------------
 
