@@ -310,7 +310,7 @@ the first misses at slow_cold and the second leaves no margin and does not
 converge at one corner.
 
 4.7 Quad forward bias of 0.55 V at wake-up
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With PD released at -40 C and 2.625 V, both steering levels rose from
 their power-down level of 1.87 V to 1.98 V about 2.6 ns after PD fell,
