@@ -199,7 +199,7 @@ T {QFA, QFB: Nx=2 at 1 mA, VBE about 0.85 V.
 MEA, MEB: four sink units each, 1 mA on NB_EF.
 MEAS, MEBS: four replica switches each, on PDB.
 RBA, RBB: 15 kohm bleeds, on with PDB ahead of NB_EF, so
-each follower carries 70 to 140 uA before the tail conducts.} 560 380 0 0 0.2 0.2 {}
+each follower carries about 0.1 mA before the tail conducts.} 560 380 0 0 0.2 0.2 {}
 T {estimated wire loads} 1180 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWLA model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l105 lab=load_a}

@@ -324,8 +324,8 @@ NB_EF passes threshold, and NB_EF and NB_TAIL start together from equal
 
 A 15 kohm rppd bleed from each steering level to its sink's switched
 source (RBA, RBB) now conducts as soon as PDB rises, ahead of NB_EF and
-NB_TAIL, so each follower carries 70 to 140 uA over the corners before
-the tail conducts. It is cut with the sinks in power-down, so the
+NB_TAIL, so each follower carries about 0.1 mA (the steering level over
+15 kohm) before the tail conducts. It is cut with the sinks in power-down, so the
 power-down current is unchanged, and it adds about 0.12 mA in the awake
 states. The vce bench prints the largest forward VBC of the quad and CB
 devices over power-down exit, the train and both mode changes, on each
