@@ -134,7 +134,7 @@ plots: kit netlist layout model views spectra
 # Figure tables of the datasheet
 # ----------------------------------------------------------------------------
 
-# Outside CI: every bench at every corner, three runs at a time, written
-# to doc/figures.rst, failures too.
+# Outside CI: every bench at every corner, JOBS runs at a time (three by
+# default), written to doc/figures.rst, failures too.
 figures: kit netlist layout model
 	tclsh tcl/figures.tcl

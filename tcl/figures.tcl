@@ -7,132 +7,59 @@ source [file join [file dirname [file normalize [info script]]] rst.tcl]
 set config   signoff/kisteer.toml
 set report   doc/figures.rst
 set folder   build/figures
-set parallel 3
+set parallel [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
 set typical  tt
 
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
 
-proc strip_comment {line} {
-    set quoted 0
-    set index 0
-    foreach char [split $line ""] {
-        if {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {$char eq "#" && !$quoted} {
-            return [string range $line 0 [expr {$index - 1}]]
-        }
-        incr index
-    }
-    return $line
-}
+package require json
 
-proc balanced {text} {
-    set quoted 0
-    set depth 0
-    foreach char [split $text ""] {
-        if {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char in {[ \{}} {
-            incr depth
-        } elseif {!$quoted && $char in {] \}}} {
-            incr depth -1
-        }
-    }
-    return [expr {$depth <= 0}]
-}
-
-# Only the keys that the tables need are read: a quoted value loses its
-# quotes, and any other value (number, array, inline table) stays raw.
+# Python's standard TOML reader turns the configuration and its included
+# limits into JSON, so no TOML parser of this project's own reads them.
 proc read_config {path} {
-    if {[catch {open $path r} handle]} {
-        error "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-
-    set tables {}
-    set kind top
-    set fields [dict create]
-    set pending ""
-    foreach line [split $text "\n"] {
-        set line [string trim [strip_comment $line]]
-        if {$pending ne ""} {
-            set line "$pending $line"
-            set pending ""
-        }
-        if {$line eq ""} {
-            continue
-        }
-        if {![balanced $line]} {
-            set pending $line
-            continue
-        }
-        if {[regexp {^\[\[?([A-Za-z_]\w*)\]\]?$} $line -> name]} {
-            lappend tables [list $kind $fields]
-            set kind $name
-            set fields [dict create]
-            continue
-        }
-        if {![regexp {^([A-Za-z_]\w*)\s*=\s*(.*)$} $line -> key value]} {
-            error "$path: unreadable line '$line'"
-        }
-        if {[regexp {^"(.*)"$} $value -> inner]} {
-            set value $inner
-        }
-        dict set fields $key $value
-    }
-    if {$pending ne ""} {
-        error "$path: unclosed value at the end"
-    }
-    lappend tables [list $kind $fields]
-    return $tables
+    set script {
+import json, sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    top = tomllib.load(handle)
+tables = []
+if "include" in top:
+    with open(top["include"], "rb") as handle:
+        tables.append(tomllib.load(handle))
+tables.append(top)
+print(json.dumps(tables))
 }
-
-proc quoted_list {raw} {
-    set items {}
-    foreach {match item} [regexp -all -inline {"([^"]*)"} $raw] {
-        lappend items $item
+    if {[catch {exec python3 -c $script $path} text]} {
+        error "cannot read $path: $text"
     }
-    return $items
-}
-
-proc key_set {raw} {
-    set keys {}
-    foreach {match key} [regexp -all -inline {([A-Za-z_]\w*)\s*=} $raw] {
-        lappend keys $key
-    }
-    return [lsort -unique $keys]
-}
-
-set tables [read_config $config]
-set top [lindex $tables 0 1]
-if {[dict exists $top include]} {
-    set tables [concat [read_config [dict get $top include]] $tables]
+    return [::json::json2dict $text]
 }
 
 set corners {}
 set benches {}
 set rows {}
-foreach table $tables {
-    lassign $table kind fields
-    switch -- $kind {
-        corner {
-            lappend corners [dict get $fields name]
+foreach table [read_config $config] {
+    foreach kind {corner bench spec} {
+        if {![dict exists $table $kind]} {
+            continue
         }
-        bench {
-            lappend benches [dict get $fields name]
-        }
-        spec {
-            dict set fields at_keys {}
-            if {[dict exists $fields at]} {
-                dict set fields at_keys [key_set [dict get $fields at]]
+        foreach fields [dict get $table $kind] {
+            switch -- $kind {
+                corner {
+                    lappend corners [dict get $fields name]
+                }
+                bench {
+                    lappend benches [dict get $fields name]
+                }
+                spec {
+                    dict set fields at_keys {}
+                    if {[dict exists $fields at]} {
+                        dict set fields at_keys [lsort [dict keys [dict get $fields at]]]
+                    }
+                    lappend rows $fields
+                }
             }
-            if {[dict exists $fields corners]} {
-                dict set fields corners [quoted_list [dict get $fields corners]]
-            }
-            lappend rows $fields
         }
     }
 }
