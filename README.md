@@ -19,7 +19,7 @@ Two differential common-base pairs share the input through coupling capacitors C
  PDB --> base_bias --> VB = 0.85 VCC, through an estimated 0.3 nH route to the core
 ```
 
-The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the CTRL-to-envelope delay stays under 100 ps in fast mode. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device, and the level-shift current comes up after the tail current.
+The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the fast-mode CTRL-to-envelope delay is about 100 ps at worst, well inside the project's 250 ps. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device. At wake-up a bleed on each follower conducts with PDB, ahead of the tail current, so the quad is never forward-biased past its budget, and the level-shift current comes up after the tail current.
 
 The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice joins cb_pairs and steer_quad, and spice/kisteer.spice is the macro with the lumped matching networks of spice/rf_match.spice. Each matching inductor is a project model with a Q of 12 at 24.125 GHz. cb_pairs and steer_quad are drawn by layout/kisteer_core.tcl in Magic, and every bench runs their extracted netlists. The following table lists the cells.
 
@@ -31,7 +31,7 @@ The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice jo
 | base_bias | rppd divider of 1 kohm Thevenin with switches in both legs, rhigh keeper, 7.4 pF of cap_cmim on VB |
 | bias_gen | IREF diode, first mirror to 100 uA, three 250 uA gate-line diodes, power-down pull-downs |
 
-The drawn core is symmetric about the differential axis. Its P and N halves are mirror images, each pair's bypass and damping resistor lie on the axis, and the tail mirror halves are interleaved in one row of four-finger units with a dummy at each end. The drawn core notes describe it, and the picture below is written by `make views` (layout/picture.py).
+The drawn core is symmetric about the differential axis in cb_pairs, whose P and N halves are mirror images, with each pair's bypass and damping resistor on the axis. In steer_quad the tail mirror halves are interleaved in one row of four-finger units with a dummy at each end, but its tail and source buses are stacked Metal3 runs rather than mirror images, so TAIL_P carries 72.8 fF of wiring against 73.7 fF on TAIL_N (`signoff extract signoff/kisteer_core.toml steer_quad`). The drawn core notes describe it, and the picture below is written by `make views` (layout/picture.py).
 
 ![Drawn core: cb_pairs on the left, steer_quad on the right](doc/kisteer_core_layout.png)
 
@@ -140,7 +140,13 @@ The release check, `signoff run signoff/kisteer.toml --release`, was run once, o
 
 ## 4. Use
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (for the model), Magic, KLayout (its Python module draws the EXTBlock layer that Magic leaves out, and the picture of the core), netgen, Tcl, make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (for the model), Magic, KLayout (its Python module draws the EXTBlock layer that Magic leaves out, and the picture of the core), netgen, Tcl with tcllib, Python 3.11 or later (its TOML reader serves `make figures`), make, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+The kit is found through PDK_ROOT, which must be exported before any target that builds or simulates. The Makefile stops at once with a plain message when it is unset or holds no ihp-sg13g2 folder.
+
+```
+export PDK_ROOT=/opt/pdk
+```
 
 The main job, the wavelet bench at the typical corner, runs with
 
