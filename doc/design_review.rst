@@ -12,8 +12,13 @@ bench ran. A second pass over the plan added case S1. A reading of the first
 cut's netlists and waveforms added cases C1 to C7, a pass over the changes to
 the plan that followed added cases P1 to P5, and the new control driver was
 worked through once more, from the specification, the plan and the driver's
-own design notes alone, for cases D1 to D5. The following table gives each
-failing case, its severity, its fix and the test or run that now covers it.
+own design notes alone, for cases D1 to D5. The built switch was then read
+and run as at a design review, with its figures read again by independent
+measurements, for cases B1 to B7, and the plan's answer to them was worked
+through by hand for cases A1 to A10, of which A2, A3, A4, A8 and A10 concern
+the drawing of the whole macro and are listed when it is drawn. The
+following table gives each failing case, its severity, its fix and the test
+or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -265,11 +270,66 @@ failing case, its severity, its fix and the test or run that now covers it.
        the receiver output low.
      - Minor
      - Plan figures superseded by the supply bench.
-     - supply bench, fast mode at tt with CTRL low (supply_fast); the CTRL
-       high figure comes from the driver's own runs.
+     - supply bench in every state, each mode with CTRL low and high;
+       supply_fast holds the worst fast-mode state, CTRL high.
    * - D5
      - The window was stated as 0.36 V at every corner. It runs from 0.32 to
        0.40 V.
      - Minor
      - Control driver notes corrected.
      - Reading only.
+   * - B2
+     - At -40 C and 2.625 V both steering levels rose from 1.87 V to 1.98 V
+       about 2.6 ns after PD fell, while the emitter nodes sat at 1.48 V,
+       because the followers carried only their trickle and NB_EF's rise
+       coupled into SEL through the sinks. The quad's forward VBC reached
+       0.531 V against 0.45 V (vce bench, slow_cold, before the fix).
+     - Moderate
+     - A 15 kohm bleed from each steering level to its sink's switched
+       source conducts with PDB, ahead of NB_EF and NB_TAIL (control driver
+       notes, section 4.7). 0.402 V at slow_cold after the fix.
+     - vce bench at every corner, 2.625 V, -40 C and 125 C: dynamic_quad_vbc
+       (at most 0.45 V) and dynamic_cb_vbc (at most 0.3 V) over PD exit, the
+       train and both mode changes, with the carrier's peaks printed apart.
+   * - B6
+     - Economy mode with CTRL high draws 7.9 mA at tt against 6.6 mA with
+       CTRL low, and only the latter was read.
+     - Low
+     - None needed in the circuit.
+     - supply bench, every state (idd_fast_a_ma, idd_fast_b_ma,
+       idd_eco_a_ma, idd_eco_b_ma, idd_pd_a_ua, idd_pd_b_ua); the rows take
+       the worst state of each mode.
+   * - B7
+     - An unset PDK_ROOT failed deep in Magic's log; ``make plots`` installed
+       gnuplot with its recommends and reran the spectra every time; the
+       input level was defined per pin in one place and differentially in
+       another; the README claimed mirror-image buses in steer_quad and a
+       delay under 100 ps; the datasheet lacked the CMOS thresholds and
+       capacitance, the IREF pin voltage and the RF pins' DC paths; the
+       figure tables read the sign-off configuration with a TOML parser of
+       their own.
+     - Low
+     - The Makefile checks the kit first; gnuplot without recommends; the
+       spectra are a file target; one input-level definition (available
+       power of the 100 ohm differential source); README corrected from the
+       extraction of steer_quad; the configuration is read through Python's
+       TOML reader and tcllib's json, because sign-off's report.json names
+       no figure for a row.
+     - pins bench at every corner (ctrl_threshold_v, eco_threshold_v,
+       pd_threshold_v, the input capacitances, iref_v, rfin_dc_ohm,
+       rfa_dc_na); ``make`` with PDK_ROOT unset.
+   * - A1
+     - Letting the followers trail the tail forward-biases the quad, by
+       0.47 to 0.56 V with a follower at its trickle.
+     - Serious
+     - The follower bleeds of case B2 conduct from PDB on, so both followers
+       carry current before NB_TAIL rises. NB_LS still charges more slowly
+       than NB_TAIL, so ILS comes after the tail.
+     - vce bench rows of case B2; wakeup bench (nb_tail_ns).
+   * - A7
+     - 0.32 pF in cb_pairs, 0.03 pF of quad collector and a 10 fF route add
+       to more than the 0.35 pF budget of an emitter node.
+     - Minor
+     - cb_pairs alone is held to 0.31 pF.
+     - cb_pairs_alone bench, idle_emitter_capacitance at most 0.31 pF, 0.300
+       pF at slow_cold.
