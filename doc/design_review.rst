@@ -323,8 +323,8 @@ or run that now covers it.
        0.47 to 0.56 V with a follower at its trickle.
      - Serious
      - The follower bleeds of case B2 conduct from PDB on, so both followers
-       carry current before NB_TAIL rises. NB_LS still charges more slowly
-       than NB_TAIL, so ILS comes after the tail.
+       carry current before NB_TAIL rises. The bleeds leave the gate lines
+       alone, so ILS keeps its order after the tail (case D2).
      - vce bench rows of case B2; wakeup bench (nb_tail_ns).
    * - A7
      - 0.32 pF in cb_pairs, 0.03 pF of quad collector and a 10 fF route add
