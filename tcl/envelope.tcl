@@ -3,12 +3,14 @@
 # ============================================================================
 
 namespace eval envelope {
-    variable carrier  24.125e9
-    variable step     [expr {1.0 / (24.125e9 * 402)}]
-    variable settle   150e-12
-    variable plateau  60e-12
-    variable cm_after 25e-12
-    variable idle     5e-9
+    variable carrier   24.125e9
+    variable step      [expr {1.0 / (24.125e9 * 64)}]
+    variable band      {0.0 0.4 2.4 2.8}
+    variable extension 400e-12
+    variable settle    150e-12
+    variable plateau   60e-12
+    variable cm_after  25e-12
+    variable idle      5e-9
 }
 
 # ----------------------------------------------------------------------------
@@ -92,94 +94,145 @@ proc envelope::resample {times values step} {
     return $grid
 }
 
-# Envelope by quadrature detection at the carrier: twice the magnitude of
-# v exp(-j w t) after three boxcars of half a carrier period in cascade.
-# A single boxcar of any whole number of half periods leaves a ripple at
-# twice the carrier of about the envelope's slope over 2 w, which moved the
-# 10-90 time of a 60 ps edge by up to 9 percent with the carrier's phase.
-# Three boxcars put a triple zero at twice the carrier, so the envelope's
-# slope and curvature no longer leak through. The kernel spans 1.5 carrier
-# periods, and samples within half of it from either end take the nearest
-# full kernel.
+# Envelope as the magnitude of the analytic signal, taken by FFT. Only
+# positive frequencies between two raised-cosine shoulders are kept, 0 to
+# 0.4 and 2.4 to 2.8 times the carrier, which takes out the outputs'
+# baseband transients and the third harmonic. The passband is flat over the
+# envelope's own band, so an edge is read as it is, with nothing removed
+# afterwards. The boxcar detector used before, with its own 27 ps removed
+# in root-sum-square, read a fast drop into a slow tail up to 6 percent long
+# (measurement notes, section 3.9).
 proc envelope::detect {samples step carrier} {
-    set width [half_period_samples $step $carrier]
+    variable band
+    variable extension
     set count [llength $samples]
-    set span [expr {3 * ($width - 1)}]
-    if {$count <= $span} {
-        error "record is shorter than 1.5 carrier periods"
+    set cycle [period_samples $step $carrier]
+    if {$count < 2 * $cycle} {
+        error "record is shorter than two carrier periods"
     }
 
-    # products with the carrier
-    set omega [expr {2.0 * acos(-1.0) * $carrier}]
-    set in_phase {}
-    set quadrature {}
-    set k 0
-    foreach value $samples {
-        set angle [expr {$omega * $k * $step}]
-        lappend in_phase   [expr {$value * cos($angle)}]
-        lappend quadrature [expr {$value * sin($angle)}]
-        incr k
+    # whole carrier periods repeated at both ends, then faded out
+    set margin [expr {$cycle * int(ceil($extension / ($cycle * $step)))}]
+    set size 1
+    while {$size < $count + 2 * $margin} {
+        set size [expr {2 * $size}]
     }
-
-    # three boxcars
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set in_phase   [boxcar $in_phase $width]
-        set quadrature [boxcar $quadrature $width]
+    set pi [expr {acos(-1.0)}]
+    set real {}
+    for {set k [expr {-$margin}]} {$k < $count + $margin} {incr k} {
+        if {$k < 0} {
+            set value [lindex $samples [expr {$k % $cycle}]]
+            set distance [expr {-$k}]
+        } elseif {$k >= $count} {
+            set value [lindex $samples [expr {$count - $cycle + ($k - $count) % $cycle}]]
+            set distance [expr {$k - $count + 1}]
+        } else {
+            lappend real [lindex $samples $k]
+            continue
+        }
+        lappend real [expr {$value * 0.5 * (1.0 + cos($pi * $distance / ($margin + 1)))}]
     }
+    lappend real {*}[lrepeat [expr {$size - [llength $real]}] 0.0]
+    lassign [fft $real [lrepeat $size 0.0] -1] real imag
 
-    # centred and padded to the record
-    set valid [llength $in_phase]
-    set shift [expr {$span / 2}]
+    # positive frequencies within the band, doubled
+    lassign $band low_edge low_flat high_flat high_edge
+    set bin [expr {1.0 / ($size * $step * $carrier)}]
+    for {set m 0} {$m < $size} {incr m} {
+        set frequency [expr {$m <= $size / 2 ? $m * $bin : 0.0}]
+        if {$frequency <= $low_edge || $frequency >= $high_edge} {
+            set gain 0.0
+        } elseif {$frequency < $low_flat} {
+            set gain [expr {1.0 - cos($pi * ($frequency - $low_edge) / ($low_flat - $low_edge))}]
+        } elseif {$frequency <= $high_flat} {
+            set gain 2.0
+        } else {
+            set gain [expr {1.0 + cos($pi * ($frequency - $high_flat) / ($high_edge - $high_flat))}]
+        }
+        lset real $m [expr {$gain * [lindex $real $m]}]
+        lset imag $m [expr {$gain * [lindex $imag $m]}]
+    }
+    lassign [fft $real $imag 1] real imag
+
     set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        set index [expr {min(max(0, $k - $shift), $valid - 1)}]
-        lappend result [expr {2.0 * hypot([lindex $in_phase $index], [lindex $quadrature $index])}]
+    for {set k $margin} {$k < $margin + $count} {incr k} {
+        lappend result [expr {hypot([lindex $real $k], [lindex $imag $k]) / $size}]
     }
     return $result
 }
 
-# Means of every run of 'width' samples, one shorter per extra sample
-proc envelope::boxcar {samples width} {
-    set result {}
-    set total 0.0
-    set k 0
-    foreach value $samples {
-        set total [expr {$total + $value}]
-        if {$k >= $width} {
-            set total [expr {$total - [lindex $samples [expr {$k - $width}]]}]
+# Radix-2 FFT of a list of length 2^n, sign -1 forward and 1 inverse
+# (unscaled). Returns the real and imaginary parts.
+proc envelope::fft {real imag sign} {
+    set size [llength $real]
+    set bits 0
+    while {(1 << $bits) < $size} {
+        incr bits
+    }
+    if {(1 << $bits) != $size} {
+        error "FFT length $size is not a power of 2"
+    }
+
+    # bit-reversed order
+    for {set k 0} {$k < $size} {incr k} {
+        set reversed 0
+        for {set b 0} {$b < $bits} {incr b} {
+            set reversed [expr {($reversed << 1) | (($k >> $b) & 1)}]
         }
-        if {$k >= $width - 1} {
-            lappend result [expr {$total / $width}]
+        if {$reversed > $k} {
+            set swap [lindex $real $k]
+            lset real $k [lindex $real $reversed]
+            lset real $reversed $swap
+            set swap [lindex $imag $k]
+            lset imag $k [lindex $imag $reversed]
+            lset imag $reversed $swap
         }
-        incr k
     }
-    return $result
+
+    # twiddle factors
+    set pi [expr {acos(-1.0)}]
+    set cosines {}
+    set sines {}
+    for {set k 0} {$k < $size / 2} {incr k} {
+        set angle [expr {$sign * 2.0 * $pi * $k / $size}]
+        lappend cosines [expr {cos($angle)}]
+        lappend sines [expr {sin($angle)}]
+    }
+
+    # butterflies
+    for {set length 2} {$length <= $size} {set length [expr {2 * $length}]} {
+        set half [expr {$length / 2}]
+        set stride [expr {$size / $length}]
+        for {set first 0} {$first < $size} {incr first $length} {
+            for {set j 0} {$j < $half} {incr j} {
+                set c [lindex $cosines [expr {$j * $stride}]]
+                set s [lindex $sines [expr {$j * $stride}]]
+                set top [expr {$first + $j}]
+                set bottom [expr {$top + $half}]
+                set xr [lindex $real $bottom]
+                set xi [lindex $imag $bottom]
+                set tr [expr {$xr * $c - $xi * $s}]
+                set ti [expr {$xr * $s + $xi * $c}]
+                set ur [lindex $real $top]
+                set ui [lindex $imag $top]
+                lset real $top [expr {$ur + $tr}]
+                lset imag $top [expr {$ui + $ti}]
+                lset real $bottom [expr {$ur - $tr}]
+                lset imag $bottom [expr {$ui - $ti}]
+            }
+        }
+    }
+    return [list $real $imag]
 }
 
-# Samples in half a carrier period. The grid step is chosen so that this is
-# a whole odd number and the kernel has a centre sample.
-proc envelope::half_period_samples {step carrier} {
-    set width [expr {int(round(0.5 / $carrier / $step))}]
-    if {$width < 3 || $width % 2 == 0 || abs($width * $step * $carrier - 0.5) > 1e-6} {
-        error "grid step [format %.4g $step] s is not an odd fraction of half a carrier period"
+# Samples in one carrier period, which must be a whole number so that the
+# record can be continued by repeating its first and last periods.
+proc envelope::period_samples {step carrier} {
+    set cycle [expr {int(round(1.0 / $carrier / $step))}]
+    if {$cycle < 8 || abs($cycle * $step * $carrier - 1.0) > 1e-6} {
+        error "grid step [format %.4g $step] s is not a whole fraction of a carrier period"
     }
-    return $width
-}
-
-# The detector's own 10-90 time, from the 10 and 90 percent points of the
-# sum of three uniform variables, 27.2 ps at 24.125 GHz. Edges are read
-# with it taken out in root-sum-square, as an oscilloscope's rise time is.
-proc envelope::own_rise {step carrier} {
-    set half [expr {[half_period_samples $step $carrier] * $step}]
-    return [expr {(3.0 - 2.0 * pow(0.6, 1.0 / 3.0)) * $half}]
-}
-
-proc envelope::deembed {reading step carrier} {
-    set own [own_rise $step $carrier]
-    if {$reading <= $own} {
-        error "an edge of [format %.3g [expr {$reading * 1e12}]] ps is within the detector's own [format %.3g [expr {$own * 1e12}]] ps"
-    }
-    return [expr {sqrt($reading * $reading - $own * $own)}]
+    return $cycle
 }
 
 # Mean of a sampled record between two times.
@@ -356,11 +409,11 @@ proc envelope::edge_figures {waves} {
             }
             lassign $points t10 t50 t90
             if {$sign > 0} {
-                dict set entry rise [deembed [expr {$t90 - $t10}] $step $carrier]
+                dict set entry rise [expr {$t90 - $t10}]
                 dict set entry delay [expr {$t50 - $time}]
                 dict set entry arrival $t50
             } else {
-                dict set entry fall [deembed [expr {$t90 - $t10}] $step $carrier]
+                dict set entry fall [expr {$t90 - $t10}]
                 dict set entry release [expr {$t50 - $time}]
             }
         }

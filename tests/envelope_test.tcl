@@ -9,6 +9,7 @@ file mkdir $scratch
 
 set pi [expr {acos(-1.0)}]
 set carrier 24.125e9
+set turn 0.0
 
 # ----------------------------------------------------------------------------
 # Synthetic records
@@ -29,14 +30,15 @@ proc first_order {t begin rise} {
 }
 
 # Write a record like ngspice's wrdata, with a 0.5 ps step. Each column is
-# a Tcl expression of t and the carrier phase.
+# a Tcl expression of t, the carrier wave and the carrier turned by 'turn'.
 proc write_record {path columns expressions stop} {
-    global pi carrier phase
+    global pi carrier phase turn
     set handle [open $path w]
     puts $handle " time  [join $columns "  "]"
     for {set k 0} {$k * 0.5e-12 <= $stop} {incr k} {
         set t [expr {$k * 0.5e-12}]
         set carrier_wave [expr {sin(2.0 * $pi * $carrier * $t + $phase)}]
+        set turned_wave [expr {sin(2.0 * $pi * $carrier * $t + $phase + $turn)}]
         set row [format %.10e $t]
         foreach expression $expressions {
             append row "  " [format %.10e [expr $expression]]
@@ -89,6 +91,114 @@ foreach rise {40e-12 60e-12 100e-12} {
         }
     }
 }
+
+# ----------------------------------------------------------------------------
+# Fast drop into a slow tail, the carrier phase turning
+# ----------------------------------------------------------------------------
+
+# The old pair's output, as in rise_fast at tt: the envelope drops by 88
+# percent in a 34 ps logistic, and a tail of 11.5 percent, 35 degrees away
+# in phase, stays flat for 70 ps and then decays as 1/t. The carrier phase
+# turns by 31 degrees over the drop, and the 10 percent point falls where
+# the drop bends into the tail. The rise is the same shape forward in time.
+set drop_share 0.115
+set drop_time  34e-12
+set tail_time  70e-12
+set tail_turn  [expr {-35.0 * $pi / 180.0}]
+
+proc drop_parts {t at direction} {
+    global drop_share drop_time tail_time
+    set rise [logistic $t $at $drop_time]
+    set soft 8e-12
+    set since [expr {$soft * log(1.0 + exp(($t - $at) / $soft))}]
+    set decay [expr {1.0 / sqrt(1.0 + pow($since / $tail_time, 2))}]
+    if {$direction < 0} {
+        return [list [expr {(1.0 - $drop_share) * (1.0 - $rise)}] [expr {$drop_share * $decay}]]
+    }
+    return [list [expr {(1.0 - $drop_share) * $rise}] [expr {$drop_share * $rise * (1.0 - $decay)}]]
+}
+
+proc drop_envelope {t at direction} {
+    global tail_turn
+    lassign [drop_parts $t $at $direction] main tail
+    return [expr {sqrt($main * $main + $tail * $tail + 2.0 * $main * $tail * cos($tail_turn))}]
+}
+
+# Exact 10-90 time of a monotonic envelope, with its levels read over the
+# measurement's windows around 'centre' and its points found by bisection
+proc exact_edge {function centre} {
+    set levels {}
+    foreach from {-210e-12 150e-12} {
+        set total 0.0
+        for {set k 0} {$k <= 1200} {incr k} {
+            set total [expr {$total + [{*}$function [expr {$centre + $from + $k * 0.05e-12}]]}]
+        }
+        lappend levels [expr {$total / 1201}]
+    }
+    lassign $levels initial final
+    set points {}
+    foreach share {0.1 0.9} {
+        set level [expr {$initial + $share * ($final - $initial)}]
+        set low [expr {$centre - 150e-12}]
+        set high [expr {$centre + 150e-12}]
+        for {set k 0} {$k < 60} {incr k} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {([{*}$function $middle] - $level) * ($final - $initial) < 0} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend points [expr {0.5 * ($low + $high)}]
+    }
+    return [expr {[lindex $points 1] - [lindex $points 0]}]
+}
+
+# The selected port's middle crossing, where the measurement puts the
+# transition, found by bisection on its exact envelope
+proc exact_middle {function low high} {
+    set middle_level [expr {0.5 * ([{*}$function $low] + [{*}$function $high])}]
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$function $middle] < $middle_level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+set turn $tail_turn
+proc drop_envelope_fall {t} {
+    return [drop_envelope $t 600e-12 -1]
+}
+proc drop_envelope_rise {t} {
+    return [drop_envelope $t 600e-12 1]
+}
+set expected_fall [exact_edge drop_envelope_fall 600e-12]
+set expected_rise [exact_edge drop_envelope_rise [exact_middle drop_envelope_rise 300e-12 1000e-12]]
+for {set step 0} {$step < 8} {incr step} {
+    set phase [expr {$step * $pi / 4.0}]
+    set path [file join $scratch drop_tail_fall_$step.dat]
+    write_record $path {ctrl outa outb} \
+        {{[control_fall $t 400e-12]}
+         {[logistic $t 600e-12 40e-12] * $carrier_wave}
+         {[lindex [drop_parts $t 600e-12 -1] 0] * $carrier_wave + [lindex [drop_parts $t 600e-12 -1] 1] * $turned_wave}} 1.1e-9
+    set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
+    report drop_tail_fall_phase[expr {$step * 45}] [within [dict get $entry fall] $expected_fall 0.05] \
+        "read [format %.2f [expr {[dict get $entry fall] * 1e12}]] ps against [format %.2f [expr {$expected_fall * 1e12}]] ps"
+
+    set path [file join $scratch drop_tail_rise_$step.dat]
+    write_record $path {ctrl outa outb} \
+        {{[control_rise $t 400e-12]}
+         {(1.0 - [logistic $t 600e-12 40e-12]) * 0.8 * $carrier_wave}
+         {[lindex [drop_parts $t 600e-12 1] 0] * $carrier_wave + [lindex [drop_parts $t 600e-12 1] 1] * $turned_wave}} 1.1e-9
+    set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
+    report drop_tail_rise_phase[expr {$step * 45}] [within [dict get $entry rise] $expected_rise 0.05] \
+        "read [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps against [format %.2f [expr {$expected_rise * 1e12}]] ps"
+}
+set turn 0.0
 
 # ----------------------------------------------------------------------------
 # Scale, direction and delay
