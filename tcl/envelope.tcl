@@ -11,6 +11,8 @@ namespace eval envelope {
     variable plateau   60e-12
     variable cm_after  25e-12
     variable idle      5e-9
+    variable train_after 500e-12
+    variable train_guard 40e-12
 }
 
 # ----------------------------------------------------------------------------
@@ -62,6 +64,24 @@ proc envelope::read_table {path columns} {
         error "waveform file $path holds too few samples"
     }
     return $table
+}
+
+# A record must reach the end that its bench planned and hold every edge
+# that the bench drives on its control signal. Both are given in 'planned'
+# (keys end and edges), and a key left out is not checked. A run that
+# stopped early would otherwise lose its last edges without a word.
+proc envelope::require {path times edges signal planned} {
+    if {[dict exists $planned end]} {
+        set end [dict get $planned end]
+        set last [lindex $times end]
+        if {$last < $end - 0.1e-12} {
+            error [format "waveform file %s stops at %.4g ns, short of its planned end at %.4g ns" \
+                $path [expr {$last * 1e9}] [expr {$end * 1e9}]]
+        }
+    }
+    if {[dict exists $planned edges] && [llength $edges] != [dict get $planned edges]} {
+        error "waveform file $path: its bench drives [dict get $planned edges] $signal edges, the record holds [llength $edges]"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -303,14 +323,15 @@ proc envelope::control_edges {times values} {
 # Envelopes of both outputs on one grid, from a table with columns ctrl,
 # outa and outb. The common mode of each port (cma, cmb) is kept as it is,
 # where the table has it. Returns a dict.
-proc envelope::prepare {path} {
+proc envelope::prepare {path {planned {}}} {
     variable carrier
     variable step
     set table [read_table $path {ctrl outa outb}]
     set times [dict get $table time]
     set start [lindex $times 0]
-    set result [dict create start $start step $step \
-        edges [control_edges $times [dict get $table ctrl]]]
+    set edges [control_edges $times [dict get $table ctrl]]
+    require $path $times $edges CTRL $planned
+    set result [dict create start $start step $step edges $edges]
     foreach port {outa outb} {
         set grid [resample $times [dict get $table $port] $step]
         dict set result $port [detect $grid $step $carrier]
@@ -412,6 +433,7 @@ proc envelope::edge_figures {waves} {
                 dict set entry rise [expr {$t90 - $t10}]
                 dict set entry delay [expr {$t50 - $time}]
                 dict set entry arrival $t50
+                dict set entry onset $t10
             } else {
                 dict set entry fall [expr {$t90 - $t10}]
                 dict set entry release [expr {$t50 - $time}]
@@ -464,7 +486,7 @@ proc envelope::contrast {waves} {
 
 # Largest dip of the envelope of out below the lower of its settled levels
 # either side of each ECO edge, in dB (0 where it never dips).
-proc envelope::dip {path settle} {
+proc envelope::dip {path settle {planned {}}} {
     variable carrier
     variable step
     set table [read_table $path {eco out}]
@@ -473,6 +495,7 @@ proc envelope::dip {path settle} {
     set stop [lindex $times end]
     set record [detect [resample $times [dict get $table out] $step] $step $carrier]
     set edges [control_edges $times [dict get $table eco]]
+    require $path $times $edges ECO $planned
     if {[llength $edges] == 0} {
         error "the ECO signal has no edge"
     }
@@ -571,7 +594,7 @@ proc envelope::scan_wavelets {waves} {
 # table with columns ctrl, sel_a and sel_b. Each level crosses the mean of
 # its own settled values, which are read at fixed offsets from the point
 # where the two levels cross each other.
-proc envelope::steering_skew {path} {
+proc envelope::steering_skew {path {planned {}}} {
     variable step
     set table [read_table $path {ctrl sel_a sel_b}]
     set times [dict get $table time]
@@ -584,6 +607,7 @@ proc envelope::steering_skew {path} {
         lappend difference [expr {$a - $b}]
     }
     set edges [control_edges $times [dict get $table ctrl]]
+    require $path $times $edges CTRL $planned
     if {[llength $edges] == 0} {
         error "the control signal has no edge"
     }
@@ -622,11 +646,12 @@ proc envelope::steering_skew {path} {
 
 # Time from PD falling until the envelope of out stays within 'band' dB of
 # the reference amplitude, or Inf where it has not settled by the end.
-proc envelope::wake {reference_path wake_path band} {
+proc envelope::wake {reference_path wake_path band {reference_planned {}} {wake_planned {}}} {
     variable carrier
     variable step
     set reference [read_table $reference_path {out}]
     set times [dict get $reference time]
+    require $reference_path $times {} PD $reference_planned
     set start [lindex $times 0]
     set record [detect [resample $times [dict get $reference out] $step] $step $carrier]
     set stop [lindex $times end]
@@ -639,6 +664,7 @@ proc envelope::wake {reference_path wake_path band} {
     set times [dict get $table time]
     set start [lindex $times 0]
     set edges [control_edges $times [dict get $table pd]]
+    require $wake_path $times $edges PD $wake_planned
     set falling [lsearch -index 1 -all -inline $edges -1]
     if {[llength $falling] != 1} {
         error "wake-up run needs exactly one PD falling edge, found [llength $falling]"
@@ -665,17 +691,143 @@ proc envelope::wake {reference_path wake_path band} {
 }
 
 # ----------------------------------------------------------------------------
+# Isolation during a train
+# ----------------------------------------------------------------------------
+
+# Amplitude of the carrier in a record over the one carrier period that ends
+# at 'time': twice the magnitude of the mean of v exp(-j w t). A whole
+# period takes out baseband and every harmonic exactly, and reads nothing
+# after 'time'.
+proc envelope::carrier_amplitude {record start step carrier time} {
+    set cycle [period_samples $step $carrier]
+    set last [expr {int(floor(($time - $start) / $step + 1e-9))}]
+    set first [expr {$last - $cycle + 1}]
+    if {$first < 0 || $last >= [llength $record]} {
+        error "the carrier period before [format %.4g $time] s is outside the record"
+    }
+    set omega [expr {2.0 * acos(-1.0) * $carrier}]
+    set in_phase 0.0
+    set quadrature 0.0
+    for {set k $first} {$k <= $last} {incr k} {
+        set value [lindex $record $k]
+        set angle [expr {$omega * $k * $step}]
+        set in_phase   [expr {$in_phase + $value * cos($angle)}]
+        set quadrature [expr {$quadrature + $value * sin($angle)}]
+    }
+    return [expr {2.0 * hypot($in_phase, $quadrature) / $cycle}]
+}
+
+# Contrast between the newly selected port and the old one, in dB, read
+# 'after' each CTRL edge over the carrier period that ends there. In a
+# train the next CTRL edge follows about 3 ps later, but the old port
+# rises again only after the driver's delay. The reading must end at least
+# 'guard' ahead of the next rise's 10 percent point, so that the next
+# transition never enters it. Returns a list of dicts (time, isolation,
+# new and old amplitude).
+proc envelope::train_isolation {path waves after guard} {
+    variable carrier
+    set table [read_table $path {outa outb}]
+    set times [dict get $table time]
+    set start [lindex $times 0]
+    set step [dict get $waves step]
+    set records [dict create]
+    foreach port {outa outb} {
+        dict set records $port [resample $times [dict get $table $port] $step]
+    }
+
+    set figures [edge_figures $waves]
+    set result {}
+    for {set k 0} {$k < [llength $figures]} {incr k} {
+        set entry [lindex $figures $k]
+        set time [expr {[dict get $entry time] + $after}]
+        set new [dict get $entry selected]
+        set old [expr {$new eq "outa" ? "outb" : "outa"}]
+        if {$k + 1 < [llength $figures]} {
+            set next [dict get [lindex $figures [expr {$k + 1}]] onset]
+            if {$time > $next - $guard} {
+                error [format "the reading at %.4g ns is within %.3g ps of the next transition, which starts at %.4g ns" \
+                    [expr {$time * 1e9}] [expr {$guard * 1e12}] [expr {$next * 1e9}]]
+            }
+        }
+        set on  [carrier_amplitude [dict get $records $new] $start $step $carrier $time]
+        set off [carrier_amplitude [dict get $records $old] $start $step $carrier $time]
+        if {$off <= 0 || $on <= 0} {
+            error "a port carries no carrier at [format %.4g $time] s"
+        }
+        lappend result [dict create time $time isolation [expr {20.0 * log10($on / $off)}] new $on old $off]
+    }
+    return $result
+}
+
+# Lowest of a list of values
+proc envelope::worst {values} {
+    if {[llength $values] == 0} {
+        error "no value to pick the worst from"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-proc envelope::main {arguments} {
-    set usage "usage: envelope.tcl edges FILE | steering FILE | width FILE... MODE | contrast FILE | dip FILE | wake REFERENCE WAKE"
-    switch -- [lindex $arguments 0] {
-        edges {
-            if {[llength $arguments] != 2} {
-                error $usage
+# Files with what their bench planned: -edges N and -end SECONDS apply to
+# every file after them. Returns a list of {path planned}.
+proc envelope::records {arguments} {
+    set planned [dict create]
+    set result {}
+    for {set k 0} {$k < [llength $arguments]} {incr k} {
+        set word [lindex $arguments $k]
+        switch -- $word {
+            -edges {
+                set value [lindex $arguments [incr k]]
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "-edges takes a count of control edges, not '$value'"
+                }
+                dict set planned edges $value
             }
-            foreach entry [edge_figures [prepare [lindex $arguments 1]]] {
+            -end {
+                set value [lindex $arguments [incr k]]
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "-end takes the planned end of the record in seconds, not '$value'"
+                }
+                dict set planned end $value
+            }
+            default {
+                lappend result [list $word $planned]
+            }
+        }
+    }
+    return $result
+}
+
+# The records of a command, 'count' of them (0 for any number), each with
+# the keys in 'needed'
+proc envelope::planned_records {arguments count needed usage} {
+    set result [records $arguments]
+    if {[llength $result] == 0 || ($count > 0 && [llength $result] != $count)} {
+        error $usage
+    }
+    foreach record $result {
+        foreach key $needed {
+            if {![dict exists [lindex $record 1] $key]} {
+                error "[lindex $record 0] needs -$key: $usage"
+            }
+        }
+    }
+    return $result
+}
+
+proc envelope::main {arguments} {
+    variable train_after
+    variable train_guard
+    set plan "-edges N -end SECONDS"
+    set usage "usage: envelope.tcl edges $plan FILE | steering $plan FILE | train $plan FILE | width $plan FILE... MODE | contrast $plan FILE | dip $plan FILE | wake -end SECONDS REFERENCE $plan WAKE"
+    set command [lindex $arguments 0]
+    switch -- $command {
+        edges {
+            lassign [lindex [planned_records [lrange $arguments 1 end] 1 {edges end} $usage] 0] path planned
+            foreach entry [edge_figures [prepare $path $planned]] {
                 puts [format "rise_ps = %.3f" [expr {[dict get $entry rise] * 1e12}]]
                 puts [format "fall_ps = %.3f" [expr {[dict get $entry fall] * 1e12}]]
                 puts [format "delay_ps = %.3f" [expr {[dict get $entry delay] * 1e12}]]
@@ -687,21 +839,29 @@ proc envelope::main {arguments} {
             }
         }
         steering {
-            if {[llength $arguments] != 2} {
-                error $usage
-            }
-            foreach value [steering_skew [lindex $arguments 1]] {
+            lassign [lindex [planned_records [lrange $arguments 1 end] 1 {edges end} $usage] 0] path planned
+            foreach value [steering_skew $path $planned] {
                 puts [format "skew_ps = %.3f" [expr {$value * 1e12}]]
             }
         }
+        train {
+            lassign [lindex [planned_records [lrange $arguments 1 end] 1 {edges end} $usage] 0] path planned
+            set values {}
+            foreach entry [train_isolation $path [prepare $path $planned] $train_after $train_guard] {
+                puts [format "train_isolation_edge_db = %.3f" [dict get $entry isolation]]
+                lappend values [dict get $entry isolation]
+            }
+            puts [format "train_isolation_db = %.3f" [worst $values]]
+        }
         width {
-            if {[llength $arguments] < 3 || ![regexp {^[a-z]+$} [lindex $arguments end]]} {
+            set mode [lindex $arguments end]
+            if {[llength $arguments] < 3 || ![regexp {^[a-z]+$} $mode]} {
                 error $usage
             }
-            set mode [lindex $arguments end]
             set found {}
-            foreach path [lrange $arguments 1 end-1] {
-                lappend found {*}[scan_wavelets [prepare $path]]
+            foreach record [planned_records [lrange $arguments 1 end-1] 0 {edges end} $usage] {
+                lassign $record path planned
+                lappend found {*}[scan_wavelets [prepare $path $planned]]
             }
             set widths [dict create]
             foreach wavelet [one_wavelet_a_port $found] {
@@ -714,26 +874,23 @@ proc envelope::main {arguments} {
             puts [format "width_difference_ps = %.3f" [expr {abs([dict get $widths a] - [dict get $widths b]) * 1e12}]]
         }
         contrast {
-            if {[llength $arguments] != 2} {
-                error $usage
-            }
-            foreach value [contrast [prepare [lindex $arguments 1]]] {
+            lassign [lindex [planned_records [lrange $arguments 1 end] 1 {edges end} $usage] 0] path planned
+            foreach value [contrast [prepare $path $planned]] {
                 puts [format "contrast_db = %.3f" $value]
             }
         }
         dip {
-            if {[llength $arguments] != 2} {
-                error $usage
-            }
-            foreach value [dip [lindex $arguments 1] 200e-12] {
+            lassign [lindex [planned_records [lrange $arguments 1 end] 1 {edges end} $usage] 0] path planned
+            foreach value [dip $path 200e-12 $planned] {
                 puts [format "eco_dip_db = %.3f" $value]
             }
         }
         wake {
-            if {[llength $arguments] != 3} {
-                error $usage
+            lassign [planned_records [lrange $arguments 1 end] 2 {end} $usage] reference record
+            if {![dict exists [lindex $record 1] edges]} {
+                error "[lindex $record 0] needs -edges: $usage"
             }
-            lassign [wake [lindex $arguments 1] [lindex $arguments 2] 1.0] time amplitude
+            lassign [wake [lindex $reference 0] [lindex $record 0] 1.0 [lindex $reference 1] [lindex $record 1]] time amplitude
             puts [format "wake_amplitude_mv = %.4f" [expr {$amplitude * 1e3}]]
             if {$time eq "Inf"} {
                 puts "wake_ns = inf"

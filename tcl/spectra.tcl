@@ -323,7 +323,7 @@ proc spectra::widths {directory} {
     variable root
     set widths [dict create]
     foreach mode {fast eco} {
-        set command [list tclsh [file join $root tcl envelope.tcl] width \
+        set command [list tclsh [file join $root tcl envelope.tcl] width -edges 2 -end 7.5e-9 \
             [file join $directory isolated_${mode}_b.dat] [file join $directory isolated_${mode}_a.dat] $mode]
         if {[catch {exec {*}$command 2>@1} output]} {
             error "the width measurement failed in $directory: $output"

@@ -315,6 +315,142 @@ if {[catch {envelope::edge_figures [envelope::prepare $path]} message]} {
 }
 
 # ----------------------------------------------------------------------------
+# Records cut short
+# ----------------------------------------------------------------------------
+
+# A train like the rise benches': five CTRL edges from 0.8 ns, 12.125
+# carrier periods apart, the output 80 ps behind, in a 4.0 ns record
+set spacing [expr {12.125 / $carrier}]
+set train_edges [lmap k {0 1 2 3 4} {expr {0.8e-9 + $k * $spacing}}]
+proc train_control {t edges} {
+    set level 0.0
+    set sign 1
+    foreach edge $edges {
+        set level [expr {$level + $sign * [logistic $t $edge 30e-12]}]
+        set sign [expr {-$sign}]
+    }
+    return [expr {2.5 * $level}]
+}
+
+# Envelope of one port over a train whose transitions lag CTRL by 'lag'.
+# CTRL rising selects port B. The deselected port drops to the residual
+# given for that edge and stays there.
+proc train_port {t edges lag port residuals} {
+    set level [expr {$port eq "outa" ? 1.0 : [lindex $residuals end]}]
+    set envelope $level
+    foreach edge $edges residual $residuals number [lsearch -all $edges *] {
+        set selected [expr {$number % 2 == 0 ? "outb" : "outa"}]
+        set next [expr {$port eq $selected ? 1.0 : $residual}]
+        set envelope [expr {$envelope + ($next - $level) * [logistic $t [expr {$edge + $lag}] 40e-12]}]
+        set level $next
+    }
+    return $envelope
+}
+
+set phase 0.7
+set path [file join $scratch train_full.dat]
+set residuals {0.01 0.01 0.01 0.01 0.01}
+write_record $path {ctrl outa outb cma cmb} \
+    [list "\[train_control \$t {$train_edges}\]" \
+         "\[train_port \$t {$train_edges} 80e-12 outa {$residuals}\] * \$carrier_wave" \
+         "\[train_port \$t {$train_edges} 80e-12 outb {$residuals}\] * \$carrier_wave" \
+         {1.5} {1.5}] 4.0e-9
+set figures [envelope::edge_figures [envelope::prepare $path {edges 5 end 4.0e-9}]]
+report record_planned_full [expr {[llength $figures] == 5}] "read [llength $figures] edges"
+
+# Cut to its first 4500 and 5500 lines, the record holds 3 and 4 edges
+proc cut_record {source target count} {
+    set input [open $source r]
+    set output [open $target w]
+    for {set k 0} {$k < $count && [gets $input line] >= 0} {incr k} {
+        puts $output $line
+    }
+    close $input
+    close $output
+}
+foreach count {4500 5500} {
+    set cut [file join $scratch train_cut_$count.dat]
+    cut_record $path $cut $count
+    expect_error record_cut_${count}_edges \
+        {envelope::main [list edges -edges 5 -end 4.0e-9 $cut]} "*stops at * ns, short of its planned end at 4 ns"
+    expect_error record_cut_${count}_train \
+        {envelope::main [list train -edges 5 -end 4.0e-9 $cut]} "*short of its planned end*"
+    expect_error record_cut_${count}_contrast \
+        {envelope::main [list contrast -edges 5 -end 4.0e-9 $cut]} "*short of its planned end*"
+    expect_error record_cut_${count}_width \
+        {envelope::main [list width -edges 5 -end 4.0e-9 $cut fast]} "*short of its planned end*"
+}
+
+# Full length, but the last CTRL edge of the five is missing
+set path [file join $scratch train_four.dat]
+write_record $path {ctrl outa outb} \
+    [list "\[train_control \$t {[lrange $train_edges 0 3]}\]" \
+         "\[train_port \$t {[lrange $train_edges 0 3]} 80e-12 outa {0.01 0.01 0.01 0.01}\] * \$carrier_wave" \
+         "\[train_port \$t {[lrange $train_edges 0 3]} 80e-12 outb {0.01 0.01 0.01 0.01}\] * \$carrier_wave"] 4.0e-9
+expect_error record_four_edges \
+    {envelope::main [list edges -edges 5 -end 4.0e-9 $path]} "*its bench drives 5 CTRL edges, the record holds 4"
+
+# Every command needs both, and each of its own records
+set path [file join $scratch train_full.dat]
+expect_error record_no_end {envelope::main [list edges -edges 5 $path]} "*needs -end*"
+expect_error record_no_edges {envelope::main [list steering -end 4.0e-9 $path]} "*needs -edges*"
+expect_error record_bad_end {envelope::main [list edges -edges 5 -end 4ns $path]} "-end takes*"
+
+# ----------------------------------------------------------------------------
+# Isolation during a train
+# ----------------------------------------------------------------------------
+
+# The old port keeps a residual after each edge, 30, 34, 38, 32 and 36 dB
+# below the new port, and the same in the reverse order, so the worst is
+# the first edge of one record and the last of the other
+set phase 1.9
+foreach name {train_isolation_up train_isolation_down} decibels {{30 34 38 32 36} {36 32 38 34 30}} {
+    set residuals [lmap value $decibels {expr {pow(10.0, -$value / 20.0)}}]
+    set path [file join $scratch $name.dat]
+    write_record $path {ctrl outa outb} \
+        [list "\[train_control \$t {$train_edges}\]" \
+             "\[train_port \$t {$train_edges} 80e-12 outa {$residuals}\] * \$carrier_wave" \
+             "\[train_port \$t {$train_edges} 80e-12 outb {$residuals}\] * \$carrier_wave"] 3.5e-9
+    set entries [envelope::train_isolation $path [envelope::prepare $path {edges 5 end 3.5e-9}] 500e-12 40e-12]
+    set values [lmap entry $entries {dict get $entry isolation}]
+    set ok [expr {[llength $values] == 5}]
+    foreach value $values expected $decibels {
+        if {$value eq "" || abs($value - $expected) > 0.2} {
+            set ok 0
+        }
+    }
+    report ${name}_edges $ok "read [join [lmap value $values {format %.2f $value}] {, }] dB"
+    report ${name}_worst [expr {abs([envelope::worst $values] - 30.0) < 0.2}] "worst [format %.2f [envelope::worst $values]] dB"
+}
+
+# Each reading is 500 ps after its CTRL edge, over the carrier period
+# before it
+set entries [envelope::train_isolation $path [envelope::prepare $path] 500e-12 40e-12]
+set offsets [lmap entry $entries edge $train_edges {expr {[dict get $entry time] - $edge}}]
+report train_isolation_time [expr {abs([tcl::mathfunc::max {*}$offsets] - 500e-12) < 1e-12 && abs([tcl::mathfunc::min {*}$offsets] - 500e-12) < 1e-12}] \
+    "offsets [join [lmap value $offsets {format %.2f [expr {$value * 1e12}]}] {, }] ps"
+
+# Carrier of 0.3 V with a baseband step, a second and a third harmonic
+set record {}
+set step $envelope::step
+for {set k 0} {$k < 640} {incr k} {
+    set t [expr {$k * $step}]
+    lappend record [expr {0.3 * sin(2.0 * $pi * $carrier * $t + 0.4) + 0.05 + 0.03 * sin(4.0 * $pi * $carrier * $t) + 0.02 * cos(6.0 * $pi * $carrier * $t)}]
+}
+set amplitude [envelope::carrier_amplitude $record 0.0 $step $carrier [expr {400 * $step}]]
+report carrier_amplitude_harmonics [within $amplitude 0.3 0.001] "read [format %.5f $amplitude] V"
+
+# An output only 20 ps behind CTRL rises again within the reading, which
+# must fail rather than read the next transition
+set path [file join $scratch train_isolation_early.dat]
+write_record $path {ctrl outa outb} \
+    [list "\[train_control \$t {$train_edges}\]" \
+         "\[train_port \$t {$train_edges} 20e-12 outa {0.02 0.02 0.02 0.02 0.02}\] * \$carrier_wave" \
+         "\[train_port \$t {$train_edges} 20e-12 outb {0.02 0.02 0.02 0.02 0.02}\] * \$carrier_wave"] 3.5e-9
+expect_error train_isolation_next_edge \
+    {envelope::train_isolation $path [envelope::prepare $path] 500e-12 40e-12} "*of the next transition*"
+
+# ----------------------------------------------------------------------------
 # Steering skew
 # ----------------------------------------------------------------------------
 
@@ -492,3 +628,20 @@ set path [file join $scratch no_edge.dat]
 write_record $path {ctrl outa outb} {{2.5} {$carrier_wave} {0.01 * $carrier_wave}} 1e-9
 expect_error no_edge {envelope::edge_figures [envelope::prepare $path]} "*swings only*"
 expect_error command_line {envelope::main {edges}} "usage:*"
+
+# Records of the steering, dip and wake-up commands cut to half their lines
+foreach name {steering dip_high_to_low wake_reference wake} {
+    set lines [llength [split [string trim [read [set handle [open [file join $scratch $name.dat]]]]] "\n"]]
+    close $handle
+    cut_record [file join $scratch $name.dat] [file join $scratch ${name}_cut.dat] [expr {$lines / 2}]
+}
+expect_error record_cut_steering \
+    {envelope::main [list steering -edges 2 -end 1.5e-9 [file join $scratch steering_cut.dat]]} "*short of its planned end at 1.5 ns"
+expect_error record_cut_dip \
+    {envelope::main [list dip -edges 1 -end 3e-9 [file join $scratch dip_high_to_low_cut.dat]]} "*short of its planned end at 3 ns"
+expect_error record_cut_wake \
+    {envelope::main [list wake -end 6e-9 $reference -edges 1 -end 12e-9 [file join $scratch wake_cut.dat]]} "*short of its planned end at 12 ns"
+expect_error record_cut_wake_reference \
+    {envelope::main [list wake -end 6e-9 [file join $scratch wake_reference_cut.dat] -edges 1 -end 12e-9 [file join $scratch wake.dat]]} "*short of its planned end at 6 ns"
+expect_error record_wake_edges \
+    {envelope::main [list wake -end 6e-9 $reference -edges 2 -end 12e-9 [file join $scratch wake.dat]]} "*its bench drives 2 PD edges, the record holds 1"
