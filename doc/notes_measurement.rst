@@ -9,11 +9,32 @@ Envelope measurement notes
 --------------
 
 tcl/envelope.tcl reads the ngspice records of the benches and prints the
-figures. Each differential output is resampled onto a grid of 402 points a
-carrier period and detected in quadrature at 24.125 GHz. Both products pass
-three boxcars of half a carrier period in cascade, so the detector has a
-triple zero at twice the carrier and its own 10-90 time is 27.2 ps. This is
-taken out of every edge reading in root-sum-square.
+figures. Each differential output is resampled onto a grid of 64 points a
+carrier period, and its envelope is the magnitude of its analytic signal,
+taken by FFT. The record is first continued by 400 ps of its own first and
+last carrier periods, faded out, so that its ends do not ring. Only
+positive frequencies are kept, between two raised-cosine shoulders, as
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Band, in units of the carrier
+     - Gain
+   * - Below 0 and above 2.8
+     - 0
+   * - 0 to 0.4
+     - Rising shoulder
+   * - 0.4 to 2.4
+     - 2, flat
+   * - 2.4 to 2.8
+     - Falling shoulder
+
+The flat band holds the envelope's own spectrum to 0.6 of the carrier below
+it and 1.4 above it, so an edge is read without a detector rise time to
+remove. The lower shoulder takes out the outputs' baseband transients and
+the upper one the third harmonic.
 
 Every output transition is placed where the selected port crosses the
 middle of its whole range. Both levels of an edge are then read at fixed
@@ -38,7 +59,11 @@ following table.
      - Mean over one carrier period centred at +25 ps
 
 An edge whose windows leave the record, or overlap the windows of the next
-edge, stops the measurement. The steering skew is read from SEL_A and
+edge, stops the measurement. Every command is also given the end that its
+bench plans for each record (-end, in seconds) and the number of edges that
+the bench drives on the record's control signal (-edges). A record that
+stops short of that end, or holds a different number of edges, stops the
+measurement with a message that names the file and both figures. The steering skew is read from SEL_A and
 SEL_B inside the macro. Each level crosses the mean of its own settled
 values, read 100 to 160 ps either side of the point where the two levels
 cross each other. The width of an isolated wavelet is taken at 50 percent
@@ -62,13 +87,26 @@ The commands and their figures are given in the following table.
    * - width FILE MODE
      - width_MODE_a_ps, width_MODE_b_ps, offset_MODE_ps, width_difference_ps
      - isolated
+   * - train
+     - train_isolation_edge_db for each edge, train_isolation_db (the lowest)
+     - rise_fast, rise_eco
    * - contrast, dip, wake
      - contrast_db, eco_dip_db, wake_ns
      - wavelet, wakeup
 
+The isolation during a train is the contrast between the newly selected
+port and the old one, read 500 ps after each CTRL edge. Each port's carrier
+amplitude is taken in quadrature over the one carrier period that ends
+there, which takes out baseband and every harmonic exactly. In the rise
+benches the next CTRL edge follows 502.6 ps after the last one, so the
+reading ends 2.6 ps before the next CTRL crossing, and the old port rises
+again only after the driver's delay. The reading must end at least 40 ps
+before the 10 percent point of that rise, or the measurement stops. A
+40 ps rise is within 0.1 percent of its start 43 ps before its 10 percent
+point.
+
 `make test` runs tests/run.tcl, which ends with the counts of passed and
-failed cases. Four first-order 40 ps cases are listed misses in
-tests/misses.txt (section 3.4).
+failed cases. No case is a listed miss in tests/misses.txt.
 
 2. Figures
 ----------
@@ -161,6 +199,53 @@ The common-mode step has opposite signs on the two ports. The isolated
 wavelets, the delay and the width rows miss their limits on the control
 driver of the first cut, whose two directions differ by up to 77 ps at
 slow_hot.
+
+The isolation during a train was read by `signoff sim` of rise_fast and
+rise_eco at five corners, on the extracted core with ctrl_driver,
+base_bias and bias_gen as schematics, at the default input of -20 dBm. The
+following table gives the lowest of the five edges of each run and the old
+port's amplitude there. The new port carries 51 to 61 mV in fast mode and
+38 to 49 mV in economy mode. Each reading ended 43 to 84 ps ahead of the
+next rise's 10 percent point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Fast mode
+     - Old port, fast
+     - Economy mode
+     - Old port, economy
+   * - tt
+     - 34.4 dB
+     - 1.06 to 1.08 mV
+     - 31.8 dB
+     - 1.10 to 1.12 mV
+   * - slow_hot
+     - 31.3 dB
+     - 1.36 to 1.39 mV
+     - 28.5 dB
+     - 1.40 to 1.42 mV
+   * - slow_cold
+     - 34.4 dB
+     - 1.07 to 1.11 mV
+     - 32.0 dB
+     - 1.12 to 1.18 mV
+   * - fast_hot
+     - 33.2 dB
+     - 1.10 to 1.14 mV
+     - 30.7 dB
+     - 1.08 to 1.11 mV
+   * - fast_cold
+     - 36.2 dB
+     - 0.90 to 0.94 mV
+     - 34.3 dB
+     - 0.91 to 0.94 mV
+
+The five edges of a run differ by less than 0.5 dB, the first one from the
+static state included. The static isolation of the isolation bench is at
+least 42.6 dB (fast_hot), against 28.5 dB here at worst.
 
 3. Design failures
 ------------------
@@ -255,7 +340,7 @@ measurement read 40.1 to 55.7 ps on the same circuit.
 The first-order 40 ps edge is still read up to 8.1 percent long at two of
 the eight phases. Its corner lies within 2 ps of its 10 percent point, and
 the corner leaks past the detector at twice the carrier. These four cases
-are listed misses.
+were listed misses until the detector of section 3.9 replaced this one.
 
 3.5 A missing symbol passed the netlist rule
 --------------------------------------------
@@ -326,3 +411,163 @@ Run. isolated at tt (signoff sim, extracted core, the receiver of that
 time): 2.3 ps in economy mode and 3.3 ps in fast mode. Tests
 isolated_records_ba, isolated_records_ab and isolated_records_bb read the two
 records in both orders and refuse two of one port.
+
+3.9 A fast drop into a slow tail read long
+------------------------------------------
+
+Symptom. An analytic-signal envelope of the rise_fast records at tt read
+the fast-mode falls 35.5 to 43.7 ps, while the boxcar detector of section
+3.4 read 40.8 to 48.2 ps, 7 to 15 percent longer. The rises agreed within
+2.5 percent.
+
+Cause. The old pair's envelope drops by about 88 percent within 40 ps and
+then tails slowly, while its carrier phase turns by about 30 degrees. The
+10 percent point falls where the drop bends into the tail, and the tail
+lies just below that level, so the 27 ps smoothing of the detector moved
+that point late. Root-sum-square removal of the detector's own rise time
+holds for edges of one shape only.
+
+Fix. The envelope is the magnitude of the analytic signal, flat over the
+envelope's band (section 1), so nothing is smoothed or removed. A test
+shape fitted to the fall of edge 2 of rise_fast at tt was added at eight
+carrier phases, as a fall and as a rise. It drops by 88.5 percent in a
+34 ps logistic, and a tail of 11.5 percent, turned 35 degrees in phase,
+stays flat for 70 ps and then decays as 1/t. Its exact 10-90 times, with
+the levels read over the measurement's own windows, are 41.74 ps (fall)
+and 40.32 ps (rise).
+
+Run. The following table gives the errors of tests/run.tcl over eight
+phases, both directions, against the nominal 10-90 time or the exact one
+of the drop into a tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Test edge
+     - Boxcar detector
+     - Analytic signal
+   * - Drop into a tail, fall
+     - +3.1 to +6.4 %
+     - -0.7 to +2.5 %
+   * - Drop into a tail, rise
+     - +3.3 to +6.3 %
+     - -1.6 to +1.3 %
+   * - Logistic, 40, 60 and 100 ps
+     - within 2 %
+     - -0.6 to +1.4 %
+   * - First-order, 40 ps
+     - up to +8.1 %
+     - -4.3 to +4.6 %
+   * - First-order, 60 ps
+     - within 5 %
+     - +2.7 to +4.8 %
+   * - First-order, 100 ps
+     - within 5 %
+     - -4.9 to -3.2 %
+
+The first-order 100 ps edge has not settled in the window of its new
+level, and its exact 10-90 time there is 96.0 ps, which it meets within
+1 percent. The four first-order 40 ps cases listed as misses now pass.
+
+The following table gives the fall times of rise_fast and rise_eco from
+`signoff sim` at four corners (extracted core, other cells as schematics),
+read by the boxcar detector and by the analytic signal from the same
+records. The rise times moved by 3.1 percent at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - Boxcar
+     - Analytic signal
+     - Rise, analytic signal
+   * - rise_fast, tt
+     - 40.8 to 48.2 ps
+     - 38.2 to 44.5 ps
+     - 38.3 to 43.5 ps
+   * - rise_fast, slow_hot
+     - 68.1 to 73.7 ps
+     - 65.7 to 73.4 ps
+     - 46.9 to 49.6 ps
+   * - rise_fast, slow_cold
+     - 41.1 to 50.4 ps
+     - 38.0 to 45.8 ps
+     - 37.8 to 44.2 ps
+   * - rise_fast, fast_hot
+     - 42.3 to 49.9 ps
+     - 39.9 to 45.5 ps
+     - 40.7 to 43.7 ps
+   * - rise_eco, tt
+     - 61.1 to 78.9 ps
+     - 55.8 to 79.5 ps
+     - 45.7 to 48.6 ps
+   * - rise_eco, slow_hot
+     - 89.0 to 96.3 ps
+     - 90.1 to 96.0 ps
+     - 58.7 to 64.6 ps
+
+Edge 2 of rise_fast at tt now reads a 38.2 ps fall, against 35.5 ps from a
+full-band analytic signal. The difference lies below 0.4 of the carrier,
+which holds the old port's differential baseband transient (about 0.6 mV
+below 5 GHz, against a tail of 2 to 6 mV) and the far lower sideband of
+its envelope. With only the band below 0.2 of the carrier taken out, the
+same edge reads 36.5 ps.
+
+3.10 Records cut short were read
+--------------------------------
+
+Symptom. The edges.dat of a rise bench cut to its first 4500 or 5500
+lines was read without complaint, with 3 or 4 of its 5 edges.
+
+Cause. The measurement read whatever edges a record held, so a run that
+stopped early lost its last edges without a word.
+
+Fix. Every command takes the planned end of each record and the number of
+edges its bench drives (section 1), and signoff/kisteer.toml gives them in
+each post command, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Bench
+     - Record
+     - Edges
+     - End
+   * - rise_fast, rise_eco
+     - edges.dat, steering.dat (CTRL)
+     - 5
+     - 4.0 ns
+   * - isolated
+     - each of four records (CTRL)
+     - 2
+     - 7.5 ns
+   * - wavelet
+     - wavelet_fast.dat (CTRL)
+     - 6
+     - 4.4 ns
+   * - wavelet
+     - wavelet_eco.dat (CTRL)
+     - 6
+     - 6.9 ns
+   * - wavelet
+     - eco_toggle.dat (ECO)
+     - 2
+     - 4.0 ns
+   * - wakeup
+     - wake_reference.dat
+     - not read
+     - 3 ns
+   * - wakeup
+     - wake.dat (PD)
+     - 1
+     - 31 ns
+
+Run. tests/run.tcl writes a five-edge train like the rise benches', cuts
+it to 4500 and 5500 lines and checks that the edges, train, contrast and
+width commands stop with "short of its planned end", and that a full
+record with four CTRL edges stops with "its bench drives 5 CTRL edges,
+the record holds 4". The steering, dip and wake commands are checked on
+records cut to half their lines.
