@@ -3,14 +3,14 @@
 # ============================================================================
 
 namespace eval envelope {
-    variable carrier   24.125e9
-    variable step      [expr {1.0 / (24.125e9 * 64)}]
-    variable band      {0.0 0.4 2.4 2.8}
-    variable extension 400e-12
-    variable settle    150e-12
-    variable plateau   60e-12
-    variable cm_after  25e-12
-    variable idle      5e-9
+    variable carrier     24.125e9
+    variable step        [expr {1.0 / (24.125e9 * 64)}]
+    variable band        {0.0 0.4 2.4 2.8}
+    variable extension   400e-12
+    variable settle      150e-12
+    variable plateau     60e-12
+    variable cm_after    25e-12
+    variable idle        5e-9
     variable train_after 500e-12
     variable train_guard 40e-12
 }
