@@ -9,6 +9,7 @@ file mkdir $scratch
 
 set pi [expr {acos(-1.0)}]
 set carrier 24.125e9
+set turn 0.0
 
 # ----------------------------------------------------------------------------
 # Synthetic records
@@ -29,14 +30,15 @@ proc first_order {t begin rise} {
 }
 
 # Write a record like ngspice's wrdata, with a 0.5 ps step. Each column is
-# a Tcl expression of t and the carrier phase.
+# a Tcl expression of t, the carrier wave and the carrier turned by 'turn'.
 proc write_record {path columns expressions stop} {
-    global pi carrier phase
+    global pi carrier phase turn
     set handle [open $path w]
     puts $handle " time  [join $columns "  "]"
     for {set k 0} {$k * 0.5e-12 <= $stop} {incr k} {
         set t [expr {$k * 0.5e-12}]
         set carrier_wave [expr {sin(2.0 * $pi * $carrier * $t + $phase)}]
+        set turned_wave [expr {sin(2.0 * $pi * $carrier * $t + $phase + $turn)}]
         set row [format %.10e $t]
         foreach expression $expressions {
             append row "  " [format %.10e [expr $expression]]
@@ -89,6 +91,114 @@ foreach rise {40e-12 60e-12 100e-12} {
         }
     }
 }
+
+# ----------------------------------------------------------------------------
+# Fast drop into a slow tail, the carrier phase turning
+# ----------------------------------------------------------------------------
+
+# The old pair's output, as in rise_fast at tt: the envelope drops by 88
+# percent in a 34 ps logistic, and a tail of 11.5 percent, 35 degrees away
+# in phase, stays flat for 70 ps and then decays as 1/t. The carrier phase
+# turns by 31 degrees over the drop, and the 10 percent point falls where
+# the drop bends into the tail. The rise is the same shape forward in time.
+set drop_share 0.115
+set drop_time  34e-12
+set tail_time  70e-12
+set tail_turn  [expr {-35.0 * $pi / 180.0}]
+
+proc drop_parts {t at direction} {
+    global drop_share drop_time tail_time
+    set rise [logistic $t $at $drop_time]
+    set soft 8e-12
+    set since [expr {$soft * log(1.0 + exp(($t - $at) / $soft))}]
+    set decay [expr {1.0 / sqrt(1.0 + pow($since / $tail_time, 2))}]
+    if {$direction < 0} {
+        return [list [expr {(1.0 - $drop_share) * (1.0 - $rise)}] [expr {$drop_share * $decay}]]
+    }
+    return [list [expr {(1.0 - $drop_share) * $rise}] [expr {$drop_share * $rise * (1.0 - $decay)}]]
+}
+
+proc drop_envelope {t at direction} {
+    global tail_turn
+    lassign [drop_parts $t $at $direction] main tail
+    return [expr {sqrt($main * $main + $tail * $tail + 2.0 * $main * $tail * cos($tail_turn))}]
+}
+
+# Exact 10-90 time of a monotonic envelope, with its levels read over the
+# measurement's windows around 'centre' and its points found by bisection
+proc exact_edge {function centre} {
+    set levels {}
+    foreach from {-210e-12 150e-12} {
+        set total 0.0
+        for {set k 0} {$k <= 1200} {incr k} {
+            set total [expr {$total + [{*}$function [expr {$centre + $from + $k * 0.05e-12}]]}]
+        }
+        lappend levels [expr {$total / 1201}]
+    }
+    lassign $levels initial final
+    set points {}
+    foreach share {0.1 0.9} {
+        set level [expr {$initial + $share * ($final - $initial)}]
+        set low [expr {$centre - 150e-12}]
+        set high [expr {$centre + 150e-12}]
+        for {set k 0} {$k < 60} {incr k} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {([{*}$function $middle] - $level) * ($final - $initial) < 0} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend points [expr {0.5 * ($low + $high)}]
+    }
+    return [expr {[lindex $points 1] - [lindex $points 0]}]
+}
+
+# The selected port's middle crossing, where the measurement puts the
+# transition, found by bisection on its exact envelope
+proc exact_middle {function low high} {
+    set middle_level [expr {0.5 * ([{*}$function $low] + [{*}$function $high])}]
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$function $middle] < $middle_level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+set turn $tail_turn
+proc drop_envelope_fall {t} {
+    return [drop_envelope $t 600e-12 -1]
+}
+proc drop_envelope_rise {t} {
+    return [drop_envelope $t 600e-12 1]
+}
+set expected_fall [exact_edge drop_envelope_fall 600e-12]
+set expected_rise [exact_edge drop_envelope_rise [exact_middle drop_envelope_rise 300e-12 1000e-12]]
+for {set step 0} {$step < 8} {incr step} {
+    set phase [expr {$step * $pi / 4.0}]
+    set path [file join $scratch drop_tail_fall_$step.dat]
+    write_record $path {ctrl outa outb} \
+        {{[control_fall $t 400e-12]}
+         {[logistic $t 600e-12 40e-12] * $carrier_wave}
+         {[lindex [drop_parts $t 600e-12 -1] 0] * $carrier_wave + [lindex [drop_parts $t 600e-12 -1] 1] * $turned_wave}} 1.1e-9
+    set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
+    report drop_tail_fall_phase[expr {$step * 45}] [within [dict get $entry fall] $expected_fall 0.05] \
+        "read [format %.2f [expr {[dict get $entry fall] * 1e12}]] ps against [format %.2f [expr {$expected_fall * 1e12}]] ps"
+
+    set path [file join $scratch drop_tail_rise_$step.dat]
+    write_record $path {ctrl outa outb} \
+        {{[control_rise $t 400e-12]}
+         {(1.0 - [logistic $t 600e-12 40e-12]) * 0.8 * $carrier_wave}
+         {[lindex [drop_parts $t 600e-12 1] 0] * $carrier_wave + [lindex [drop_parts $t 600e-12 1] 1] * $turned_wave}} 1.1e-9
+    set entry [lindex [envelope::edge_figures [envelope::prepare $path]] 0]
+    report drop_tail_rise_phase[expr {$step * 45}] [within [dict get $entry rise] $expected_rise 0.05] \
+        "read [format %.2f [expr {[dict get $entry rise] * 1e12}]] ps against [format %.2f [expr {$expected_rise * 1e12}]] ps"
+}
+set turn 0.0
 
 # ----------------------------------------------------------------------------
 # Scale, direction and delay
@@ -203,6 +313,142 @@ if {[catch {envelope::edge_figures [envelope::prepare $path]} message]} {
 } else {
     report edge_late_record 0 "no error"
 }
+
+# ----------------------------------------------------------------------------
+# Records cut short
+# ----------------------------------------------------------------------------
+
+# A train like the rise benches': five CTRL edges from 0.8 ns, 12.125
+# carrier periods apart, the output 80 ps behind, in a 4.0 ns record
+set spacing [expr {12.125 / $carrier}]
+set train_edges [lmap k {0 1 2 3 4} {expr {0.8e-9 + $k * $spacing}}]
+proc train_control {t edges} {
+    set level 0.0
+    set sign 1
+    foreach edge $edges {
+        set level [expr {$level + $sign * [logistic $t $edge 30e-12]}]
+        set sign [expr {-$sign}]
+    }
+    return [expr {2.5 * $level}]
+}
+
+# Envelope of one port over a train whose transitions lag CTRL by 'lag'.
+# CTRL rising selects port B. The deselected port drops to the residual
+# given for that edge and stays there.
+proc train_port {t edges lag port residuals} {
+    set level [expr {$port eq "outa" ? 1.0 : [lindex $residuals end]}]
+    set envelope $level
+    foreach edge $edges residual $residuals number [lsearch -all $edges *] {
+        set selected [expr {$number % 2 == 0 ? "outb" : "outa"}]
+        set next [expr {$port eq $selected ? 1.0 : $residual}]
+        set envelope [expr {$envelope + ($next - $level) * [logistic $t [expr {$edge + $lag}] 40e-12]}]
+        set level $next
+    }
+    return $envelope
+}
+
+set phase 0.7
+set path [file join $scratch train_full.dat]
+set residuals {0.01 0.01 0.01 0.01 0.01}
+write_record $path {ctrl outa outb cma cmb} \
+    [list "\[train_control \$t {$train_edges}\]" \
+         "\[train_port \$t {$train_edges} 80e-12 outa {$residuals}\] * \$carrier_wave" \
+         "\[train_port \$t {$train_edges} 80e-12 outb {$residuals}\] * \$carrier_wave" \
+         {1.5} {1.5}] 4.0e-9
+set figures [envelope::edge_figures [envelope::prepare $path {edges 5 end 4.0e-9}]]
+report record_planned_full [expr {[llength $figures] == 5}] "read [llength $figures] edges"
+
+# Cut to its first 4500 and 5500 lines, the record holds 3 and 4 edges
+proc cut_record {source target count} {
+    set input [open $source r]
+    set output [open $target w]
+    for {set k 0} {$k < $count && [gets $input line] >= 0} {incr k} {
+        puts $output $line
+    }
+    close $input
+    close $output
+}
+foreach count {4500 5500} {
+    set cut [file join $scratch train_cut_$count.dat]
+    cut_record $path $cut $count
+    expect_error record_cut_${count}_edges \
+        {envelope::main [list edges -edges 5 -end 4.0e-9 $cut]} "*stops at * ns, short of its planned end at 4 ns"
+    expect_error record_cut_${count}_train \
+        {envelope::main [list train -edges 5 -end 4.0e-9 $cut]} "*short of its planned end*"
+    expect_error record_cut_${count}_contrast \
+        {envelope::main [list contrast -edges 5 -end 4.0e-9 $cut]} "*short of its planned end*"
+    expect_error record_cut_${count}_width \
+        {envelope::main [list width -edges 5 -end 4.0e-9 $cut fast]} "*short of its planned end*"
+}
+
+# Full length, but the last CTRL edge of the five is missing
+set path [file join $scratch train_four.dat]
+write_record $path {ctrl outa outb} \
+    [list "\[train_control \$t {[lrange $train_edges 0 3]}\]" \
+         "\[train_port \$t {[lrange $train_edges 0 3]} 80e-12 outa {0.01 0.01 0.01 0.01}\] * \$carrier_wave" \
+         "\[train_port \$t {[lrange $train_edges 0 3]} 80e-12 outb {0.01 0.01 0.01 0.01}\] * \$carrier_wave"] 4.0e-9
+expect_error record_four_edges \
+    {envelope::main [list edges -edges 5 -end 4.0e-9 $path]} "*its bench drives 5 CTRL edges, the record holds 4"
+
+# Every command needs both, and each of its own records
+set path [file join $scratch train_full.dat]
+expect_error record_no_end {envelope::main [list edges -edges 5 $path]} "*needs -end*"
+expect_error record_no_edges {envelope::main [list steering -end 4.0e-9 $path]} "*needs -edges*"
+expect_error record_bad_end {envelope::main [list edges -edges 5 -end 4ns $path]} "-end takes*"
+
+# ----------------------------------------------------------------------------
+# Isolation during a train
+# ----------------------------------------------------------------------------
+
+# The old port keeps a residual after each edge, 30, 34, 38, 32 and 36 dB
+# below the new port, and the same in the reverse order, so the worst is
+# the first edge of one record and the last of the other
+set phase 1.9
+foreach name {train_isolation_up train_isolation_down} decibels {{30 34 38 32 36} {36 32 38 34 30}} {
+    set residuals [lmap value $decibels {expr {pow(10.0, -$value / 20.0)}}]
+    set path [file join $scratch $name.dat]
+    write_record $path {ctrl outa outb} \
+        [list "\[train_control \$t {$train_edges}\]" \
+             "\[train_port \$t {$train_edges} 80e-12 outa {$residuals}\] * \$carrier_wave" \
+             "\[train_port \$t {$train_edges} 80e-12 outb {$residuals}\] * \$carrier_wave"] 3.5e-9
+    set entries [envelope::train_isolation $path [envelope::prepare $path {edges 5 end 3.5e-9}] 500e-12 40e-12]
+    set values [lmap entry $entries {dict get $entry isolation}]
+    set ok [expr {[llength $values] == 5}]
+    foreach value $values expected $decibels {
+        if {$value eq "" || abs($value - $expected) > 0.2} {
+            set ok 0
+        }
+    }
+    report ${name}_edges $ok "read [join [lmap value $values {format %.2f $value}] {, }] dB"
+    report ${name}_worst [expr {abs([envelope::worst $values] - 30.0) < 0.2}] "worst [format %.2f [envelope::worst $values]] dB"
+}
+
+# Each reading is 500 ps after its CTRL edge, over the carrier period
+# before it
+set entries [envelope::train_isolation $path [envelope::prepare $path] 500e-12 40e-12]
+set offsets [lmap entry $entries edge $train_edges {expr {[dict get $entry time] - $edge}}]
+report train_isolation_time [expr {abs([tcl::mathfunc::max {*}$offsets] - 500e-12) < 1e-12 && abs([tcl::mathfunc::min {*}$offsets] - 500e-12) < 1e-12}] \
+    "offsets [join [lmap value $offsets {format %.2f [expr {$value * 1e12}]}] {, }] ps"
+
+# Carrier of 0.3 V with a baseband step, a second and a third harmonic
+set record {}
+set step $envelope::step
+for {set k 0} {$k < 640} {incr k} {
+    set t [expr {$k * $step}]
+    lappend record [expr {0.3 * sin(2.0 * $pi * $carrier * $t + 0.4) + 0.05 + 0.03 * sin(4.0 * $pi * $carrier * $t) + 0.02 * cos(6.0 * $pi * $carrier * $t)}]
+}
+set amplitude [envelope::carrier_amplitude $record 0.0 $step $carrier [expr {400 * $step}]]
+report carrier_amplitude_harmonics [within $amplitude 0.3 0.001] "read [format %.5f $amplitude] V"
+
+# An output only 20 ps behind CTRL rises again within the reading, which
+# must fail rather than read the next transition
+set path [file join $scratch train_isolation_early.dat]
+write_record $path {ctrl outa outb} \
+    [list "\[train_control \$t {$train_edges}\]" \
+         "\[train_port \$t {$train_edges} 20e-12 outa {0.02 0.02 0.02 0.02 0.02}\] * \$carrier_wave" \
+         "\[train_port \$t {$train_edges} 20e-12 outb {0.02 0.02 0.02 0.02 0.02}\] * \$carrier_wave"] 3.5e-9
+expect_error train_isolation_next_edge \
+    {envelope::train_isolation $path [envelope::prepare $path] 500e-12 40e-12} "*of the next transition*"
 
 # ----------------------------------------------------------------------------
 # Steering skew
@@ -382,3 +628,20 @@ set path [file join $scratch no_edge.dat]
 write_record $path {ctrl outa outb} {{2.5} {$carrier_wave} {0.01 * $carrier_wave}} 1e-9
 expect_error no_edge {envelope::edge_figures [envelope::prepare $path]} "*swings only*"
 expect_error command_line {envelope::main {edges}} "usage:*"
+
+# Records of the steering, dip and wake-up commands cut to half their lines
+foreach name {steering dip_high_to_low wake_reference wake} {
+    set lines [llength [split [string trim [read [set handle [open [file join $scratch $name.dat]]]]] "\n"]]
+    close $handle
+    cut_record [file join $scratch $name.dat] [file join $scratch ${name}_cut.dat] [expr {$lines / 2}]
+}
+expect_error record_cut_steering \
+    {envelope::main [list steering -edges 2 -end 1.5e-9 [file join $scratch steering_cut.dat]]} "*short of its planned end at 1.5 ns"
+expect_error record_cut_dip \
+    {envelope::main [list dip -edges 1 -end 3e-9 [file join $scratch dip_high_to_low_cut.dat]]} "*short of its planned end at 3 ns"
+expect_error record_cut_wake \
+    {envelope::main [list wake -end 6e-9 $reference -edges 1 -end 12e-9 [file join $scratch wake_cut.dat]]} "*short of its planned end at 12 ns"
+expect_error record_cut_wake_reference \
+    {envelope::main [list wake -end 6e-9 [file join $scratch wake_reference_cut.dat] -edges 1 -end 12e-9 [file join $scratch wake.dat]]} "*short of its planned end at 6 ns"
+expect_error record_wake_edges \
+    {envelope::main [list wake -end 6e-9 $reference -edges 2 -end 12e-9 [file join $scratch wake.dat]]} "*its bench drives 2 PD edges, the record holds 1"
