@@ -14,6 +14,7 @@ electrical rfin_p, rfin_n, rfa_p, rfa_n, rfb_p, rfb_n, ctrl, eco, pd, iref, vcc,
 electrical delay1, delay2, delay3;
 electrical release1, release2, release3;
 electrical core_a, core_b, net_a, net_b;
+electrical recovery_a, recovery_b;
 electrical awake;
 
 //----------------------------------------------------------------------------
@@ -41,6 +42,12 @@ electrical awake;
 (*units="s",  desc="core turn-on, economy mode"*)        parameter real tau_on_eco    = 25e-12  from (0:inf);
 (*units="s",  desc="core turn-off, economy mode"*)       parameter real tau_off_eco   = 30e-12  from (0:inf);
 
+// recovery of the deselected emitter node, each port
+(*units="s",  desc="emitter node recovery, fast mode"*)  parameter real tau_recovery_fast = 500e-12 from (0:inf);
+(*units="s",  desc="emitter node recovery, economy mode"*) parameter real tau_recovery_eco = 600e-12 from (0:inf);
+(*units="s",  desc="delay advance, unrecovered, fast"*)  parameter real advance_fast  = 0       from [0:inf);
+(*units="s",  desc="delay advance, unrecovered, economy"*) parameter real advance_eco  = 0       from [0:inf);
+
 // output matching network, from its half bandwidth
 (*units="s",  desc="output network envelope section"*)   parameter real tau_network   = 10e-12  from (0:inf);
 
@@ -49,8 +56,10 @@ electrical awake;
 (*units="s",  desc="entry into power-down"*)             parameter real tau_sleep     = 100e-12 from (0:inf);
 
 // supply and ports
-(*units="A",  desc="supply current, fast mode"*)         parameter real idd_fast      = 9e-3    from [0:inf);
-(*units="A",  desc="supply current, economy mode"*)      parameter real idd_eco       = 6e-3    from [0:inf);
+(*units="A",  desc="supply current, fast, port A"*)      parameter real idd_fast_a    = 9e-3    from [0:inf);
+(*units="A",  desc="supply current, fast, port B"*)      parameter real idd_fast_b    = 9e-3    from [0:inf);
+(*units="A",  desc="supply current, economy, port A"*)   parameter real idd_eco_a     = 6e-3    from [0:inf);
+(*units="A",  desc="supply current, economy, port B"*)   parameter real idd_eco_b     = 6e-3    from [0:inf);
 (*units="A",  desc="supply current, power-down"*)        parameter real idd_pd        = 5e-6    from [0:inf);
 (*units="Ohm",desc="RF port resistance per pin"*)        parameter real r_port        = 50      from (0:inf);
 (*units="Ohm",desc="IREF input resistance"*)             parameter real r_ref         = 20e3    from (0:inf);
@@ -59,11 +68,18 @@ electrical awake;
 `define SCALE 1e-12
 `define SHARP 0.02
 
+// median of three equal sections, in their time constant, and the
+// earliest crossing that an unrecovered node may ask of them
+`define CHAIN_MEDIAN 2.67406
+`define CHAIN_FLOOR  1.1
+
 analog begin : model
 
     real threshold, select_b, economy, down;
     real tau_delay, tau_release, tau_on, tau_off, gain, leak;
-    real chosen, released, target_a, target_b, tau_a, tau_b;
+    real tau_recovery, advance, reach_a, reach_b, level_a, level_b;
+    real chosen_a, chosen_b, released, target_a, target_b, tau_a, tau_b;
+    real tau_recovery_a, tau_recovery_b, idd_a, idd_b, idd_awake;
     real vin, out_a, out_b;
 
     //------------------------------------------------------------------------
@@ -83,6 +99,8 @@ analog begin : model
     tau_release = tau_release_fast + economy * (tau_release_eco - tau_release_fast);
     tau_on    = tau_on_fast    + economy * (tau_on_eco    - tau_on_fast);
     tau_off   = tau_off_fast   + economy * (tau_off_eco   - tau_off_fast);
+    tau_recovery = tau_recovery_fast + economy * (tau_recovery_eco - tau_recovery_fast);
+    advance   = advance_fast   + economy * (advance_eco   - advance_fast);
     gain      = pow(10, (gain_fast_db + economy * (gain_eco_db - gain_fast_db)) / 20);
     leak      = pow(10, -(iso_fast_db + economy * (iso_eco_db - iso_fast_db)) / 20);
 
@@ -108,10 +126,23 @@ analog begin : model
     I(release3) <+ `SCALE * ddt(V(release3));
     I(release3) <+ `SCALE * (V(release3) - V(release2)) / tau_release;
 
-    chosen   = 0.5 * (1 + tanh((V(delay3) - 0.5) / `SHARP));
+    // An emitter node that has not recovered since its port was let go
+    // needs less of the delay chain. The chain's threshold is moved to the
+    // level it reaches earlier by the advance, so the delay falls linearly
+    // with the node's shortfall. The floor keeps the threshold of an
+    // unrecovered node well clear of the idle level of the chain.
+    reach_a = `CHAIN_MEDIAN - advance * (1 - V(recovery_a)) / tau_delay;
+    reach_b = `CHAIN_MEDIAN - advance * (1 - V(recovery_b)) / tau_delay;
+    reach_a = `CHAIN_FLOOR + 0.5 * (reach_a - `CHAIN_FLOOR + sqrt(pow(reach_a - `CHAIN_FLOOR, 2) + 0.01));
+    reach_b = `CHAIN_FLOOR + 0.5 * (reach_b - `CHAIN_FLOOR + sqrt(pow(reach_b - `CHAIN_FLOOR, 2) + 0.01));
+    level_a = 1 - exp(-reach_a) * (1 + reach_a + 0.5 * reach_a * reach_a);
+    level_b = 1 - exp(-reach_b) * (1 + reach_b + 0.5 * reach_b * reach_b);
+
+    chosen_a = 0.5 * (1 + tanh(((1 - level_a) - V(delay3)) / `SHARP));
+    chosen_b = 0.5 * (1 + tanh((V(delay3) - level_b) / `SHARP));
     released = 0.5 * (1 + tanh((V(release3) - 0.5) / `SHARP));
-    target_a = (1 - chosen) * (1 - released);
-    target_b = chosen * released;
+    target_a = chosen_a * (1 - released);
+    target_b = chosen_b * released;
 
     //------------------------------------------------------------------------
     // Core sections
@@ -126,6 +157,20 @@ analog begin : model
     I(core_a) <+ `SCALE * (V(core_a) - target_a) / tau_a;
     I(core_b) <+ `SCALE * ddt(V(core_b));
     I(core_b) <+ `SCALE * (V(core_b) - target_b) / tau_b;
+
+    //------------------------------------------------------------------------
+    // Recovery of the deselected emitter nodes
+    //------------------------------------------------------------------------
+
+    // A node recovers slowly once its port lets go and is pulled back at
+    // the core's turn-on rate when its port is selected again.
+    tau_recovery_a = tau_on + (tau_recovery - tau_on) * 0.5 * (1 + tanh(((1 - V(core_a)) - V(recovery_a)) / `SHARP));
+    tau_recovery_b = tau_on + (tau_recovery - tau_on) * 0.5 * (1 + tanh(((1 - V(core_b)) - V(recovery_b)) / `SHARP));
+
+    I(recovery_a) <+ `SCALE * ddt(V(recovery_a));
+    I(recovery_a) <+ `SCALE * (V(recovery_a) - (1 - V(core_a))) / tau_recovery_a;
+    I(recovery_b) <+ `SCALE * ddt(V(recovery_b));
+    I(recovery_b) <+ `SCALE * (V(recovery_b) - (1 - V(core_b))) / tau_recovery_b;
 
     //------------------------------------------------------------------------
     // Output networks and power-down
@@ -162,7 +207,11 @@ analog begin : model
     // Supply and reference
     //------------------------------------------------------------------------
 
-    I(vcc, gnd)  <+ idd_pd + V(awake) * (idd_fast + economy * (idd_eco - idd_fast) - idd_pd);
+    idd_a     = idd_fast_a + economy * (idd_eco_a - idd_fast_a);
+    idd_b     = idd_fast_b + economy * (idd_eco_b - idd_fast_b);
+    idd_awake = idd_a + select_b * (idd_b - idd_a);
+
+    I(vcc, gnd)  <+ idd_pd + V(awake) * (idd_awake - idd_pd);
     I(iref, gnd) <+ V(iref, gnd) / r_ref;
 
 end // model
