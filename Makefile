@@ -14,7 +14,7 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist layout model views test signoff sim crossings spectra plots figures clean
+.PHONY: all netlist layout model model-params views test signoff sim crossings spectra plots figures clean
 .DELETE_ON_ERROR:
 
 all: netlist layout model
@@ -60,6 +60,15 @@ model: build/model/kisteer.osdi
 build/model/kisteer.osdi: model/kisteer.va
 	@mkdir -p build/model
 	openvaf -o $@ $< > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Model parameter sets
+# ----------------------------------------------------------------------------
+
+# Outside CI: the model bench's parameters at every corner, written to
+# model/kisteer_params.lib for parent decks.
+model-params: netlist layout model
+	tclsh tcl/model_params.tcl
 
 # ----------------------------------------------------------------------------
 # Views
