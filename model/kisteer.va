@@ -181,9 +181,11 @@ analog begin : model
     I(net_b) <+ `SCALE * ddt(V(net_b));
     I(net_b) <+ `SCALE * (V(net_b) - V(core_b)) / tau_network;
 
+    // The time constant follows PD itself, not the sign of the step, so
+    // that the last percent of the entry into power-down is not slowed
+    // towards the wake-up rate and the supply settles at idd_pd.
     I(awake) <+ `SCALE * ddt(V(awake));
-    I(awake) <+ `SCALE * (V(awake) - (1 - down))
-                / (tau_sleep + (tau_wake - tau_sleep) * 0.5 * (1 + tanh(((1 - down) - V(awake)) / `SHARP)));
+    I(awake) <+ `SCALE * (V(awake) - (1 - down)) / (tau_sleep + (tau_wake - tau_sleep) * (1 - down));
 
     //------------------------------------------------------------------------
     // RF ports

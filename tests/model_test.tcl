@@ -257,8 +257,10 @@ foreach corner {tt slow_cold slow_hot fast_cold fast_hot} {
     report model_params_committed_$corner $ok [expr {$ok ? "whole" : $message}]
 }
 
-# The model runs from its typical set alone and draws that set's currents.
+# The model runs from its typical set alone and draws that set's current
+# in every state.
 set osdi [file join $here .. build model kisteer.osdi]
+set states {idd_fast_a idd_fast_b idd_eco_a idd_eco_b idd_pd}
 if {![file readable $osdi]} {
     report model_parent_deck 0 "no $osdi: run make model first"
 } elseif {[catch {exec sh -c "cd '[file join $here cases]' && ngspice -b model_parent.sp 2>&1"} log]} {
@@ -266,19 +268,24 @@ if {![file readable $osdi]} {
 } else {
     set typical [model::read_parameter_set $committed_path tt]
     set values [dict create]
-    foreach name {idd_a idd_b peak_a_before peak_b_before peak_b_after} {
+    foreach name [concat $states {peak_a_before peak_b_before peak_b_after}] {
         if {[regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] && [string is double -strict $value]} {
             dict set values $name $value
         }
     }
-    if {[dict size $values] != 5 || [regexp -nocase -line {^\s*error} $log]} {
+    if {[dict size $values] != 8 || [regexp -nocase -line {^\s*error} $log]} {
         report model_parent_deck 0 "unread output: [string range $log end-300 end]"
     } else {
-        set current_a [expr {-[dict get $values idd_a] / [dict get $typical idd_fast_a]}]
-        set current_b [expr {-[dict get $values idd_b] / [dict get $typical idd_fast_b]}]
+        set shares {}
+        foreach name $states {
+            lappend shares [expr {-[dict get $values $name] / [dict get $typical $name]}]
+        }
         set contrast [expr {20 * log10([dict get $values peak_b_after] / [dict get $values peak_b_before])}]
         set switched [expr {abs([dict get $values peak_b_after] / [dict get $values peak_a_before] - 1) < 0.05}]
-        set ok [expr {abs($current_a - 1) < 0.01 && abs($current_b - 1) < 0.01 && $contrast > 30 && $switched}]
-        report model_parent_deck $ok [format "supply %.4f and %.4f of the set, contrast %.1f dB" $current_a $current_b $contrast]
+        set ok [expr {$contrast > 30 && $switched}]
+        foreach share $shares {
+            set ok [expr {$ok && abs($share - 1) < 0.01}]
+        }
+        report model_parent_deck $ok [format "supply [join [lrepeat 5 %.4f] {, }] of the set, contrast %.1f dB" {*}$shares $contrast]
     }
 }
