@@ -18,6 +18,7 @@ Nmodel RFIN_P RFIN_N RFA_P RFA_N RFB_P RFB_N CTRL ECO PD IREF VCC GND kisteer_ca
 + tau_on_fast       = {tau_on_fast}       tau_off_fast     = {tau_off_fast}
 + tau_on_eco        = {tau_on_eco}        tau_off_eco      = {tau_off_eco}
 + tau_recovery_fast = {tau_recovery_fast} tau_recovery_eco = {tau_recovery_eco}
++ excursion_fast    = {excursion_fast}    excursion_eco    = {excursion_eco}
 + advance_fast      = {advance_fast}      advance_eco      = {advance_eco}
 + tau_network       = {tau_network}
 + idd_fast_a        = {idd_fast_a}        idd_fast_b       = {idd_fast_b}

@@ -43,8 +43,10 @@ electrical awake;
 (*units="s",  desc="core turn-off, economy mode"*)       parameter real tau_off_eco   = 30e-12  from (0:inf);
 
 // recovery of the deselected emitter node, each port
-(*units="s",  desc="emitter node recovery, fast mode"*)  parameter real tau_recovery_fast = 500e-12 from (0:inf);
-(*units="s",  desc="emitter node recovery, economy mode"*) parameter real tau_recovery_eco = 600e-12 from (0:inf);
+(*units="s",  desc="emitter node recovery, fast mode"*)  parameter real tau_recovery_fast = 1.5e-12 from (0:inf);
+(*units="s",  desc="emitter node recovery, economy mode"*) parameter real tau_recovery_eco = 4e-12  from (0:inf);
+(*units="",   desc="node excursion over VT, fast mode"*) parameter real excursion_fast = 10      from (0:inf);
+(*units="",   desc="node excursion over VT, economy"*)   parameter real excursion_eco  = 10      from (0:inf);
 (*units="s",  desc="delay advance, unrecovered, fast"*)  parameter real advance_fast  = 0       from [0:inf);
 (*units="s",  desc="delay advance, unrecovered, economy"*) parameter real advance_eco  = 0       from [0:inf);
 
@@ -77,9 +79,9 @@ analog begin : model
 
     real threshold, select_b, economy, down;
     real tau_delay, tau_release, tau_on, tau_off, gain, leak;
-    real tau_recovery, advance, reach_a, reach_b, level_a, level_b;
+    real tau_recovery, excursion, advance, reach_a, reach_b, level_a, level_b;
     real chosen_a, chosen_b, released, target_a, target_b, tau_a, tau_b;
-    real tau_recovery_a, tau_recovery_b, idd_a, idd_b, idd_awake;
+    real idd_a, idd_b, idd_awake;
     real vin, out_a, out_b;
 
     //------------------------------------------------------------------------
@@ -100,6 +102,7 @@ analog begin : model
     tau_on    = tau_on_fast    + economy * (tau_on_eco    - tau_on_fast);
     tau_off   = tau_off_fast   + economy * (tau_off_eco   - tau_off_fast);
     tau_recovery = tau_recovery_fast + economy * (tau_recovery_eco - tau_recovery_fast);
+    excursion = excursion_fast + economy * (excursion_eco - excursion_fast);
     advance   = advance_fast   + economy * (advance_eco   - advance_fast);
     gain      = pow(10, (gain_fast_db + economy * (gain_eco_db - gain_fast_db)) / 20);
     leak      = pow(10, -(iso_fast_db + economy * (iso_eco_db - iso_fast_db)) / 20);
@@ -162,15 +165,18 @@ analog begin : model
     // Recovery of the deselected emitter nodes
     //------------------------------------------------------------------------
 
-    // A node recovers slowly once its port lets go and is pulled back at
-    // the core's turn-on rate when its port is selected again.
-    tau_recovery_a = tau_on + (tau_recovery - tau_on) * 0.5 * (1 + tanh(((1 - V(core_a)) - V(recovery_a)) / `SHARP));
-    tau_recovery_b = tau_on + (tau_recovery - tau_on) * 0.5 * (1 + tanh(((1 - V(core_b)) - V(recovery_b)) / `SHARP));
-
+    // A let-go node is charged by its own pair, whose current decays as
+    // CE VT / t, so the rate falls exponentially with the recovered share
+    // and the node follows ln(1 + t / tau_recovery) / excursion up to its
+    // idle level. A selected node is pulled back at the core's turn-on rate.
     I(recovery_a) <+ `SCALE * ddt(V(recovery_a));
-    I(recovery_a) <+ `SCALE * (V(recovery_a) - (1 - V(core_a))) / tau_recovery_a;
+    I(recovery_a) <+ `SCALE * V(core_a) * V(recovery_a) / tau_on;
+    I(recovery_a) <+ -`SCALE * (1 - V(core_a)) * (exp(-excursion * V(recovery_a)) - exp(-excursion))
+                     / (excursion * tau_recovery);
     I(recovery_b) <+ `SCALE * ddt(V(recovery_b));
-    I(recovery_b) <+ `SCALE * (V(recovery_b) - (1 - V(core_b))) / tau_recovery_b;
+    I(recovery_b) <+ `SCALE * V(core_b) * V(recovery_b) / tau_on;
+    I(recovery_b) <+ -`SCALE * (1 - V(core_b)) * (exp(-excursion * V(recovery_b)) - exp(-excursion))
+                     / (excursion * tau_recovery);
 
     //------------------------------------------------------------------------
     // Output networks and power-down

@@ -15,15 +15,19 @@ namespace eval model {
     # one section's time constant
     variable chain_median 2.67406
 
+    # Boltzmann's constant over the electron charge, V/K
+    variable boltzmann 8.617333e-5
+
     # static levels of the emitter nodes must differ by at least this much
-    variable least_excursion 0.05
+    variable least_swing 0.05
 
     # parameter set, in the order of the generated file
     variable names {
         gain_fast_db gain_eco_db iso_fast_db iso_eco_db
         tau_on_fast tau_off_fast tau_delay_fast tau_release_fast
         tau_on_eco tau_off_eco tau_delay_eco tau_release_eco
-        tau_recovery_fast advance_fast tau_recovery_eco advance_eco
+        tau_recovery_fast excursion_fast advance_fast
+        tau_recovery_eco excursion_eco advance_eco
         tau_network
         idd_fast_a idd_fast_b idd_eco_a idd_eco_b idd_pd
     }
@@ -223,20 +227,23 @@ proc model::value_at {times values time} {
 
 # Recovery section and delay advance of one mode from the core run.
 # Before the first edge port A is selected and port B idle, which gives
-# the selected and the idle level of an emitter node. At each later edge
-# the node of the port about to be selected has recovered only part of
-# the way since its port let go (the old current's 50 percent point of
-# the edge before). The node's recovery is logarithmic, as its pair's
-# current decays as CE VT / t, so no one time constant fits it from start
-# to end. The section is matched to the shortfall that each train edge
-# finds, and the advance of an unrecovered node is the delay saved at
-# those edges over the shortfall that the model's own section holds where
-# its delay chain crosses.
-proc model::recovery_parameters {figures nodes tau_on mode} {
+# the selected and the idle level of an emitter node. A let-go node is
+# charged by its own pair, whose current decays as CE VT / t, so its
+# recovered share follows ln(1 + t / tau) / n, with n its excursion over
+# VT. At each later edge the node of the port about to be selected has
+# come back part of the way since its port let go (the old current's 50
+# percent point of the edge before), and tau is the mean over those edges.
+# The advance of an unrecovered node is the delay that those edges save
+# over the shortfall that the model's own section holds where its delay
+# chain crosses.
+proc model::recovery_parameters {figures nodes tau_on thermal mode} {
     variable ln2
-    variable least_excursion
+    variable least_swing
     if {[llength $figures] < 2} {
         error "the $mode core run has fewer than two edges"
+    }
+    if {$thermal <= 0} {
+        error "the thermal voltage is not positive"
     }
     set times [dict get $nodes time]
     set first [dict get [lindex $figures 0] time]
@@ -255,48 +262,49 @@ proc model::recovery_parameters {figures nodes tau_on mode} {
     }
     set selected [mean $selected]
     set idle [mean $idle]
-    set excursion [expr {$idle - $selected}]
-    if {$excursion < $least_excursion} {
-        error "the idle emitter node of the $mode core run sits only [format %.3g $excursion] V above the selected one"
+    set swing [expr {$idle - $selected}]
+    if {$swing < $least_swing} {
+        error "the idle emitter node of the $mode core run sits only [format %.3g $swing] V above the selected one"
     }
+    set excursion [expr {$swing / $thermal}]
 
     set first_delay [dict get [lindex $figures 0] delay]
-    set shortfalls {}
-    set elapsed {}
+    set taus {}
+    set spans {}
     for {set k 1} {$k < [llength $figures]} {incr k} {
         set entry [lindex $figures $k]
         set before [lindex $figures [expr {$k - 1}]]
         set time [dict get $entry time]
         set node [expr {[dict get $entry selected] eq "outb" ? "eb" : "ea"}]
         set level [value_at $times [dict get $nodes $node] $time]
-        set shortfall [expr {($idle - $level) / $excursion}]
-        if {$shortfall <= 0 || $shortfall >= 1} {
-            error "the $mode emitter node at the edge at [format %.4g $time] s is not partly recovered (shortfall [format %.3g $shortfall])"
+        set share [expr {($level - $selected) / $swing}]
+        if {$share <= 0 || $share >= 1} {
+            error "the $mode emitter node at the edge at [format %.4g $time] s is not partly recovered (share [format %.3g $share])"
         }
-        lappend shortfalls $shortfall
-        lappend elapsed [expr {$time - [dict get $before time] - [dict get $before release]}]
-    }
-
-    set tau {}
-    foreach shortfall $shortfalls span $elapsed {
+        set span [expr {$time - [dict get $before time] - [dict get $before release]}]
         if {$span <= 0} {
             error "an edge of the $mode core run comes before the old current's 50 percent point of the edge before"
         }
-        lappend tau [expr {$span / log(1.0 / $shortfall)}]
+        lappend spans $span
+        lappend taus [expr {$span / (exp($excursion * $share) - 1)}]
     }
-    set tau [mean $tau]
+    set tau [mean $taus]
 
     set advances {}
     for {set k 1} {$k < [llength $figures]} {incr k} {
         set delay [dict get [lindex $figures $k] delay]
-        set span [expr {[lindex $elapsed [expr {$k - 1}]] + $delay - $ln2 * $tau_on}]
-        lappend advances [expr {($first_delay - $delay) / exp(-$span / $tau)}]
+        set span [expr {[lindex $spans [expr {$k - 1}]] + $delay - $ln2 * $tau_on}]
+        set shortfall [expr {1 - log(1 + $span / $tau) / $excursion}]
+        if {$shortfall <= 0} {
+            error "the $mode recovery section is back at the idle level before the edge at [format %.4g [dict get [lindex $figures $k] time]] s"
+        }
+        lappend advances [expr {($first_delay - $delay) / $shortfall}]
     }
     set advance [mean $advances]
     if {$advance < 0} {
         error "the $mode train edges come later than the first edge from the static state"
     }
-    return [dict create tau_recovery_$mode $tau advance_$mode $advance]
+    return [dict create tau_recovery_$mode $tau excursion_$mode $excursion advance_$mode $advance]
 }
 
 # ----------------------------------------------------------------------------
@@ -469,8 +477,10 @@ proc model::static_level {waves} {
 proc model::main {} {
     variable names
     variable committed
+    variable boltzmann
     set directory $::env(SIGNOFF_DIR)
     set parameters [dict create]
+    set thermal [expr {$boltzmann * ($::env(SIGNOFF_TEMP) + 273.15)}]
 
     # block runs of the core
     foreach mode {fast eco} economy {0 1} {
@@ -479,7 +489,7 @@ proc model::main {} {
         file rename -force [file join $directory core.dat] $path
         lassign [edges $path] waves figures
         set core [core_parameters $figures $mode]
-        set recovery [recovery_parameters $figures [node_record $path] [dict get $core tau_on_$mode] $mode]
+        set recovery [recovery_parameters $figures [node_record $path] [dict get $core tau_on_$mode] $thermal $mode]
         set parameters [dict merge $parameters $core $recovery]
     }
     run network model_network.sp {} {network.dat}
@@ -499,6 +509,8 @@ proc model::main {} {
     dict for {name value} $parameters {
         if {[string match tau_* $name] || [string match advance_* $name]} {
             puts [format "%s_ps = %.3f" $name [expr {$value * 1e12}]]
+        } elseif {[string match excursion_* $name]} {
+            puts [format "%s = %.3f" $name $value]
         }
     }
 

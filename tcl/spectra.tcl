@@ -343,7 +343,8 @@ proc spectra::widths {directory} {
 proc spectra::read_parameters {path} {
     set names {gain_fast_db gain_eco_db iso_fast_db iso_eco_db tau_delay_fast tau_delay_eco
                tau_on_fast tau_off_fast tau_on_eco tau_off_eco tau_network
-               tau_recovery_fast advance_fast tau_recovery_eco advance_eco
+               tau_recovery_fast excursion_fast advance_fast
+               tau_recovery_eco excursion_eco advance_eco
                idd_fast_a idd_fast_b idd_eco_a idd_eco_b idd_pd}
     if {![file readable $path]} {
         error "no model parameters in $path"

@@ -90,14 +90,17 @@ expect_error model_core_one_edge {model::core_parameters $figures fast} "*fewer 
 # Recovery section and delay advance
 # ----------------------------------------------------------------------------
 
-# Edges at 0.8 ns and every 500 ps after, port B first, each selected node
-# pulled to 1.28 V and each let-go node back towards 1.53 V with tau. The
-# delays are those that a model with the given tau and advance gives.
+# Edges at 0.8 ns and every 500 ps after, port B first. Each selected node
+# sits at 1.28 V and each let-go node comes back towards 1.53 V along
+# ln(1 + t / tau) / n, at 25 mV per VT. The delays are those that a model
+# with the given tau and advance gives.
 proc write_recovery {tau advance release} {
     set tau_on 17e-12
     set first_delay 75e-12
     set selected 1.28
     set idle 1.53
+    set thermal 0.025
+    set excursion [expr {($idle - $selected) / $thermal}]
     set edges {}
     foreach k {0 1 2 3 4} {
         lappend edges [expr {0.8e-9 + $k * 500e-12}]
@@ -109,7 +112,8 @@ proc write_recovery {tau advance release} {
         if {$k > 0} {
             set span [expr {$time - [lindex $edges [expr {$k - 1}]] - $release}]
             for {set pass 0} {$pass < 50} {incr pass} {
-                set delay [expr {$first_delay - $advance * exp(-($span + $delay - log(2.0) * $tau_on) / $tau)}]
+                set shortfall [expr {1 - log(1 + ($span + $delay - log(2.0) * $tau_on) / $tau) / $excursion}]
+                set delay [expr {$first_delay - $advance * $shortfall}]
             }
         }
         lappend figures [dict create time $time delay $delay release $release \
@@ -117,7 +121,7 @@ proc write_recovery {tau advance release} {
     }
 
     # port A is let go at even edges, port B at odd ones, and a selected
-# node starts to fall 30 ps after its edge
+    # node starts to fall 30 ps after its edge
     set times {}
     set ea {}
     set eb {}
@@ -138,39 +142,41 @@ proc write_recovery {tau advance release} {
                 } elseif {$time < $edge + $release} {
                     set level $selected
                 } else {
-                    set level [expr {$idle - ($idle - $selected) * exp(-($time - $edge - $release) / $tau)}]
+                    set share [expr {log(1 + ($time - $edge - $release) / $tau) / $excursion}]
+                    set level [expr {$selected + ($idle - $selected) * min(1.0, $share)}]
                 }
             }
             lappend e$port $level
         }
     }
-    return [list $figures [dict create time $times ea $ea eb $eb] $tau_on]
+    return [list $figures [dict create time $times ea $ea eb $eb] $tau_on $thermal $excursion]
 }
 
 foreach {name tau advance} {
-    model_recovery_fast_like 500e-12 38e-12
-    model_recovery_eco_like  700e-12 75e-12
+    model_recovery_fast_like 1.4e-12 38e-12
+    model_recovery_eco_like  4.0e-12 75e-12
 } {
-    lassign [write_recovery $tau $advance 60e-12] figures nodes tau_on
-    set result [model::recovery_parameters $figures $nodes $tau_on fast]
+    lassign [write_recovery $tau $advance 60e-12] figures nodes tau_on thermal excursion
+    set result [model::recovery_parameters $figures $nodes $tau_on $thermal fast]
     set ok [expr {abs([dict get $result tau_recovery_fast] / $tau - 1) < 0.005
+                  && abs([dict get $result excursion_fast] / $excursion - 1) < 1e-6
                   && abs([dict get $result advance_fast] / $advance - 1) < 0.005}]
     report $name $ok $result
 }
 
-lassign [write_recovery 500e-12 38e-12 60e-12] figures nodes tau_on
+lassign [write_recovery 1.4e-12 38e-12 60e-12] figures nodes tau_on thermal
 set flat [dict replace $nodes eb [dict get $nodes ea]]
-expect_error model_recovery_no_excursion {model::recovery_parameters $figures $flat $tau_on eco} "*sits only*above the selected one*"
+expect_error model_recovery_no_excursion {model::recovery_parameters $figures $flat $tau_on $thermal eco} "*sits only*above the selected one*"
 set swapped [dict replace $nodes ea [dict get $nodes eb] eb [dict get $nodes ea]]
-expect_error model_recovery_nodes_swapped {model::recovery_parameters $figures $swapped $tau_on eco} "*sits only*above the selected one*"
+expect_error model_recovery_nodes_swapped {model::recovery_parameters $figures $swapped $tau_on $thermal eco} "*sits only*above the selected one*"
 set late {}
 foreach entry $figures {
     lappend late [dict replace $entry delay [expr {[dict get $entry delay] + ([dict get $entry time] > 1e-9 ? 30e-12 : 0)}]]
 }
-expect_error model_recovery_late_train {model::recovery_parameters $late $nodes $tau_on eco} "*come later than the first edge*"
+expect_error model_recovery_late_train {model::recovery_parameters $late $nodes $tau_on $thermal eco} "*come later than the first edge*"
 set recovered [dict replace $nodes ea [lrepeat [llength [dict get $nodes ea]] 1.28] eb [lrepeat [llength [dict get $nodes eb]] 1.53]]
-expect_error model_recovery_not_partial {model::recovery_parameters $figures $recovered $tau_on eco} "*not partly recovered*"
-expect_error model_recovery_one_edge {model::recovery_parameters [lrange $figures 0 0] $nodes $tau_on eco} "*fewer than two edges*"
+expect_error model_recovery_not_partial {model::recovery_parameters $figures $recovered $tau_on $thermal eco} "*not partly recovered*"
+expect_error model_recovery_one_edge {model::recovery_parameters [lrange $figures 0 0] $nodes $tau_on $thermal eco} "*fewer than two edges*"
 expect_error model_recovery_garbled {model::node_record [file join $here cases nodes_garbled.dat]} "*is not a number*"
 expect_error model_recovery_no_columns {model::node_record [file join $here cases no_outb.dat]} "*has no column*"
 
