@@ -53,11 +53,9 @@ or run that now covers it.
      - Reading one peak per half carrier period moves the 10-90 time of a
        40 to 60 ps edge by -18 to +45 percent with the carrier's phase.
      - Serious
-     - Edges at four carrier phases, and the envelope detected in
-       quadrature at the carrier, with both products averaged by three
-       half-period boxcars in cascade (a triple zero at twice the carrier).
-       The detector's own 10-90 time of 27.2 ps is taken out in
-       root-sum-square.
+     - Edges at four carrier phases, and the envelope detected at the
+       carrier. The three-boxcar quadrature detector first used here was
+       replaced by the analytic-signal detector of case B4.
      - tests/envelope_test.tcl: 40, 60 and 100 ps logistic and first-order
        edges at eight phases within 5 percent (the first-order 40 ps edge at
        135 and 315 degrees is a listed miss at 8 percent), unequal rise and
@@ -200,8 +198,8 @@ or run that now covers it.
        the record's last 60 ps, on settling outputs, and the half-period
        detector rippled at twice the carrier.
      - Serious
-     - Both levels at fixed offsets from each output transition, and the
-       three-boxcar detector of case R3.
+     - Both levels at fixed offsets from each output transition, and a
+       detector without ripple at twice the carrier (case R3, now case B4).
      - tests/envelope_test.tcl, including a creeping train whose three equal
        edges must read within 0.5 percent of each other.
    * - P1
