@@ -276,6 +276,43 @@ or run that now covers it.
      - Minor
      - Control driver notes corrected.
      - Reading only.
+   * - B3
+     - The old pair's current decays as CE VT / t after each edge, so at
+       slow_hot the old port still carried 1.2 mV 500 ps after a train edge
+       against 0.32 mV static: about 32 dB of isolation during a train
+       against the static 42.6 dB, and nothing read it.
+     - Moderate
+     - None needed in the circuit, because the train figure holds 25 dB at
+       every corner (case A5 gives the levers). Both figures are stated in
+       the datasheet.
+     - rise_fast and rise_eco at every corner: train_isolation_fast and
+       train_isolation_eco, the old port against the new port over the
+       carrier period that ends 500 ps after each CTRL edge, at least 25 dB.
+   * - B4
+     - The boxcar detector read the fast-mode falls 7 to 15 percent longer
+       than an analytic-signal envelope, on a fast drop into a slow tail
+       whose carrier phase turns, and a record cut short was read without
+       complaint with 3 or 4 of its 5 edges.
+     - Low
+     - The envelope is the analytic signal by FFT, flat over the envelope's
+       band, with no root-sum-square step (measurement notes, section 1).
+       Every reading takes its record's planned end and CTRL edge count and
+       fails on a short record.
+     - tests/envelope_test.tcl: the drop-plus-tail shape at eight phases as
+       a fall and a rise (-1.6 to +2.5 percent), records cut to 4500 and
+       5500 lines, a record with four of five edges.
+   * - B5
+     - In the economy train at tt the model's delay was 120.7 ps on every
+       edge against 83.3 ps in the transistors on the first train edge,
+       because the model held no state for the partly recovered deselected
+       emitter node, and no parameter set existed for a parent netlist.
+     - Moderate
+     - A recovery section per port that follows the node's logarithmic
+       recovery, with its time constant and delay advance from the core
+       block runs; comparisons on the economy rise and every train edge's
+       delay in both modes (model notes).
+     - model bench at every corner: model_rise_eco (at most 20 percent) and
+       model_delay (at most 20 ps); tests/model_test.tcl.
    * - B2
      - At -40 C and 2.625 V both steering levels rose from 1.87 V to 1.98 V
        about 2.6 ns after PD fell, while the emitter nodes sat at 1.48 V,
@@ -331,3 +368,22 @@ or run that now covers it.
      - cb_pairs alone is held to 0.31 pF.
      - cb_pairs_alone bench, idle_emitter_capacitance at most 0.31 pF, 0.300
        pF at slow_cold.
+   * - A5
+     - A trickle on the old emitter node only slows its release (CE dV/dt =
+       I_cb - I_sink), and a source drives the deselected quad device to
+       about 1.8 V VCE.
+     - Moderate
+     - No trickle is used as a release lever. The levers left are a smaller
+       CE and a charge of at most 70 fC injected at the edge, and neither is
+       needed while the train isolation holds 25 dB.
+     - train_isolation_fast and train_isolation_eco of case B3.
+   * - A9
+     - Benches write no cache and CI commits nothing, so a parameter set
+       for a parent netlist must be kept by hand and can go stale.
+     - Minor
+     - ``make model-params`` writes model/kisteer_params.lib outside CI, a
+       section per corner; the model bench derives its own parameters in CI
+       and prints params_drift_pct against the committed set, failing when
+       the set or a corner is missing.
+     - model bench at every corner (params_drift_pct); parent-deck and
+       parameter-set tests in tests/model_test.tcl.
