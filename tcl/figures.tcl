@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] rst.tcl]
+source [file join [file dirname [file normalize [info script]]] config.tcl]
 
 set config   signoff/kisteer.toml
 set report   doc/figures.rst
@@ -14,54 +15,22 @@ set typical  tt
 # Configuration
 # ----------------------------------------------------------------------------
 
-package require json
-
-# Python's standard TOML reader turns the configuration and its included
-# limits into JSON, so no TOML parser of this project's own reads them.
-proc read_config {path} {
-    set script {
-import json, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    top = tomllib.load(handle)
-tables = []
-if "include" in top:
-    with open(top["include"], "rb") as handle:
-        tables.append(tomllib.load(handle))
-tables.append(top)
-print(json.dumps(tables))
-}
-    if {[catch {exec python3 -c $script $path} text]} {
-        error "cannot read $path: $text"
-    }
-    return [::json::json2dict $text]
-}
-
+set tables  [config::read $config]
 set corners {}
 set benches {}
-set rows {}
-foreach table [read_config $config] {
-    foreach kind {corner bench spec} {
-        if {![dict exists $table $kind]} {
-            continue
-        }
-        foreach fields [dict get $table $kind] {
-            switch -- $kind {
-                corner {
-                    lappend corners [dict get $fields name]
-                }
-                bench {
-                    lappend benches [dict get $fields name]
-                }
-                spec {
-                    dict set fields at_keys {}
-                    if {[dict exists $fields at]} {
-                        dict set fields at_keys [lsort [dict keys [dict get $fields at]]]
-                    }
-                    lappend rows $fields
-                }
-            }
-        }
+set rows    {}
+foreach fields [config::entries $tables corner] {
+    lappend corners [dict get $fields name]
+}
+foreach fields [config::entries $tables bench] {
+    lappend benches [dict get $fields name]
+}
+foreach fields [config::entries $tables spec] {
+    dict set fields at_keys {}
+    if {[dict exists $fields at]} {
+        dict set fields at_keys [lsort [dict keys [dict get $fields at]]]
     }
+    lappend rows $fields
 }
 if {$typical ni $corners || [llength $benches] == 0} {
     puts stderr "figures: $config names no $typical corner or no bench"

@@ -3,27 +3,11 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join [file dirname [file normalize [info script]]] config.tcl]
 
 set config  signoff/kisteer.toml
-set limits  signoff/kisteer.limits.toml
 set folder  build/model_params
 set target  model/kisteer_params.lib
-
-# corners of the specification, in its order
-proc corners {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set names [regexp -all -inline -line {^\s*\[\[corner\]\]\s*\n\s*name\s*=\s*"(\w+)"} $text]
-    set result {}
-    foreach {- name} $names {
-        lappend result $name
-    }
-    if {[llength $result] == 0} {
-        error "$path names no corner"
-    }
-    return $result
-}
 
 proc derive {corner} {
     set out $::folder/$corner
@@ -59,7 +43,14 @@ proc derive {corner} {
 
 set start [clock seconds]
 set sets [dict create]
-foreach corner [corners $limits] {
+set corners {}
+foreach fields [config::entries [config::read $config] corner] {
+    lappend corners [dict get $fields name]
+}
+if {[llength $corners] == 0} {
+    error "$config names no corner"
+}
+foreach corner $corners {
     dict set sets $corner [derive $corner]
 }
 file mkdir $folder
