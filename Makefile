@@ -14,10 +14,10 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all netlist layout model views test signoff sim crossings spectra plots figures clean
+.PHONY: all netlist layout model splice views test signoff sim crossings spectra plots figures clean
 .DELETE_ON_ERROR:
 
-all: netlist layout model
+all: netlist layout model splice
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -52,6 +52,20 @@ $(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py
 	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; done
 
 # ----------------------------------------------------------------------------
+# Strap inductances spliced into the drawn pairs
+# ----------------------------------------------------------------------------
+
+splice: build/spliced/cb_pairs.spice
+
+# Magic extracts no inductance, so the estimates of layout/cb_pairs.splice
+# are added to sign-off's extraction for the benches of kisteer.toml.
+build/extracted/cb_pairs.spice: build/layout/cb_pairs.gds build/netlist/cb_pairs.spice
+	signoff extract signoff/kisteer_core.toml cb_pairs
+
+build/spliced/cb_pairs.spice: build/extracted/cb_pairs.spice layout/cb_pairs.splice tcl/splice.tcl
+	tclsh tcl/splice.tcl layout/cb_pairs.splice $< $@
+
+# ----------------------------------------------------------------------------
 # Verilog-A model
 # ----------------------------------------------------------------------------
 
@@ -77,11 +91,11 @@ doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist layout model
+signoff: netlist layout model splice
 	signoff run $(CONFIG)
 	signoff run signoff/kisteer_core.toml
 
-sim: netlist layout model
+sim: netlist layout model splice
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the shortest bench of each block at the corner crossings,
