@@ -58,9 +58,10 @@
 .param csub={2.107e-6*area}
 .param rsub={1/(4e4*area)}
 
-* The shunt elements come first: listed after the series arm they left
+* The shunt elements come first. Listed after the series arm they left
 * the whole switch's first operating point without a solution at slow_hot
-* with CTRL high (gmin and source stepping both failed).
+* with CTRL high. In this order it fails instead at fast_hot in economy
+* mode with CTRL low (whole-switch notes, section 6).
 Coxa A    sa   {cox/2}
 Csa  sa   SUB  {csub/2}
 Rsa  sa   SUB  {2*rsub}
