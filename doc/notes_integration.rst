@@ -300,3 +300,107 @@ fast_hot    125 C  1.096 V   0.740 V   1.007 V
 The earlier sequence, PD exit and one edge only, gave 1.2879 V at slow_cold
 and -40 C with the same netlists, against 1.2877 V with the added events, so
 the largest VCE still comes from PD exit and the first edge.
+
+7. Matching inductors as drawn spirals
+--------------------------------------
+
+Symptom. With an ideal inductor and a fixed series resistance in each
+matching network, every stability row was worst at 200 GHz, the top of its
+sweep, where the output ports had become near-lossless opens.
+
+Cause. The model had no loss that rises with frequency and no capacitance,
+so it had no self-resonance.
+
+Fix. Each matching inductor is the kit's inductor2 spiral, 2 turns of 5 um
+TopMetal2 at 2.1 um spacing, sized by the current-sheet expression of Mohan
+et al. and modelled in spice/rf_match.spice with a skin-effect ladder,
+crossing and side-wall capacitance, and oxide and substrate elements at each
+end from the kit's layer stack (sg13g2_typ.itf). The substrate (50 ohm cm,
+50 um to the nearest tie) is an estimate, because the kit's files do not
+give it. The following table gives each inductor from ``benches/spiral.sp``
+run alone in ngspice (the model, no corner dependence). The area is the
+cell's keep-out square, the outer diameter plus 30 um on each side.
+
+==========  =====  ======  ======  ========  ======  ======  =====  =========
+Inductor    Count  Inner   Outer   L at f0   Q, f0   SRF     Rdc    Area
+==========  =====  ======  ======  ========  ======  ======  =====  =========
+shunt       2      32.1    56.3    0.260 nH  12.0    168 G   0.60   13500 um2
+series      4      67.4    91.6    0.630 nH  12.0    87 G    1.27   23200 um2
+==========  =====  ======  ======  ========  ======  ======  =====  =========
+
+Diameters are in um and Rdc in ohm. The six inductors take about 0.12 mm2.
+Per end, the shunt inductor has 2.85 fF of oxide over 1.86 fF and 28 kohm of
+silicon, and 2.55 fF across its turns. The series inductor has 4.75 fF over
+3.09 fF and 17 kohm, and 4.06 fF across its turns. The series arm's loss is
+scaled so that each inductor reads Q 12 at 24.125 GHz at its pins (q of
+12.34 and 13.37 in the series arm). No retuning was needed beyond sizing each
+spiral for its inductance at 24.125 GHz, self-resonance included. The
+following table gives the locked RF rows from ``signoff sim sparam`` on the
+extracted core with the spliced straps.
+
+==========  ==========  ===============  =======
+Corner      gain_fast   Worst RL         mu_min
+==========  ==========  ===============  =======
+tt          2.25 dB     -14.8 dB         1.0087
+slow_cold   2.52 dB     -16.7 dB         1.0087
+slow_hot    1.29 dB     -10.9 dB         1.0087
+fast_cold   2.87 dB     -14.0 dB         1.0087
+fast_hot    no result (section 8)
+==========  ==========  ===============  =======
+
+8. First operating point lost with the spiral model
+---------------------------------------------------
+
+Symptom. With the spiral model, the sparam bench at fast_hot finds no
+operating point in economy mode with CTRL low. Dynamic gmin stepping, true
+gmin stepping and source stepping all fail, and the rows of that run are
+not measured. Listed after the series arm, the same elements failed instead
+at slow_hot with CTRL high.
+
+Cause. The model adds no DC path of its own (each end's shunt branch starts
+with an oxide capacitor), and the same deck converges with either the
+shunt branches or the skin-effect ladder left out. The plain Newton
+iteration of this switch starts from the NaN of section 5, and where gmin
+stepping lands depends on the order of the matrix, not on the circuit.
+
+Fix. None yet. Five orders of the spiral's elements were tried at fast_hot
+and slow_hot, and each failed at one of them. The operating point needs the
+logic-driven nodes to start from a defined level (section 5) before the RF
+benches can be trusted at every corner.
+
+9. Negative real part into the core nodes
+-----------------------------------------
+
+Symptom. ``signoff sim stability --corner tt`` on the extracted core with the
+spliced straps reads -0.34 ohm into the collectors of the selected pair in
+common mode (CTRL low), and -0.74 mohm into the device bases of either pair
+in differential mode, near 17 GHz. At fast_cold the common mode is worse:
+-2.76 ohm into the collectors, the largest common-mode port reflection 1.164
+and mu -0.99, near 201 GHz, so the switch as built can oscillate in common
+mode there. The following table gives the stability bench's least figures
+over the four states and modes.
+
+==========  =========  =========  ==========  ==========  ===========
+Corner      mu, dm     mu, cm     Refl., cm   Collector,  Base, dm
+                                              cm
+==========  =========  =========  ==========  ==========  ===========
+tt          1.0011     1.0008     0.99928     -0.347      -7.4e-4
+slow_cold   1.0011     1.0008     0.9993      -0.145      -6.4e-4
+fast_cold   1.0007     -0.989     1.164       -2.76       -1.03e-3
+==========  =========  =========  ==========  ==========  ===========
+
+The least mu sits at 450 GHz, the top of the sweep, in every state at
+slow_cold and in CTRL-high states at tt, because every port turns reactive
+and mu tends to 1 from above, so widening the sweep moves it along.
+
+Cause. The collectors of a common-base device whose base returns through an
+inductance show a negative real part. At the bases, the emitters see Cp and
+the input match as a capacitance below 24 GHz, and a transistor with a
+capacitive emitter load presents -gm / (w^2 Cpi CE) at its base, about
+-0.9 kohm here, which the 16 pH of the two base straps shunts to -0.7 mohm.
+
+Fix. Not built. On the spliced netlist, 10 ohm in series with each side's
+bases cured the collectors, and 200 ohm between the P and N bases of each
+pair cured the bases, with every other node positive at tt in fast mode
+with CTRL low (attempt notes on the core nodes' real part). Both must go
+into cells/cb_pairs.sch and layout/kisteer_core.tcl alike and pass LVS.
