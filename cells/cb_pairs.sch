@@ -85,19 +85,26 @@ of the input match. With Rin from 23 to 37 ohm its parallel equivalent stays at 
 The top plate is on the emitter and the bottom plate on the input net to keep CE small.} 0 360 0 0 0.2 0.2 {}
 
 T {base bypass} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=RVA w=5e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=RVA w=5e-6 l=0.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 530 0 1 {name=l53 lab=VB}
 C {lab_pin.sym} 20 590 0 1 {name=l54 lab=base_a}
-C {sg13g2_pr/cap_cmim.sym} 220 560 0 0 {name=CVA model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 560 0 0 {name=CVA model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 530 0 1 {name=l55 lab=base_a}
-C {lab_pin.sym} 220 590 0 1 {name=l56 lab=GND}
-C {sg13g2_pr/rppd.sym} 520 560 0 0 {name=RVB w=5e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 590 0 1 {name=l56 lab=ret_a}
+C {sg13g2_pr/rppd.sym} 320 560 0 0 {name=RRA w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 530 0 1 {name=l61 lab=ret_a}
+C {lab_pin.sym} 320 590 0 1 {name=l62 lab=GND}
+C {sg13g2_pr/rppd.sym} 520 560 0 0 {name=RVB w=5e-6 l=0.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 530 0 1 {name=l57 lab=VB}
 C {lab_pin.sym} 520 590 0 1 {name=l58 lab=base_b}
-C {sg13g2_pr/cap_cmim.sym} 720 560 0 0 {name=CVB model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 560 0 0 {name=CVB model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 530 0 1 {name=l59 lab=base_b}
-C {lab_pin.sym} 720 590 0 1 {name=l60 lab=GND}
-T {0.8 pF (23 x 23 um) beside each pair, with the P and N bases strapped to its top plate.
-It resonates with the 0.3 nH VB route at or below 12 GHz; 0.1 to 0.3 pF would land at 17 to 29 GHz.} 0 640 0 0 0.2 0.2 {}
-T {40 ohm (5 x 0.5 um) from VB to each pair. The two in parallel damp the route at about 20 ohm
-and drop under 1 mV of base current.} 0 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 590 0 1 {name=l60 lab=ret_b}
+C {sg13g2_pr/rppd.sym} 820 560 0 0 {name=RRB w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 530 0 1 {name=l63 lab=ret_b}
+C {lab_pin.sym} 820 590 0 1 {name=l64 lab=GND}
+T {0.66 pF (21 x 21 um) beside each pair, with the P and N bases strapped to its top plate.} 0 640 0 0 0.2 0.2 {}
+T {10 ohm (20 x 0.5 um) in each bypass's ground return damps the common-mode base loop, which
+otherwise lets the selected collectors show -2.8 ohm in common mode near 200 GHz at fast_cold.} 0 670 0 0 0.2 0.2 {}
+T {61 ohm (5 x 0.9 um) from VB to each pair. With the return resistors the VB route's resonance
+with the bypasses has a Q under 0.5, and the base current drops about 1 mV.} 0 720 0 0 0.2 0.2 {}

@@ -86,12 +86,14 @@ set row_start  5.5
 set row_v      28.0
 set row_end    [expr {$row_start + 3 * $pitch}]
 
-# Cp, 12.9 um square, and the base bypass of each pair, 23 um square
+# Cp, 12.9 um square, and the base bypass of each pair, 21 um square,
+# with its ground return resistor between it and the ground plate bridge
 set cp_size    12.9
 set cp_u       20.15
 set cp_v       8.05
-set bypass     23.0
-set bypass_v   13.1
+set bypass     21.0
+set bypass_v   14.1
+set return_v   2.3
 
 # RL, rppd 4 um by 2.82 um, centred over its row, and the base damping
 # resistor on the axis between the rows
@@ -164,17 +166,35 @@ foreach {y pair} {1 A -1 B} {
     quadrant 1 $y
     device cap_cmim CV$pair [expr {$bypass + 1.2}] [expr {$bypass + 1.2}] 0 $bypass_v w $bypass l $bypass
     rect m6 -2.02 [expr {$bypass_v + $bypass / 2.0 - 1.5}] 2.02 [expr {$row_v - 0.79}]
-    device rppd RV$pair 5.0 1.36 0 $damp_v w 5 l 0.5 bar 0 guard 0
-    rect m2 -0.4 [expr {$row_v - 1.5}] 0.4 [expr {$damp_v - 0.4}]
-    rect via2 -0.3 [expr {$damp_v + 0.39}] 0.3 [expr {$damp_v + 0.59}]
-    rect m3 -0.35 [expr {$damp_v + 0.29}] 0.35 [expr {$damp_v + 0.69}]
-    rect via3 -0.1 [expr {$damp_v + 0.39}] 0.1 [expr {$damp_v + 0.59}]
+    device rppd RV$pair 5.0 1.76 0 $damp_v w 5 l 0.9 bar 0 guard 0
+    rect m2 -0.4 [expr {$row_v - 1.5}] 0.4 [expr {$damp_v - 0.6}]
+    rect via2 -0.3 [expr {$damp_v + 0.59}] 0.3 [expr {$damp_v + 0.79}]
+    rect m3 -0.35 [expr {$damp_v + 0.49}] 0.35 [expr {$damp_v + 0.89}]
+    rect via3 -0.1 [expr {$damp_v + 0.59}] 0.1 [expr {$damp_v + 0.79}]
+
+    # return resistor, its lower head stacked to the ground plate bridge and
+    # its upper head to the bypass bottom plate; metal4 stays clear of VB
+    device rppd RR$pair 20.0 1.36 0 $return_v w 20 l 0.5 bar 0 guard 0
+    set plate_edge [expr {$bypass_v - $bypass / 2.0 - 0.6}]
+    foreach {head low high} [list -0.49 1.2 [expr {$return_v - 0.32}] 0.49 [expr {$return_v + 0.32}] [expr {$plate_edge + 0.1}]] {
+        set v [expr {$return_v + $head}]
+        foreach x {1 -1} {
+            quadrant $x $y
+            rect via2 0.8 [expr {$v - 0.1}] 9.4 [expr {$v + 0.1}]
+            rect m3 0.6 [expr {$v - 0.2}] 9.6 [expr {$v + 0.2}]
+            rect via3 0.8 [expr {$v - 0.1}] 9.4 [expr {$v + 0.1}]
+            rect m4 0.6 [expr {$v - 0.2}] 9.6 [expr {$v + 0.2}]
+            rect via4 0.8 [expr {$v - 0.1}] 9.4 [expr {$v + 0.1}]
+        }
+        quadrant 1 $y
+        rect m5 -9.6 $low 9.6 $high
+    }
 }
 
 # VB on metal4 along the axis, from one damping resistor to the other,
 # and the ground plate bridge
 quadrant 1 1
-rect m4 -0.2 -[expr {$damp_v + 0.79}] 0.2 [expr {$damp_v + 0.79}]
+rect m4 -0.2 -[expr {$damp_v + 0.99}] 0.2 [expr {$damp_v + 0.99}]
 rect m5 -12.1 -1.5 12.1 1.5
 
 pin VB   m4 -0.2 -0.5 0.2 0.5
