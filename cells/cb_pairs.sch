@@ -103,6 +103,21 @@ C {lab_pin.sym} 720 590 0 1 {name=l60 lab=ret_b}
 C {sg13g2_pr/rppd.sym} 820 560 0 0 {name=RRB w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 530 0 1 {name=l63 lab=ret_b}
 C {lab_pin.sym} 820 590 0 1 {name=l64 lab=GND}
+C {sg13g2_pr/rppd.sym} 20 800 0 0 {name=RDAP w=5e-6 l=0.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 770 0 1 {name=l65 lab=base_a}
+C {lab_pin.sym} 20 830 0 1 {name=l66 lab=damp_a}
+C {sg13g2_pr/rppd.sym} 220 800 0 0 {name=RDAN w=5e-6 l=0.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 770 0 1 {name=l67 lab=base_a}
+C {lab_pin.sym} 220 830 0 1 {name=l68 lab=damp_a}
+C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RDBP w=5e-6 l=0.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 770 0 1 {name=l69 lab=base_b}
+C {lab_pin.sym} 520 830 0 1 {name=l70 lab=damp_b}
+C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=RDBN w=5e-6 l=0.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 770 0 1 {name=l71 lab=base_b}
+C {lab_pin.sym} 720 830 0 1 {name=l72 lab=damp_b}
+T {50 ohm (5 x 0.7 um) at the outer end of each half of the base bar, joined in series at the axis,
+so 100 ohm spans the bar's 16 pH from the P to the N devices. Without it the bases show about
+-1 mohm in differential mode near 17 GHz, where the emitters load them capacitively.} 0 870 0 0 0.2 0.2 {}
 T {0.66 pF (21 x 21 um) beside each pair, with the P and N bases strapped to its top plate.} 0 640 0 0 0.2 0.2 {}
 T {10 ohm (20 x 0.5 um) in each bypass's ground return damps the common-mode base loop, which
 otherwise lets the selected collectors show -2.8 ohm in common mode near 200 GHz at fast_cold.} 0 670 0 0 0.2 0.2 {}

@@ -147,6 +147,19 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
     # base bar up to the bypass plate, one stack each side of the axis
     stack 1.2 [expr {$row_v - 1.61}]
 
+    # differential base damping: a resistor at the outer end of the base
+    # bar, whose lower head meets its mirror image on metal3 at the axis
+    set damp_u [expr {$row_end + 4.0}]
+    set damp_mid [expr {$row_v - 5.5}]
+    device rppd RD$pair$polarity 5.0 1.56 $damp_u $damp_mid w 5 l 0.7 bar 0 guard 0
+    rect m2 [expr {$row_end + 0.5}] [expr {$row_v - 2.2}] [expr {$row_end + 2.5}] [expr {$row_v - 1.02}]
+    rect m2 [expr {$row_end + 1.5}] [expr {$damp_mid + 0.5}] [expr {$row_end + 2.5}] [expr {$row_v - 1.5}]
+    rect m2 [expr {$damp_u - 0.4}] [expr {$damp_mid - 0.9}] [expr {$damp_u + 0.4}] [expr {$damp_mid - 0.5}]
+    rect via2 [expr {$damp_u - 0.3}] [expr {$damp_mid - 0.8}] [expr {$damp_u + 0.3}] [expr {$damp_mid - 0.6}]
+    rect m3 0 [expr {$damp_mid - 0.9}] [expr {$damp_u + 0.4}] [expr {$damp_mid - 0.5}]
+    place 0 [expr {$damp_mid - 0.8}] 0.4 [expr {$damp_mid - 0.6}]
+    label damp_[string tolower $pair] c m3
+
     # substrate tie under the ground plate bridge
     rect psc 5.5 0 6.5 0.5
     foreach via {via1 via2 via3 via4} {

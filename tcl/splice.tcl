@@ -9,8 +9,10 @@
 # and moves the listed terminals from NET to NEW_NET, then joins the two
 # nets by an inductor named L_NAME. A device is an instance name (XQAP) or,
 # for the passives that Magic numbers, MODEL(NET,NET,...) matching exactly
-# one instance by its model and leading nodes. Lines apply in order, so a
-# later line may split a net that an earlier one made.
+# one instance by its model and leading nodes, or MODEL(NET,...)#K for the
+# Kth of several such instances in the netlist's order, where they are
+# mirror images and either may take either side. Lines apply in order, so
+# a later line may split a net that an earlier one made.
 
 namespace eval splice {}
 
@@ -124,6 +126,10 @@ proc splice::model_of {element} {
 # Index of the one element that a device name or MODEL(NET,...) selects
 proc splice::find_device {elements device} {
     set found {}
+    set pick 0
+    if {[regexp {^(.+)#([0-9]+)$} $device -> device pick] && $pick < 1} {
+        error "device $device#$pick: instances count from 1"
+    }
     if {[regexp {^([^()]+)\(([^()]*)\)$} $device -> model nets]} {
         set nets [split $nets ,]
         set index 0
@@ -146,6 +152,12 @@ proc splice::find_device {elements device} {
     }
     if {[llength $found] == 0} {
         error "no device $device in the netlist"
+    }
+    if {$pick > 0} {
+        if {$pick > [llength $found]} {
+            error "device $device#$pick: only [llength $found] instances match"
+        }
+        return [lindex $found [expr {$pick - 1}]]
     }
     if {[llength $found] > 1} {
         error "device $device matches [llength $found] instances"

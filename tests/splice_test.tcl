@@ -49,6 +49,13 @@ report splice_inductors_inside [expr {$last >= 0 && $last == $ends - 1}] "L_retu
 report splice_value_suffix [expr {abs([splice::value 8.1p] - 8.1e-12) < 1e-18 && abs([splice::value 0.3n] - 3e-10) < 1e-16}] \
     "[splice::value 8.1p] [splice::value 0.3n]"
 
+# Mirror images: after the first is moved, the second is the only match
+set text [splice::apply [file join $cases splice_mirror.table] [file join $cases splice_mirror.spice]]
+set first [element $text X1]
+set second [element $text X2]
+report splice_mirror_images [expr {[lindex $first 1] eq "base_a_p" && [lindex $second 1] eq "base_a_n"}] \
+    "[lrange $first 0 2], [lrange $second 0 2]"
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
@@ -72,6 +79,9 @@ expect_error splice_garbled_table_fails {
 expect_error splice_missing_file_fails {
     splice::apply [file join $cases splice_pairs.table] [file join $cases no_such.spice]
 } "*cannot read*"
+expect_error splice_ambiguous_device_fails {
+    splice::apply [file join $cases splice_ambiguous.table] [file join $cases splice_mirror.spice]
+} "*matches 2 instances*"
 expect_error splice_negative_inductance_fails {
     splice::value -8p
 } "*not a number*"
