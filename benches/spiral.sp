@@ -19,10 +19,10 @@ let zi = imag(z)
 let q = imag(z)/real(z)
 let l = zi/(2*3.141592654*frequency)
 meas ac q_shunt find q at=24.125g
-meas ac l_shunt_nh find l at=24.125g
-meas ac srf_shunt_ghz when zi=0 fall=1
-let l_shunt_nh = l_shunt_nh*1e9
-let srf_shunt_ghz = srf_shunt_ghz/1e9
+meas ac l_shunt find l at=24.125g
+meas ac srf_shunt when zi=0 fall=1
+let l_shunt_nh = l_shunt*1e9
+let srf_shunt_ghz = srf_shunt/1e9
 print q_shunt l_shunt_nh srf_shunt_ghz
 
 let z = v(series)
@@ -30,9 +30,9 @@ let zi = imag(z)
 let q = imag(z)/real(z)
 let l = zi/(2*3.141592654*frequency)
 meas ac q_series find q at=24.125g
-meas ac l_series_nh find l at=24.125g
-meas ac srf_series_ghz when zi=0 fall=1
-let l_series_nh = l_series_nh*1e9
-let srf_series_ghz = srf_series_ghz/1e9
+meas ac l_series find l at=24.125g
+meas ac srf_series when zi=0 fall=1
+let l_series_nh = l_series*1e9
+let srf_series_ghz = srf_series/1e9
 print q_series l_series_nh srf_series_ghz
 .endc

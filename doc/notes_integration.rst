@@ -325,7 +325,7 @@ cell's keep-out square, the outer diameter plus 30 um on each side.
 Inductor    Count  Inner   Outer   L at f0   Q, f0   SRF     Rdc    Area
 ==========  =====  ======  ======  ========  ======  ======  =====  =========
 shunt       2      32.1    56.3    0.260 nH  12.0    168 G   0.60   13500 um2
-series      4      67.4    91.6    0.630 nH  12.0    87 G    1.27   23200 um2
+series      4      67.4    91.6    0.630 nH  12.0    87 G    1.27   23000 um2
 ==========  =====  ======  ======  ========  ======  ======  =====  =========
 
 Diameters are in um and Rdc in ohm. The six inductors take about 0.12 mm2.
@@ -336,71 +336,132 @@ scaled so that each inductor reads Q 12 at 24.125 GHz at its pins (q of
 12.34 and 13.37 in the series arm). No retuning was needed beyond sizing each
 spiral for its inductance at 24.125 GHz, self-resonance included. The
 following table gives the locked RF rows from ``signoff sim sparam`` on the
-extracted core with the spliced straps.
+extracted core with the spliced straps and the base damping of section 9.
 
 ==========  ==========  ===============  =======
 Corner      gain_fast   Worst RL         mu_min
 ==========  ==========  ===============  =======
-tt          2.25 dB     -14.8 dB         1.0087
-slow_cold   2.52 dB     -16.7 dB         1.0087
-slow_hot    1.29 dB     -10.9 dB         1.0087
+tt          2.25 dB     -14.7 dB         1.0087
+slow_cold   2.52 dB     -16.6 dB         1.0087
+slow_hot    1.29 dB     -10.8 dB         1.0087
 fast_cold   2.87 dB     -14.0 dB         1.0087
-fast_hot    no result (section 8)
+fast_hot    1.51 dB     -11.6 dB         1.0087
 ==========  ==========  ===============  =======
+
+The return loss goal of -12 dB is missed at slow_hot and fast_hot, as it was
+with the ideal inductors.
 
 8. First operating point lost with the spiral model
 ---------------------------------------------------
 
-Symptom. With the spiral model, the sparam bench at fast_hot finds no
-operating point in economy mode with CTRL low. Dynamic gmin stepping, true
-gmin stepping and source stepping all fail, and the rows of that run are
-not measured. Listed after the series arm, the same elements failed instead
-at slow_hot with CTRL high.
+Symptom. With the first version of the spiral model, the sparam bench at
+slow_hot found no operating point with CTRL high. Dynamic gmin stepping,
+true gmin stepping and source stepping all failed, and the rows of that run
+were not measured. With the model's shunt elements listed first it failed
+instead at fast_hot in economy mode with CTRL low.
 
 Cause. The model adds no DC path of its own (each end's shunt branch starts
-with an oxide capacitor), and the same deck converges with either the
-shunt branches or the skin-effect ladder left out. The plain Newton
-iteration of this switch starts from the NaN of section 5, and where gmin
-stepping lands depends on the order of the matrix, not on the circuit.
+with an oxide capacitor), and the same deck converged with either the shunt
+branches or the skin-effect ladder left out, or with one more element in
+the bench. The plain Newton iteration of this switch starts from the NaN of
+section 5, and where gmin stepping lands depends on the order of the matrix
+rather than on the circuit.
 
-Fix. None yet. Five orders of the spiral's elements were tried at fast_hot
-and slow_hot, and each failed at one of them. The operating point needs the
-logic-driven nodes to start from a defined level (section 5) before the RF
-benches can be trusted at every corner.
+Fix. None of its own. With the base damping of section 9 in cb_pairs, the
+sparam and stability benches find every operating point at all five
+corners, but any change to the netlists can move the failure again until
+the logic-driven nodes start from a defined level (section 5).
 
 9. Negative real part into the core nodes
 -----------------------------------------
 
-Symptom. ``signoff sim stability --corner tt`` on the extracted core with the
-spliced straps reads -0.34 ohm into the collectors of the selected pair in
-common mode (CTRL low), and -0.74 mohm into the device bases of either pair
-in differential mode, near 17 GHz. At fast_cold the common mode is worse:
--2.76 ohm into the collectors, the largest common-mode port reflection 1.164
-and mu -0.99, near 201 GHz, so the switch as built can oscillate in common
-mode there. The following table gives the stability bench's least figures
-over the four states and modes.
-
-==========  =========  =========  ==========  ==========  ===========
-Corner      mu, dm     mu, cm     Refl., cm   Collector,  Base, dm
-                                              cm
-==========  =========  =========  ==========  ==========  ===========
-tt          1.0011     1.0008     0.99928     -0.347      -7.4e-4
-slow_cold   1.0011     1.0008     0.9993      -0.145      -6.4e-4
-fast_cold   1.0007     -0.989     1.164       -2.76       -1.03e-3
-==========  =========  =========  ==========  ==========  ===========
-
-The least mu sits at 450 GHz, the top of the sweep, in every state at
-slow_cold and in CTRL-high states at tt, because every port turns reactive
-and mu tends to 1 from above, so widening the sweep moves it along.
+Symptom. With the spiral inductors and the spliced straps, the stability
+bench read a negative real part into two core nodes at every corner. At
+fast_cold the selected collectors showed -2.76 ohm in common mode near
+201 GHz, where the largest common-mode port reflection reached 1.164 and mu
+-0.99, so the switch could oscillate in common mode there. At every corner
+the device bases showed -0.3 to -1.0 mohm in differential mode near 17 GHz.
 
 Cause. The collectors of a common-base device whose base returns through an
-inductance show a negative real part. At the bases, the emitters see Cp and
-the input match as a capacitance below 24 GHz, and a transistor with a
-capacitive emitter load presents -gm / (w^2 Cpi CE) at its base, about
--0.9 kohm here, which the 16 pH of the two base straps shunts to -0.7 mohm.
+inductance show a negative real part, and the common-mode base loop (straps,
+bypass, ground return) had no loss but the transistors'. At the bases, the
+emitters see Cp and the input match as a capacitance below 24 GHz, and a
+transistor with a capacitive emitter load presents about -gm / (w^2 Cpi CE)
+at its base, near -0.9 kohm here. The base bar's 16 pH from the P to the N
+devices shunts it to about -1 mohm.
 
-Fix. Not built. On the spliced netlist, 10 ohm in series with each side's
-bases cured the collectors, and 200 ohm between the P and N bases of each
-pair cured the bases, with every other node positive at tt in fast mode
-with CTRL low (attempt notes on the core nodes' real part). Both must go
-into cells/cb_pairs.sch and layout/kisteer_core.tcl alike and pass LVS.
+Fix. Each pair's bypass returns to ground through 10 ohm (rppd 20 by
+0.5 um, between its bottom plate and the ground plate bridge), which damps
+the common-mode loop, and 50 ohm at the outer end of each half of the base
+bar, joined at the axis, spans the bar with 100 ohm differentially. The
+bypass is 21 um square (0.66 pF) to make room for the return resistor. Both
+are in cells/cb_pairs.sch and layout/kisteer_core.tcl, and the drawn cells
+pass DRC and LVS. Three earlier attempts on a scratch copy of the netlist
+are in the attempt notes on the core nodes' real part. The following table
+gives the least figures of ``signoff sim stability`` over the four states
+and modes, on the extracted core with the spliced straps, before and after
+the fix.
+
+==========  ============  ============  ============  ============
+Corner      Collector,    Collector,    Base, dm,     Base, dm,
+            cm, before    cm, after     before        after
+==========  ============  ============  ============  ============
+tt          -0.347 ohm    0.286 ohm     -7.4e-4 ohm   5.1e-5 ohm
+slow_cold   -0.145 ohm    0.271 ohm     -6.4e-4 ohm   4.8e-5 ohm
+slow_hot    not run       0.278 ohm     not run       4.8e-5 ohm
+fast_cold   -2.76 ohm     0.301 ohm     -1.03e-3 ohm  5.5e-5 ohm
+==========  ============  ============  ============  ============
+
+The base's differential figure is least at 1 GHz, where every real part
+tends to zero, and is positive over the whole sweep.
+
+10. Bypass resonance with the VB route
+--------------------------------------
+
+The VB route (0.3 nH estimated in spice/kisteer.spice) and the two base
+bypasses in series with the 7.4 pF of base_bias form one series loop, damped
+by the VB resistor and the return resistor of each pair, the two pairs in
+parallel. The following table gives it by hand calculation, with
+Q = sqrt(L / C) / R.
+
+==============================  ==========  ==========
+Element                         Before      After
+==============================  ==========  ==========
+Bypass a pair                   0.80 pF     0.66 pF
+Loop capacitance                1.31 pF     1.12 pF
+Damping, both pairs             20 ohm      35.5 ohm
+Resonance                       8.0 GHz     8.7 GHz
+Q                               0.76        0.46
+==============================  ==========  ==========
+
+With 40 ohm alone the loop's Q was 0.76, above the damping rule of 0.5, so
+the VB resistor is now 61 ohm (rppd 5 by 0.9 um), which drops about 1 mV of
+base current. The stability_step bench kicks VB with 1 mA for 1 ps and reads
+the largest slope 90 to 130 ps after the kick against 2 to 30 ps after it,
+1.8e-3 at tt, 8.5e-4 at fast_cold and 1.4e-3 at slow_hot (trapezoidal
+integration, at most 0.1 ps a step).
+
+11. Strap inductances spliced into cb_pairs
+-------------------------------------------
+
+Magic extracts no inductance, so ``make splice`` adds the straps and the
+bypass return of the drawing to sign-off's extraction of cb_pairs
+(tcl/splice.tcl, table in layout/cb_pairs.splice), and kisteer.toml gives
+cb_pairs to every bench through its netlist key. kisteer_core.toml keeps
+DRC and LVS on the drawing. Each inductance is that of a straight bar of the
+drawn length, width and thickness (Grover's expression), as the following
+table gives for each pair.
+
+==================================  ============  ========  ========
+Piece                               Layer         Length    L
+==================================  ============  ========  ========
+Bypass top plate to the base bar    TopMetal1     4.1 um    3.2 pH
+Base bar, axis to each side         Metal2        10.2 um   8.1 pH
+Return plate of the bypass          Metal5        21 um     2.0 pH
+Ground bridge, shared               Metal5        10 um     4.6 pH
+==================================  ============  ========  ========
+
+The base bar's length is weighted by the share of base current that each
+segment carries (1, 3/4, 1/2 and 1/4), and the plate counts a third of its
+bar inductance because its current is spread over it. The stack of vias
+(about 5 um) is counted in the first row.

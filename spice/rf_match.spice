@@ -60,8 +60,7 @@
 
 * The shunt elements come first. Listed after the series arm they left
 * the whole switch's first operating point without a solution at slow_hot
-* with CTRL high. In this order it fails instead at fast_hot in economy
-* mode with CTRL low (whole-switch notes, section 8).
+* with CTRL high (whole-switch notes, section 8).
 Coxa A    sa   {cox/2}
 Csa  sa   SUB  {csub/2}
 Rsa  sa   SUB  {2*rsub}
