@@ -19,41 +19,62 @@ Ikick_in  0  rfin_p   dc 0 pulse(0 1m 150p 0.2p 0.2p 1p 1)
 * Gear damps a 300 GHz mode by a damping ratio of about 0.06 at 0.5 ps, so
 * this deck integrates trapezoidally with at most 0.1 ps per step.
 option method=trap
-save xdut.ca_p xdut.ca_n xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.xpairs.base_a_p xdut.vb
-tran 0.05p 290p 0 0.1p
-let points = length(time)
-print points
+save xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.eb_p xdut.xcore.eb_n xdut.vb
+save xdut.xcore.xpairs.base_a_p xdut.xcore.xpairs.base_b_p
 
-let ring_ratio = 0
-* collectors differential and common mode, emitters, device base, VB
-foreach node 1 2 3 4 5
-  if $node = 1
-    let wave = v(xdut.ca_p) - v(xdut.ca_n)
-  end
-  if $node = 2
-    let wave = v(xdut.ca_p) + v(xdut.ca_n)
-  end
-  if $node = 3
-    let wave = v(xdut.xcore.ea_p) + v(xdut.xcore.ea_n)
-  end
-  if $node = 4
-    let wave = v(xdut.xcore.xpairs.base_a_p)
-  end
-  if $node = 5
-    let wave = v(xdut.vb)
-  end
-  let slope = deriv(wave)
-  let slope = abs(slope)
-  meas tran vb_early max slope from=12p to=40p
-  meas tran vb_late max slope from=100p to=140p
-  meas tran in_early max slope from=152p to=180p
-  meas tran in_late max slope from=240p to=280p
-  if vb_late/vb_early > ring_ratio
-    let ring_ratio = vb_late/vb_early
-  end
-  if in_late/in_early > ring_ratio
-    let ring_ratio = in_late/in_early
+foreach economy 0 1
+  foreach select_b 0 1
+    alterparam economy = $economy
+    alterparam select_b = $select_b
+    reset
+    tran 0.05p 290p 0 0.1p
+
+    * selected collectors, differential and common mode, its emitters, VB
+    * and the selected pair's P bases
+    let ring_ratio = 0
+    foreach node 1 2 3 4 5
+      if $select_b = 0
+        let cp = v(xdut.ca_p)
+        let cn = v(xdut.ca_n)
+        let ep = v(xdut.xcore.ea_p)
+        let en = v(xdut.xcore.ea_n)
+        let base = v(xdut.xcore.xpairs.base_a_p)
+      else
+        let cp = v(xdut.cb_p)
+        let cn = v(xdut.cb_n)
+        let ep = v(xdut.xcore.eb_p)
+        let en = v(xdut.xcore.eb_n)
+        let base = v(xdut.xcore.xpairs.base_b_p)
+      end
+      if $node = 1
+        let wave = cp - cn
+      end
+      if $node = 2
+        let wave = cp + cn
+      end
+      if $node = 3
+        let wave = ep + en
+      end
+      if $node = 4
+        let wave = v(xdut.vb)
+      end
+      if $node = 5
+        let wave = base
+      end
+      let slope = deriv(wave)
+      let slope = abs(slope)
+      meas tran vb_early max slope from=12p to=40p
+      meas tran vb_late max slope from=100p to=140p
+      meas tran in_early max slope from=152p to=180p
+      meas tran in_late max slope from=240p to=280p
+      if vb_late/vb_early > ring_ratio
+        let ring_ratio = vb_late/vb_early
+      end
+      if in_late/in_early > ring_ratio
+        let ring_ratio = in_late/in_early
+      end
+    end
+    print ring_ratio
   end
 end
-print ring_ratio
 .endc
