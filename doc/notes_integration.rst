@@ -436,10 +436,14 @@ Q                               0.76        0.46
 
 With 40 ohm alone the loop's Q was 0.76, above the damping rule of 0.5, so
 the VB resistor is now 61 ohm (rppd 5 by 0.9 um), which drops about 1 mV of
-base current. The stability_step bench kicks VB with 1 mA for 1 ps and reads
-the largest slope 90 to 130 ps after the kick against 2 to 30 ps after it,
-1.8e-3 at tt, 8.5e-4 at fast_cold and 1.4e-3 at slow_hot (trapezoidal
-integration, at most 0.1 ps a step).
+base current. The stability_step bench kicks VB, then RFIN_P, each with 1 mA
+for 1 ps, in every state and mode, and reads the largest slope 90 to 130 ps
+after each kick against 2 to 30 ps after it, at the selected collectors
+(differential and common mode), emitters and P bases and at VB. Its worst
+ratio is 1.8e-3 at tt, 1.9e-3 at slow_cold, 2.5e-3 at slow_hot, 1.0e-3 at
+fast_cold and 1.2e-3 at fast_hot, with trapezoidal integration and at most
+0.1 ps a step (2933 points in 290 ps). The bench costs about 25 s a corner
+and the stability bench about 70 s.
 
 11. Strap inductances spliced into cb_pairs
 -------------------------------------------
