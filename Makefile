@@ -13,10 +13,10 @@ CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
 CORNER    ?= tt
 
-.PHONY: all kit netlist layout model model-params views test signoff sim crossings spectra plots figures clean
+.PHONY: all kit netlist layout model model-params splice views test signoff sim crossings spectra plots figures clean
 .DELETE_ON_ERROR:
 
-all: netlist layout model
+all: netlist layout model splice
 
 # ----------------------------------------------------------------------------
 # Kit
@@ -64,6 +64,20 @@ $(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py | kit
 	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; done
 
 # ----------------------------------------------------------------------------
+# Strap inductances spliced into the drawn pairs
+# ----------------------------------------------------------------------------
+
+splice: build/spliced/cb_pairs.spice
+
+# Magic extracts no inductance, so the estimates of layout/cb_pairs.splice
+# are added to sign-off's extraction for the benches of kisteer.toml.
+build/extracted/cb_pairs.spice: build/layout/cb_pairs.gds build/netlist/cb_pairs.spice
+	signoff extract signoff/kisteer_core.toml cb_pairs
+
+build/spliced/cb_pairs.spice: build/extracted/cb_pairs.spice layout/cb_pairs.splice tcl/splice.tcl
+	tclsh tcl/splice.tcl layout/cb_pairs.splice $< $@
+
+# ----------------------------------------------------------------------------
 # Verilog-A model
 # ----------------------------------------------------------------------------
 
@@ -79,7 +93,7 @@ build/model/kisteer.osdi: model/kisteer.va | kit
 
 # Outside CI: the model bench's parameters at every corner, written to
 # model/kisteer_params.lib for parent decks.
-model-params: kit netlist layout model
+model-params: kit netlist layout model splice
 	tclsh tcl/model_params.tcl
 
 # ----------------------------------------------------------------------------
@@ -98,16 +112,16 @@ doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
 test:
 	tclsh tests/run.tcl
 
-signoff: kit netlist layout model
+signoff: kit netlist layout model splice
 	signoff run $(CONFIG)
 	signoff run signoff/kisteer_core.toml
 
-sim: kit netlist layout model
+sim: kit netlist layout model splice
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: the shortest bench of each block at the corner crossings,
 # written to doc/crossings.rst, failures too.
-crossings: kit netlist layout model
+crossings: kit netlist layout model splice
 	tclsh tcl/crossings.tcl sparam rise_fast supply bias
 
 clean:
@@ -122,7 +136,7 @@ clean:
 # too. They are run again only when a source is newer than their outputs.
 SPECTRA_SOURCES := tcl/spectra.tcl tcl/model.tcl tcl/envelope.tcl $(wildcard benches/*.sp) \
                    $(wildcard spice/*.spice) model/kisteer.spice $(NETLISTS) $(LAYOUTS) \
-                   build/model/kisteer.osdi
+                   build/model/kisteer.osdi build/spliced/cb_pairs.spice
 
 spectra: doc/spectra.rst build/spectra/spectrum_fast.dat
 
@@ -135,7 +149,7 @@ doc/spectra.rst build/spectra/spectrum_fast.dat &: $(SPECTRA_SOURCES) | kit
 
 # Outside CI: bench runs into build/plots, curves into doc/plots, the
 # spectrum from make spectra.
-plots: kit netlist layout model views spectra
+plots: kit netlist layout model splice views spectra
 	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
 	tclsh tcl/plots.tcl
 
@@ -145,5 +159,5 @@ plots: kit netlist layout model views spectra
 
 # Outside CI: every bench at every corner, JOBS runs at a time (three by
 # default), written to doc/figures.rst, failures too.
-figures: kit netlist layout model
+figures: kit netlist layout model splice
 	tclsh tcl/figures.tcl
