@@ -44,7 +44,8 @@ save vcc xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.sel_a xdut.sel_b
 + xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.eb_p xdut.xcore.eb_n
 + xdut.xcore.xquad.tail_p xdut.xcore.xquad.tail_n
 + xdut.xdriver.load_a xdut.xdriver.load_b xdut.xdriver.tail
-+ xdut.vb xdut.xcore.xpairs.base_a xdut.xcore.xpairs.base_b
++ xdut.xcore.xpairs.base_a_p xdut.xcore.xpairs.base_a_n
++ xdut.xcore.xpairs.base_b_p xdut.xcore.xpairs.base_b_n
 
 foreach economy 0 1
   foreach select_b 0 1
@@ -123,13 +124,15 @@ foreach economy 0 1
     let eb_cm = (v(xdut.xcore.eb_p) + v(xdut.xcore.eb_n))/2
     let ca_cm = (v(xdut.ca_p) + v(xdut.ca_n))/2
     let cb_cm = (v(xdut.cb_p) + v(xdut.cb_n))/2
+    let base_a_cm = (v(xdut.xcore.xpairs.base_a_p) + v(xdut.xcore.xpairs.base_a_n))/2
+    let base_b_cm = (v(xdut.xcore.xpairs.base_b_p) + v(xdut.xcore.xpairs.base_b_n))/2
     let vbc_quad_v = vecmax(v(xdut.sel_a) - ea_cm)
     let next = vecmax(v(xdut.sel_b) - eb_cm)
     if next > vbc_quad_v
       let vbc_quad_v = next
     end
-    let vbc_cb_v = vecmax(v(xdut.xcore.xpairs.base_a) - ca_cm)
-    let next = vecmax(v(xdut.xcore.xpairs.base_b) - cb_cm)
+    let vbc_cb_v = vecmax(base_a_cm - ca_cm)
+    let next = vecmax(base_b_cm - cb_cm)
     if next > vbc_cb_v
       let vbc_cb_v = next
     end
@@ -147,16 +150,16 @@ foreach economy 0 1
     if next > vbc_quad_peak_v
       let vbc_quad_peak_v = next
     end
-    let vbc_cb_peak_v = vecmax(v(xdut.xcore.xpairs.base_a) - v(xdut.ca_p))
-    let next = vecmax(v(xdut.xcore.xpairs.base_a) - v(xdut.ca_n))
+    let vbc_cb_peak_v = vecmax(v(xdut.xcore.xpairs.base_a_p) - v(xdut.ca_p))
+    let next = vecmax(v(xdut.xcore.xpairs.base_a_n) - v(xdut.ca_n))
     if next > vbc_cb_peak_v
       let vbc_cb_peak_v = next
     end
-    let next = vecmax(v(xdut.xcore.xpairs.base_b) - v(xdut.cb_p))
+    let next = vecmax(v(xdut.xcore.xpairs.base_b_p) - v(xdut.cb_p))
     if next > vbc_cb_peak_v
       let vbc_cb_peak_v = next
     end
-    let next = vecmax(v(xdut.xcore.xpairs.base_b) - v(xdut.cb_n))
+    let next = vecmax(v(xdut.xcore.xpairs.base_b_n) - v(xdut.cb_n))
     if next > vbc_cb_peak_v
       let vbc_cb_peak_v = next
     end
