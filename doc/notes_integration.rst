@@ -469,3 +469,26 @@ The base bar's length is weighted by the share of base current that each
 segment carries (1, 3/4, 1/2 and 1/4), and the plate counts a third of its
 bar inductance because its current is spread over it. The stack of vias
 (about 5 um) is counted in the first row.
+
+12. Operating point lost in the vce bench at tt and 125 C
+---------------------------------------------------------
+
+Symptom. With the merged netlists (spiral inductors, spliced straps, base
+damping and the follower bleeds), ``make figures`` stopped in the vce bench
+at tt, 2.625 V and 125 C, in fast mode with CTRL low: dynamic gmin, true
+gmin and source stepping all failed, and then the transient operating point
+(timestep too small at q.xdut.xcore.xpairs.xqan). The -40 C run of the same
+deck converged.
+
+Cause. The first operating point starts with plain Newton from the all-zero
+start, which sends the outputs of the control and power-down logic astray
+(section 5), and gmin stepping then starts from that point, so whether it
+lands depends on details of the matrix, as section 8 found for the sparam
+bench.
+
+Fix. The [spice] options of kisteer.toml add noopiter, so ngspice goes to
+gmin stepping at once. On a copy of the failing run (run.sp of that run,
+the transients cut to 20 ps) every state converged, to the same point as
+the states that had converged without it, to eight digits. The NaN message
+of section 5 is still printed once, during the first gmin step, so that
+item stays open.
