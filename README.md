@@ -9,7 +9,7 @@ Two differential common-base pairs share the input through coupling capacitors C
 ```
  RFIN_P/N --[shunt L]--+--Cp--> emitters EA, pair A --> collectors, RL to VCC --[C, L, DC block]--> RFA_P/N
                        +--Cp--> emitters EB, pair B --> collectors, RL to VCC --[C, L, DC block]--> RFB_P/N
-                                      ^        ^    bases of each pair on a 0.8 pF bypass, 40 ohm from VB
+                                      ^        ^    bases of each pair on a 0.66 pF bypass, 61 ohm from VB
                   steering quad ------+--------+    <-- SEL_A, SEL_B
                   tail mirror, two halves a side, cut at the source by EN_TAIL and EN_FULL
  CTRL --> receiver --> rppd window below VCC against a matched reference --> npn13G2 pair (1 mA into 269 ohm)
@@ -19,15 +19,15 @@ Two differential common-base pairs share the input through coupling capacitors C
  PDB --> base_bias --> VB = 0.85 VCC, through an estimated 0.3 nH route to the core
 ```
 
-The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the fast-mode CTRL-to-envelope delay is about 100 ps at worst, well inside the project's 250 ps. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device. At wake-up a bleed on each follower conducts with PDB, ahead of the tail current, so the quad is never forward-biased past its budget, and the level-shift current comes up after the tail current.
+The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the fast-mode CTRL-to-envelope delay is about 100 ps at worst, well inside the project's 250 ps. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. The bypass returns to ground through 10 ohm and the base bar carries 100 ohm between its P and N ends, which damp the loops that the straps' inductance would otherwise leave with a negative real part. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device. At wake-up a bleed on each follower conducts with PDB, ahead of the tail current, so the quad is never forward-biased past its budget, and the level-shift current comes up after the tail current.
 
-The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice joins cb_pairs and steer_quad, and spice/kisteer.spice is the macro with the lumped matching networks of spice/rf_match.spice. Each matching inductor is a project model with a Q of 12 at 24.125 GHz. cb_pairs and steer_quad are drawn by layout/kisteer_core.tcl in Magic, and every bench runs their extracted netlists. The following table lists the cells.
+The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice joins cb_pairs and steer_quad, and spice/kisteer.spice is the macro with the lumped matching networks of spice/rf_match.spice. Each matching inductor is modelled as the kit's inductor2 spiral (two turns of 5 um TopMetal2), sized by the current-sheet expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State Circuits, 1999), with skin-effect loss, turn and substrate capacitance and a self-resonance, and a Q of 12 at 24.125 GHz. cb_pairs and steer_quad are drawn by layout/kisteer_core.tcl in Magic, and every bench runs their extracted netlists. Magic extracts no inductance, so `make splice` adds the estimated inductance of cb_pairs's base straps and bypass return to its extraction (tcl/splice.tcl, layout/cb_pairs.splice). The following table lists the cells.
 
 | Cell | Contents |
 |---|---|
-| cb_pairs | Two npn13G2 common-base pairs (Nx = 4), rppd loads of 200 ohm, cap_cmim Cp of 0.25 pF, a 0.8 pF base bypass and a 40 ohm rppd from VB for each pair; drawn, 5516 um2 |
+| cb_pairs | Two npn13G2 common-base pairs (Nx = 4), rppd loads of 200 ohm, cap_cmim Cp of 0.25 pF, and for each pair a 0.66 pF base bypass returned through 10 ohm, 61 ohm from VB and 100 ohm across the base bar; drawn, 5516 um2 |
 | steer_quad | Four npn13G2 steering devices, sg13_hv tail mirror of four 1 mA halves with source switches, four 1 uA trickle sinks; drawn, 3773 um2 |
-| ctrl_driver | sg13_hv receiver, rppd window and reference dividers, npn13G2 current-mode pair with a cascoded 1 mA sink, npn13G2 followers with 1 mA sinks, mode logic |
+| ctrl_driver | sg13_hv receiver, rppd window and reference dividers, npn13G2 current-mode pair with a cascoded 1 mA sink, npn13G2 followers with 1 mA sinks and 15 kohm bleeds switched with PDB, mode logic |
 | base_bias | rppd divider of 1 kohm Thevenin with switches in both legs, rhigh keeper, 7.4 pF of cap_cmim on VB |
 | bias_gen | IREF diode, first mirror to 100 uA, three 250 uA gate-line diodes, power-down pull-downs |
 
