@@ -486,9 +486,11 @@ start, which sends the outputs of the control and power-down logic astray
 lands depends on details of the matrix, as section 8 found for the sparam
 bench.
 
-Fix. The [spice] options of kisteer.toml add noopiter, so ngspice goes to
-gmin stepping at once. On a copy of the failing run (run.sp of that run,
-the transients cut to 20 ps) every state converged, to the same point as
-the states that had converged without it, to eight digits. The NaN message
-of section 5 is still printed once, during the first gmin step, so that
-item stays open.
+Fix. The [spice] options of kisteer.toml raise gmin from 1e-12 to 1e-11 S,
+which passes at most tens of pA through a junction at these voltages,
+against the 5 uA of power-down current. Copies of the vce bench's runs at
+every corner and both temperatures, with the transients cut to 20 ps, were
+run with several options (40 operating points each): the default options
+lost one, noopiter lost two, vntol=1e-5 or itl1=500 lost one, KLU lost
+ten, and gmin=1e-11, with or without noopiter, lost none. The NaN
+message of section 5 is still printed once, so that item stays open.

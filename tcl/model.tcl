@@ -144,8 +144,10 @@ proc model::core_parameters {figures mode} {
         tau_delay_$mode [expr {$chain / $chain_median}] tau_release_$mode [expr {$release / $chain_median}]]
 }
 
-# Envelope section of the output network, from the narrower -3 dB half
-# bandwidth of its transimpedance about the carrier.
+# Envelope section of the output network, from the mean of the -3 dB half
+# bandwidths below and above the carrier. The spiral network stays flat
+# down to the bottom of the sweep, so a side with no edge in the sweep
+# counts to the sweep's end, which still overstates the time constant.
 proc model::network_parameter {path} {
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
@@ -173,22 +175,26 @@ proc model::network_parameter {path} {
     }
     set level [expr {[lindex $values $centre] / sqrt(2.0)}]
     set widths {}
-    foreach direction {-1 1} {
+    set found 0
+    foreach direction {-1 1} end [list [lindex $frequencies 0] [lindex $frequencies end]] {
+        set width [expr {abs($end - $carrier)}]
         for {set k $centre} {$k >= 0 && $k < [llength $values]} {incr k $direction} {
             set value [lindex $values $k]
             if {$value < $level} {
                 set previous [expr {$k - $direction}]
                 set share [expr {([lindex $values $previous] - $level) / ([lindex $values $previous] - $value)}]
                 set edge [expr {[lindex $frequencies $previous] + $share * ([lindex $frequencies $k] - [lindex $frequencies $previous])}]
-                lappend widths [expr {abs($edge - $carrier)}]
+                set width [expr {abs($edge - $carrier)}]
+                incr found
                 break
             }
         }
+        lappend widths $width
     }
-    if {[llength $widths] == 0} {
+    if {$found == 0} {
         error "the output network has no -3 dB edge in the sweep"
     }
-    set width [tcl::mathfunc::min {*}$widths]
+    set width [expr {([lindex $widths 0] + [lindex $widths 1]) / 2.0}]
     return [expr {1.0 / (2 * acos(-1) * $width)}]
 }
 

@@ -38,8 +38,14 @@ foreach {name below above} {model_network_upper_narrow 18e9 7e9 model_network_lo
     set path [file join $scratch $name.dat]
     write_network $path $below $above
     set tau [model::network_parameter $path]
-    report $name [expr {abs($tau / [tau_of 7e9] - 1) < 0.01}] "tau [format %.4g $tau] s"
+    report $name [expr {abs($tau / [tau_of 12.5e9] - 1) < 0.01}] "tau [format %.4g $tau] s"
 }
+
+# no edge below the carrier: that side counts to the sweep's start at 4 GHz
+set path [file join $scratch network_one_sided.dat]
+write_network $path 1e15 7e9
+set tau [model::network_parameter $path]
+report model_network_one_sided [expr {abs($tau / [tau_of [expr {(20.125e9 + 7e9) / 2}]] - 1) < 0.01}] "tau [format %.4g $tau] s"
 
 set path [file join $scratch network_flat.dat]
 write_network $path 1e15 1e15
