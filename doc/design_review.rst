@@ -313,6 +313,26 @@ or run that now covers it.
        delay in both modes (model notes).
      - model bench at every corner: model_rise_eco (at most 20 percent) and
        model_delay (at most 20 ps); tests/model_test.tcl.
+   * - B1
+     - Every stability row was worst at the 200 GHz top of its sweep,
+       because the matching inductors were ideal with a fixed series
+       resistance, so the ports became lossless opens. With drawn-spiral
+       inductors and the strap inductances spliced in, fast_cold showed
+       -2.76 ohm into the selected collectors in common mode near 201 GHz
+       (common-mode reflection 1.164, mu -0.99), and every corner showed
+       about -1 mohm into the device bases in differential mode.
+     - Serious
+     - Each matching inductor is modelled as the kit's inductor2 spiral
+       with skin-effect loss, turn and substrate capacitance and a
+       self-resonance, Q 12 at 24.125 GHz. Each bypass returns to ground
+       through 10 ohm and the base bar carries 100 ohm between its ends, in
+       the schematic and the drawing (whole-switch notes, sections 7 and 9).
+     - stability bench, 1 to 450 GHz, every state and mode at every corner:
+       mu and the port reflections in both modes, and the least real part
+       into the emitters, collectors, device bases and tails (node rows, at
+       least 0 ohm); spiral bench (Q of each inductor). The least mu sits at
+       the top of the sweep, so the two rows that ask for it inside the
+       sweep stay open with three recorded attempts.
    * - B2
      - At -40 C and 2.625 V both steering levels rose from 1.87 V to 1.98 V
        about 2.6 ns after PD fell, while the emitter nodes sat at 1.48 V,
@@ -387,3 +407,34 @@ or run that now covers it.
        the set or a corner is missing.
      - model bench at every corner (params_drift_pct); parent-deck and
        parameter-set tests in tests/model_test.tcl.
+   * - A2
+     - An inductance inside a drawn cell fails LVS and Magic extracts none,
+       so the base straps and the bypass return of cb_pairs had no place in
+       any netlist.
+     - Serious
+     - ``make splice`` (tcl/splice.tcl) moves named device terminals of
+       sign-off's extraction to new nets and joins them with the estimated
+       inductances of layout/cb_pairs.splice, failing on a missing net or
+       device. kisteer.toml gives cb_pairs to every bench through its
+       netlist key; kisteer_core.toml keeps DRC and LVS on the drawing. The
+       VB route is spliced when the macro is drawn.
+     - tests/splice_test.tcl; the closing line of every bench, which no
+       longer names cb_pairs among the schematic cells.
+   * - A6
+     - Gear integration at a 0.5 ps step damps a 300 GHz mode by a damping
+       ratio of about 0.06, so a slowly growing mode would read as decaying.
+     - Moderate
+     - The step deck runs trapezoidal integration with at most 0.1 ps a step,
+       set in the deck over the configuration's gear.
+     - stability_step bench at every corner: a 1 mA, 1 ps kick on VB and on
+       RFIN_P in every state, step_decay at most 1 (late against early
+       slope).
+   * - A8
+     - A 40 to 100 um VB route puts the bypass resonance at 18 to 28 GHz,
+       against the rule of 12 GHz or below.
+     - Minor
+     - The rule is a damping rule. The VB resistor of each pair is 61 ohm
+       and each bypass returns through 10 ohm, which puts the loop's Q at
+       0.46 for the present 0.3 nH estimate (hand calculation, whole-switch
+       notes, section 10).
+     - stability_step bench, kick on VB. No simulation reads the Q itself.

@@ -344,3 +344,22 @@ Fix. The section follows the node's own law, dr/dt proportional to
 exp(-n r), with n from the node's excursion and the corner's temperature.
 The same 800 ps check then read the model within 2.5 ps in both modes.
 
+7. Fast rise 23 percent slow after the spiral inductors
+--------------------------------------------------------
+
+Symptom. With the spiral inductors in the output networks, the model bench
+read model_rise at 23.2 percent at slow_cold and 23.6 percent at fast_cold
+(``make figures``), against 20 percent, and 18.5 percent at tt.
+
+Cause. The envelope section of the output network took the narrower of the
+two -3 dB half bandwidths about the carrier. The spiral network is flat down
+to the bottom of the 4 to 44 GHz sweep, so only the edge above the carrier
+was found, 12.1 GHz away at tt, and the section's time constant rose from
+11.6 to 13.2 ps, although the network passes the envelope's lower side
+almost unfiltered.
+
+Fix. The section is taken from the mean of both half bandwidths, a side
+with no edge in the sweep counting to the sweep's end, which still
+overstates the time constant. model_rise then read 6.9 percent at slow_cold
+and 15.8 percent at fast_cold (``signoff sim signoff/kisteer.toml model``
+at each corner).

@@ -322,8 +322,16 @@ proc unit_of {figure} {
     return ""
 }
 
+# Four significant digits, which is what a simulated figure carries here
+proc rounded {value} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format %.4g $value]
+}
+
 proc show {range} {
-    lassign $range low high
+    lassign [lmap value $range {rounded $value}] low high
     if {$low eq $high} {
         return $low
     }
@@ -422,6 +430,8 @@ foreach bench $benches {
         }
 
         set limits [join [lmap row [matching_rows $figure $condition] {limit_text $row}] "; "]
+        lset least 0 [rounded [lindex $least 0]]
+        lset greatest 0 [rounded [lindex $greatest 0]]
         lappend lines [list $name $condition [unit_of $figure] {*}$least $middle {*}$greatest $limits [source_of $bench $name]]
     }
     if {[llength $lines]} {
