@@ -344,8 +344,8 @@ Fix. The section follows the node's own law, dr/dt proportional to
 exp(-n r), with n from the node's excursion and the corner's temperature.
 The same 800 ps check then read the model within 2.5 ps in both modes.
 
-7. Fast rise 23 percent slow after the spiral inductors
---------------------------------------------------------
+6.5 Fast rise 23 percent slow after the spiral inductors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom. With the spiral inductors in the output networks, the model bench
 read model_rise at 23.2 percent at slow_cold and 23.6 percent at fast_cold
