@@ -93,11 +93,14 @@ RF input, economy mode                               -14      dBm
 Reference current IREF                      50                uA
 =================================  =======  =======  =======  ====
 
-The rated input lies below the input 1 dB compression point of each mode at
-every corner (section 4.5). Unless stated otherwise, the figures of this
-datasheet are taken with -20 dBm of available power from a 50 ohm source on
-each input pin, each output pin loaded with 50 ohm and 20 fF of wiring, and
-CTRL driven through 50 ohm with a 30 ps edge (10 to 90 percent). IREF comes
+Every input level of this datasheet is the available power of the
+differential source, 100 ohm differential: each pin is driven through 50 ohm
+with half the open-circuit voltage, in antiphase, so -10 dBm is 141 mV peak
+open-circuit on each pin. The rated input lies below the input 1 dB
+compression point of each mode at every corner (section 4). Unless stated
+otherwise, the figures of this datasheet are taken at -20 dBm, each output
+pin loaded with 50 ohm and 20 fF of wiring, and CTRL driven through 50 ohm
+with a 30 ps edge (10 to 90 percent). IREF comes
 from its own bench supply, so the supply currents exclude it.
 
 The five corners below bound the operating conditions. The control level

@@ -41,7 +41,7 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN_P, RFIN_N | input | Common RF input, 100 ohm differential, at most -10 dBm in fast mode and -14 dBm in economy mode |
+| RFIN_P, RFIN_N | input | Common RF input, 100 ohm differential, at most -10 dBm in fast mode and -14 dBm in economy mode (available power of the 100 ohm differential source) |
 | RFA_P, RFA_N | output | Port A, 100 ohm differential |
 | RFB_P, RFB_N | output | Port B, 100 ohm differential |
 | CTRL | input | 0 selects port A, 1 selects port B |
