@@ -484,17 +484,20 @@ the pulse-train spectra report by ``make spectra`` (section 6).
 ------------------
 
 The core, cb_pairs and steer_quad, is drawn in Magic by
-layout/kisteer_core.tcl and is symmetric about the differential axis. Its P
-and N halves are mirror images, each pair's bypass and damping resistor lie
-on the axis, and the tail mirror halves are interleaved in one row of
-four-finger units with a dummy at each end. Every bench of this datasheet
-runs its extracted netlist with capacitance. ctrl_driver, base_bias and
+layout/kisteer_core.tcl. cb_pairs is symmetric about the differential axis,
+with its P and N halves mirror images and each pair's bypass, return and
+damping resistors on the axis. In steer_quad the tail mirror halves are
+interleaved in one row of four-finger units with a dummy at each end, but
+its tail and source buses are stacked Metal3 runs, so TAIL_P carries 72.8 fF
+of wiring against 73.7 fF on TAIL_N (``signoff extract
+signoff/kisteer_core.toml steer_quad``). Every bench runs the extracted
+netlists with capacitance, with the estimated strap and return inductances
+of cb_pairs spliced in by ``make splice``. ctrl_driver, base_bias and
 bias_gen are not drawn.
 
-The areas of the drawn cells below come from the sign-off of the drawn cells
-(``signoff run signoff/kisteer_core.toml``), as recorded in the README,
-section 1, and the drawn core notes, section 1. That run was not repeated
-for this datasheet.
+The areas of the drawn cells below are those of the sign-off of the drawn
+cells (``signoff run signoff/kisteer_core.toml``, lvs), whose drawn area
+the base damping left unchanged.
 
 ==========  ========  ==========  =====
 Cell        Area      DRC errors  LVS
@@ -505,44 +508,32 @@ Core        9289 um2
 ==========  ========  ==========  =====
 
 The area of the whole macro is an estimate, because the other three cells
-and the matching networks are not drawn. Its basis is as follows:
+and the matching networks are not drawn. Each matching inductor is the
+kit's inductor2 spiral, two turns of 5 um TopMetal2 at 2.1 um spacing,
+sized by the current-sheet expression of Mohan et al. (Simple Accurate
+Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State
+Circuits, 1999), and its keep-out square is the outer diameter plus 30 um
+on each side (spiral bench, whole-switch notes, section 7). The undrawn
+cells are estimated from their device area, scaled by the ratio of drawn
+to device area of the drawn core (1.9 for base_bias and the capacitors,
+2.3 for ctrl_driver and bias_gen).
 
-- Inductors. The input match has a 0.26 nH shunt inductor on each pin, and
-  each output match a 0.63 nH series inductor on each pin, six in all. The
-  current-sheet expression for an octagonal spiral (Mohan, Hershenson, Boyd
-  and Lee, Simple Accurate Expressions for Planar Spiral Inductances, IEEE
-  Journal of Solid-State Circuits, 1999) with a 10 um TopMetal2 track gives
-  an outer diameter of about 128 um for one turn of 0.26 nH and about 125 um
-  for two turns of 0.63 nH (a calculation made for this estimate). With
-  25 um of clearance on every side each inductor takes about 180 by 180 um.
-- Capacitors. The output matches hold four DC blocks of 23 by 23 um and four
-  shunt capacitors of 5.1 by 5.1 um of cap_cmim.
-- Undrawn cells. The device area of each cell's netlist (MOS fingers with
-  their contacts, resistor bodies with their heads, npn13G2 kit cells and
-  MIM plates), summed from the netlists of ``make netlist``, is scaled by
-  the ratio of drawn area to device area that the drawn core shows. That
-  ratio is 1.9 for cb_pairs, which is mostly capacitors, and is applied to
-  base_bias and to the matching capacitors. It is 2.3 for steer_quad and is
-  applied to ctrl_driver and bias_gen.
+=========================  ===============  ==============
+Part                       Basis            Estimate
+=========================  ===============  ==============
+Drawn core                 drawn            9289 um2
+ctrl_driver                1670 um2 device  3800 um2
+base_bias                  7590 um2 device  14700 um2
+bias_gen                   1370 um2 device  3100 um2
+Matching capacitors, 8     2500 um2 device  4800 um2
+Shunt inductors, 2         56.3 um outer    27000 um2
+Series inductors, 4        91.6 um outer    92000 um2
+Total                                       about 0.15 mm2
+=========================  ===============  ==============
 
-The following table gives the estimate.
-
-==========================  ===========  ==============
-Part                        Device area  Estimate
-==========================  ===========  ==============
-Drawn core                               9289 um2
-ctrl_driver                 1670 um2     3800 um2
-base_bias                   7590 um2     14700 um2
-bias_gen                    1370 um2     3100 um2
-Matching capacitors, eight  2500 um2     4800 um2
-Matching inductors, six                  194000 um2
-Total                                    about 0.23 mm2
-==========================  ===========  ==============
-
-The inductors take about 85 percent of the estimate, so the floor plan of
-the macro is set by their placement and by the RF ports on its edges, not by
-the active cells. Routing between the parts, pads and any shielding are not
-included.
+The inductors take about three quarters of the estimate, so the floor plan of
+the macro is set by their placement and by the RF ports on its edges.
+Routing between the parts, pads and any shielding are not included.
 
 9. Unmet rows and open items
 ----------------------------
