@@ -411,74 +411,41 @@ states are built from first-order sections written with ddt, with no
 transition filter, as follows:
 
 - two control delays of three equal sections, each followed by a smooth
-  threshold at half its swing, one for the new pair's turn-on and a shorter
-  one for the old pair's release, so that a port turns on after the first
-  and off after the second;
+  threshold, one for the new pair's turn-on and a shorter one for the old
+  pair's release;
+- one recovery section per port, which follows the logarithmic recovery of
+  the deselected emitter node, so that a train edge that finds its node
+  partly recovered comes early, as in the transistors;
 - one core section per port, with separate turn-on and turn-off time
-  constants for each mode, because the old pair's current decays more slowly
-  than the new pair's rises;
+  constants for each mode;
 - one section per port for the output network;
 - an awake state for power-down and wake-up.
 
-The model also draws the supply current of the mode it is in, presents
-50 ohm to ground on every RF pin and a small capacitance on each CMOS input.
+The model draws the supply current of each state (fast and economy mode
+with either port selected, and power-down), presents 50 ohm to ground on
+every RF pin and a small capacitance on each CMOS input.
 
 The command bench model (tcl/model.tcl) sets the parameters at each corner
-from block runs of the same corner. The core time constants and the control
-delays come from the collector currents of the extracted core behind the
-control driver (benches/model_core.sp), the turn-on delay from the first
-edge, which starts from the static state as every wavelet does, the output-network section from the
-half bandwidth of the collector-to-port transimpedance
-(benches/model_network.sp), and the gain, isolation and supply currents from
-an AC and operating-point run of the macro (benches/model_gain.sp). The
-macro's own rise time is never used to fit the model. The receiver
-threshold, the input capacitance, the wake-up and power-down time constants,
-the power-down current and the port resistance keep the defaults of
-model/kisteer.va, so the model is not meant for wake-up or return loss.
+from block runs of the same corner: the core time constants, control
+delays and recovery from the extracted core behind the control driver
+(benches/model_core.sp), the output-network section from the mean half
+bandwidth of the collector-to-port transimpedance (benches/model_network.sp),
+and the gain, isolation and supply currents from an AC and operating-point
+run of the macro (benches/model_gain.sp). The macro's own edges are never
+used to fit the model. The bench then drives the model and the transistors
+with the same fast-mode and economy-mode edge trains and compares the rise
+times and the delay of every edge. ``make model-params`` writes the
+parameter set of each corner to model/kisteer_params.lib for parent decks,
+and in CI the bench prints params_drift_pct, its largest difference from
+that committed set.
 
-The bench then drives the model and the transistors with the same fast-mode
-edge train and compares the worst rise and fall times, the delay of the
-first edge, every edge's delay and release, and the static gain. The
-following table gives the agreement and the fitted time constants over the
-five corners, from the figures over the corners, section 14
-(``make figures``, model bench at each corner). The transistor side is the
-extracted core with the schematic driver and bias cells.
-
-===============================================  =======  =======  =======  ====  ==========  ============================
-Figure                                           Minimum  Typical  Maximum  Unit  Limit       Source
-===============================================  =======  =======  =======  ====  ==========  ============================
-Fast-mode rise time of the model                 46.311   49.435   56.221   ps                model
-Fast-mode rise time of the transistors           40.779   43.665   49.473   ps                extracted core
-Rise time error (model.rise_error_pct)           11.27    13.214   15.642   %     at most 20  model against extracted core
-Fast-mode fall time of the model                 42.994   52.995   79.82    ps                model
-Fast-mode fall time of the transistors           34.658   48.172   73.654   ps                extracted core
-Fall time error (model.fall_error_pct)           8.371    10.012   24.052   %                 model against extracted core
-Delay error, first edge                          0.976    1.812    3.39     ps                model against extracted core
-Largest delay error over the edges               11.99    17.222   22.285   ps                model against extracted core
-Largest release error over the edges             2.783    3.452    4.351    ps                model against extracted core
-Static gain error                                0.071    0.073    0.081    dB                model against extracted core
-Core turn-on, fast mode (tau_on_fast)            16.32    16.78    19.127   ps                block runs, extracted core
-Core turn-off, fast mode (tau_off_fast)          14.317   18.863   31.784   ps                block runs, extracted core
-Delay section, fast mode (tau_delay_fast)        19.568   23.603   27.586   ps                block runs, extracted core
-Release section, fast mode (tau_release_fast)    13.198   16.099   18.649   ps                block runs, extracted core
-Core turn-on, economy mode (tau_on_eco)          17.875   19.361   26.844   ps                block runs, extracted core
-Core turn-off, economy mode (tau_off_eco)        24.199   33.9     42.055   ps                block runs, extracted core
-Delay section, economy mode (tau_delay_eco)      29.42    34.894   40.184   ps                block runs, extracted core
-Release section, economy mode (tau_release_eco)  11.655   13.322   17.17    ps                block runs, extracted core
-Output network section (tau_network)             10.043   11.63    13.661   ps                block runs, extracted core
-===============================================  =======  =======  =======  ====  ==========  ============================
-
-The rise time agrees within 15.642 percent at every corner, against the
-specification's 20 percent. The fall time has no limit, and its error
-reaches 24.052 percent at fast_cold. The model's worst rise and fall are
-slower than the transistors' at every corner, and its core sections take
-the slowest edge of the block runs. The model's delay is that of the first
-edge from the static state, within 3.39 ps of the transistors', while the
-later edges of the 500 ps train come up to 22.285 ps sooner in the
-transistors. The model notes describe the model and its bench.
-
-The spectra of long pulse trains come from this model, written to
-the pulse-train spectra report by ``make spectra`` (section 6).
+The agreement over the five corners is given in section 4 (model_rise,
+model_rise_eco and model_delay), and the report of figures over the corners
+gives every fitted time constant. The receiver threshold, the input
+capacitance and the wake-up and power-down time constants keep the defaults
+of model/kisteer.va, so the model is not meant for wake-up or return loss.
+The spectra of long pulse trains come from this model, written to the
+pulse-train spectra report by ``make spectra`` (section 6).
 
 8. Layout and area
 ------------------
