@@ -339,7 +339,11 @@ its final value after the wake-up time of section 4.4.
 The curves below are drawn by ``make plots`` (tcl/plots.tcl) from
 ``signoff sim`` runs of the benches named with each, on the extracted core
 with the schematic driver and bias cells, except the spectrum, which comes
-from the Verilog-A model. Each image carries the run that made it.
+from the Verilog-A model. Each image carries the run that made it. They and
+the spectra below were made on commit 7c00b8b, before the spiral inductors,
+the base damping, the follower bleeds and the model's recovery section, and
+were not made again for this revision, so they show the earlier circuit and
+model.
 
 .. figure:: plots/sparam.png
 
