@@ -340,7 +340,7 @@ The curves below are drawn by ``make plots`` (tcl/plots.tcl) from
 ``signoff sim`` runs of the benches named with each, on the extracted core
 with the schematic driver and bias cells, except the spectrum, which comes
 from the Verilog-A model. Each image carries the run that made it. They and
-the spectra below were made on commit 7c00b8b, before the spiral inductors,
+the spectra below were last made on commit 0a42c34, before the spiral inductors,
 the base damping, the follower bleeds and the model's recovery section, and
 were not made again for this revision, so they show the earlier circuit and
 model.
