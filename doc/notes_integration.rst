@@ -488,9 +488,13 @@ bench.
 
 Fix. The [spice] options of kisteer.toml raise gmin from 1e-12 to 1e-11 S,
 which passes at most tens of pA through a junction at these voltages,
-against the 5 uA of power-down current. Copies of the vce bench's runs at
-every corner and both temperatures, with the transients cut to 20 ps, were
-run with several options (40 operating points each): the default options
-lost one, noopiter lost two, vntol=1e-5 or itl1=500 lost one, KLU lost
-ten, and gmin=1e-11, with or without noopiter, lost none. The NaN
-message of section 5 is still printed once, so that item stays open.
+against the 5 uA of power-down current, and the vce bench, whose operating
+point is the power-down state, also sets noopiter, so its stepping starts
+without plain Newton. With gmin alone, the sign-off run of .ci/run on a
+clean clone still found the first state at slow_cold and -40 C only through
+ngspice's transient fallback, which left the quad at 0.85 V of forward VBC.
+Copies of that run's vce decks at every corner and both temperatures, with
+the transients cut to 20 ps, found all 40 operating points by gmin stepping
+with gmin=1e-11 and noopiter, and also with gmin of 3e-11 or 1e-10 with or
+without noopiter. The NaN message of section 5 is still printed once, so
+that item stays open.
