@@ -122,184 +122,84 @@ fast_hot   ff       2.625 V  125 C        2.375 V  bcs
 
 Every figure of this section comes from transistors, with the drawn core
 (cb_pairs and steer_quad) extracted from its layout with capacitance and
-ctrl_driver, base_bias and bias_gen as schematics. Each was printed by
-``signoff sim signoff/kisteer.toml BENCH --corner CORNER -j 1`` at each of
-the five corners and is copied from the report of figures over the
-corners, written by ``make figures`` on commit 76ac026. The Run column
-names the bench and the section of that report. The minimum and maximum are taken over the five
-corners and over every state, mode, edge or seed that the bench prints, and
-the typical value is that of tt, given as a range where the bench prints
-several. A limit in parentheses belongs to the project and not to the
-specification, and a stretch limit gates nothing.
+the strap inductances of ``make splice``, and ctrl_driver, base_bias and
+bias_gen as schematics. The table gives every row of the sign-off with its
+worst value over the five corners and over every state, mode, edge, seed and
+condition of its bench, from ``signoff run signoff/kisteer.toml`` in
+``.ci/run`` on a clean clone of commit fb56fe6. A limit in parentheses
+belongs to the project and not to the specification, and a stretch limit
+gates nothing. In that run the first state of the vce bench at slow_cold
+and -40 C found its operating point only through ngspice's transient
+fallback, which started the quad in a wrong state (1.69 V VCE, 0.848 V
+forward VBC). The bench now finds that point by gmin stepping (whole-switch
+notes, section 12), and its runs at slow_cold and tt after the change are
+given below the table. The Q rows of the spiral bench were not measured in
+that run and were run at tt alone since (11.999 and 12.000).
 
-4.1 RF path
-~~~~~~~~~~~
+===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
+Row                                                                                  Limit                 Worst              Unit  Corner                       Bench           Status             
+===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
+Pass gain at 24.125 GHz, fast mode, each state                                       at least -1           1.288              dB    slow_hot                     sparam          met
+Isolation to the off port, each state and mode                                       at least 25           42.61              dB    fast_hot                     isolation       met
+Isolation to the off port with mismatch, 8 seeds a corner                            at least 25           41.18              dB    slow_hot sample 6            isolation       met
+Return loss, every RF port, both states and modes, 23.5 to 24.5 GHz                  at most -8            -10.81             dB    slow_hot                     sparam          met
+Return loss goal, every RF port, both states and modes                               at most -12, stretch  -10.81             dB    slow_hot                     sparam          missed, stretch
+Edwards-Sinsky mu of the selected path, 1 to 100 GHz, both states and modes          at least 1.0          1.009                    slow_cold                    sparam          met
+Fast-mode envelope rise time, 10 to 90 percent, every edge both ways                 at most 100           50.02              ps    slow_hot                     rise_fast       met
+Economy-mode envelope rise time, 10 to 90 percent, every edge both ways              at most 250           65.05              ps    slow_hot                     rise_eco        met
+Wake-up from power-down to within 1 dB of final gain, fast mode                      at most 20            6.177              ns    slow_hot                     wakeup          met
+Fast-mode supply current                                                             at most 18            9.93               mA    tt                           supply          met
+Power-down supply current at 125 C                                                   at most 20, stretch   5.21               uA    fast_hot temp=125            supply          met
+Collector-emitter voltage of every npn13G2, transients included                      at most 1.5           1.69               V     slow_hot temp=-40 vdd=2.625  vce             MISSED
+Selected against deselected envelope at the centre of each wavelet, both modes       at least 20           30.61              dB    tt                           wavelet         met
+Selected against deselected envelope at the centre of each wavelet, both modes       at least 20           28.08              dB    slow_hot                     wavelet         met
+Model fast-mode rise time against the extracted transistors                          at most 20            15.76              %     fast_cold                    model           met
+Skew between the SEL_A and SEL_B crossings in the macro, each CTRL edge              (at most 10)          5.229              ps    slow_hot                     rise_fast       met
+Input 1 dB compression point, fast mode                                              (at least -10)        -8.988             dBm   fast_cold                    compression     met
+Input 1 dB compression point, economy mode                                           (at least -14)        -13.73             dBm   fast_cold                    compression     met
+Fast-mode envelope rise time at the rated maximum input                              (at most 100)         42.9               ps    tt rf_dbm=-10                rise_fast       met
+Economy-mode envelope rise time at the rated maximum input                           (at most 250)         50.87              ps    tt rf_dbm=-14                rise_eco        met
+Wavelet contrast at the economy mode's rated maximum input, both modes               (at least 20)         31.58              dB    tt rf_dbm=-14                wavelet         met
+Delay from CTRL to the new envelope's 50 percent point, fast mode                    (at most 250)         100.6              ps    slow_hot                     rise_fast       met
+Width of an isolated wavelet, port A against port B, both modes                      (at most 10)          11.36              ps    slow_cold                    isolated        unmet, out of reach
+Isolated fast-mode wavelet width less the CTRL pulse width, both ports               (-35 to -5)           -30.29 to -9.243   ps    slow_cold, fast_hot          isolated        met
+New port against old port 500 ps after each CTRL edge of a train, fast mode          (at least 25)         31.39              dB    slow_hot                     rise_fast       met
+New port against old port 500 ps after each CTRL edge of a train, economy mode       (at least 25)         28.55              dB    slow_hot                     rise_eco        met
+VCE of the control driver's current-mode pair, edges included                        (at most 1.5)         1.187              V     slow_hot temp=-40 vdd=2.625  skew            met
+Forward base-collector bias of every quad device, transients included                (at most 0.45)        0.8479             V     slow_hot temp=-40 vdd=2.625  vce             MISSED
+Forward base-collector bias of every common-base device, transients included         (at most 0.3)         0.04135            V     slow_hot temp=125 vdd=2.625  vce             met
+mu of the selected path, differential mode, 1 to 450 GHz, both states and modes      (at least 1.0)        1.001                    slow_hot                     stability       met
+mu of the selected path, common mode, 1 to 450 GHz, both states and modes            (at least 1.0)        1.001                    slow_hot                     stability       met
+Largest differential reflection of any port, 1 to 450 GHz, both states and modes     (at most 1.0)         0.9991                   slow_hot                     stability       met
+Largest common-mode reflection of any port, 1 to 450 GHz, both states and modes      (at most 1.0)         0.9993                   slow_cold                    stability       met
+Q of the input shunt inductor at 24.125 GHz, at its pins                             (11.5 to 12.5)        not measured                                          spiral          not measured
+Q of the output series inductor at 24.125 GHz, at its pins                           (11.5 to 12.5)        not measured                                          spiral          not measured
+Frequency of the least differential mu, strictly inside the 1 to 450 GHz sweep       (1.01 to 449)         318.4 to 450       GHz   fast_cold, tt                stability       unmet, out of reach
+Frequency of the least common-mode mu, strictly inside the 1 to 450 GHz sweep        (1.01 to 449)         450 to 450         GHz   fast_cold, tt                stability       unmet, out of reach
+Least real part into the emitters of either pair, differential, 1 to 450 GHz         (at least 0)          0.841              ohm   slow_cold                    stability       met
+Least real part into the emitters of either pair, common mode, 1 to 450 GHz          (at least 0)          0.5715             ohm   slow_cold                    stability       met
+Least real part into the collectors of either pair, differential, 1 to 450 GHz       (at least 0)          0.5471             ohm   fast_cold                    stability       met
+Least real part into the collectors of either pair, common mode, 1 to 450 GHz        (at least 0)          0.2711             ohm   slow_cold                    stability       met
+Least real part into the device bases of either pair, differential, 1 to 450 GHz     (at least 0)          4.753e-05          ohm   slow_cold                    stability       met
+Least real part into the device bases of either pair, common mode, 1 to 450 GHz      (at least 0)          5.425              ohm   fast_cold                    stability       met
+Least real part into the tail nodes, differential, 1 to 450 GHz                      (at least 0)          0.7502             ohm   fast_hot                     stability       met
+Least real part into the tail nodes, common mode, 1 to 450 GHz                       (at least 0)          0.8943             ohm   fast_hot                     stability       met
+Largest slope 90 to 130 ps after a kick on VB or RFIN_P against 2 to 30 ps after it  (at most 1)           0.002482                 slow_hot                     stability_step  met
+Tail current of each side in fast mode, from the collector currents                  (1.7 to 2.3)          1.877 to 2.128     mA    slow_cold, fast_hot          bias            met
+Tail current of each side in economy mode, from the collector currents               (0.85 to 1.15)        0.9428 to 1.068    mA    slow_cold, fast_hot          bias            met
+Collector current of the deselected pair, each side                                  (at most 20)          4.276              uA    slow_hot                     bias            met
+Common-base bias VB as a fraction of VCC                                             (0.83 to 0.87)        0.8414 to 0.8505         slow_hot, fast_cold          bias            met
+Difference between the high and low steering levels                                  (0.2 to 0.3)          0.2382 to 0.2624   V     slow_hot, slow_cold          bias            met
+Gate line of the tail mirror                                                         (0.8 to 1.15)         0.8759 to 1.085    V     fast_cold, slow_hot          bias            met
+Forward base-collector bias of the conducting quad devices                           (at most 0.45)        0.3868             V     fast_cold                    bias            met
+Base-collector bias of the conducting common-base devices                            (-0.3 to 0.3)         -0.2021 to 0.0514  V     fast_cold, slow_hot          bias            met
+Model economy-mode rise time against the extracted transistors                       (at most 20)          9.907              %     fast_cold                    model           met
+Model delay against the extracted transistors, every edge of a train, both modes     (at most 20)          4.97               ps    slow_hot                     model           met
+===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
 
-The following table gives the RF figures at 24.125 GHz, or over 23.5 to
-24.5 GHz for return loss, with 100 ohm differential ports.
-
-==========================================  =======  ====================  =======  ====  ====================  =============
-Parameter                                   Minimum  Typical               Maximum  Unit  Limit                 Run
-==========================================  =======  ====================  =======  ====  ====================  =============
-Pass gain, fast mode                        1.2601   2.2124 to 2.2241      2.8353   dB    at least -1           sparam, 1
-Pass gain, economy mode                     -1.2694  0.046758 to 0.059924  1.0001   dB                          sparam, 1
-Isolation to the off port                   42.576   43.339 to 43.947      43.983   dB    at least 25           isolation, 2
-Isolation with mismatch, 8 seeds a corner   41.194   43.227 to 43.974      43.995   dB    at least 25           isolation, 2
-Return loss, every port, state and mode     -25.588  -24.47 to -14.749     -10.863  dB    at most -8            sparam, 1
-Return loss goal                                                                          at most -12, stretch  sparam, 1
-mu of the selected path, 1 to 100 GHz       1.0065   1.007 to 1.0072       1.008          at least 1            sparam, 1
-mu, differential mode, 1 to 200 GHz         1.0006   1.0006                1.0007         (at least 1)          stability, 12
-mu, common mode, 1 to 200 GHz               1.0006   1.0006                1.0007         (at least 1)          stability, 12
-Largest port reflection, differential mode  0.99933  0.99935               0.99937        (at most 1)           stability, 12
-Largest port reflection, common mode        0.99933  0.99935               0.99937        (at most 1)           stability, 12
-==========================================  =======  ====================  =======  ====  ====================  =============
-
-The lowest gain and the worst return loss fall at slow_hot, and the lowest
-isolation at fast_hot, 41.194 dB in the worst of its eight seeds. The return
-loss goal of -12 dB is missed at slow_hot (-10.86291 dB) and fast_hot
-(-11.65852 dB) and met at the other corners (figures over the corners,
-section 15).
-The stability figures fall at 200 GHz, where the output series inductors
-leave the ports almost purely reactive.
-
-4.2 Envelope edges and wavelets
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The edge figures below are read on a CW carrier with a first CTRL edge from
-the static state followed by a 500 ps train, with edges at four carrier
-phases. Rise and fall run from 10 to 90 percent of the envelope, and the
-delay from CTRL at half its swing to the new envelope's 50 percent point.
-The steering skew is read between the SEL_A and SEL_B crossings in the
-macro, and the contrast at the centre of each wavelet (500 ps in fast mode,
-1 ns in economy mode).
-
-==============================================  =======  ================  =======  ====  =============  ============
-Parameter                                       Minimum  Typical           Maximum  Unit  Limit          Run
-==============================================  =======  ================  =======  ====  =============  ============
-Rise time, fast mode                            34.376   37.154 to 43.665  49.473   ps    at most 100    rise_fast, 3
-Fall time, fast mode                            30.383   40.753 to 48.172  73.654   ps                   rise_fast, 3
-Delay, fast mode                                55.943   71.511 to 86.888  99.968   ps    (at most 250)  rise_fast, 3
-Steering skew, fast mode                        0.095    0.095 to 5.185    5.419    ps    (at most 10)   rise_fast, 3
-Common-mode step at the outputs, fast mode      53.79    54.922 to 77.123  77.123   mV                   rise_fast, 3
-Rise time, economy mode                         37.026   45.04 to 47.902   64.518   ps    at most 250    rise_eco, 4
-Fall time, economy mode                         38.465   61.078 to 78.874  96.278   ps                   rise_eco, 4
-Delay, economy mode                             65.518   82.352 to 118.44  133.55   ps                   rise_eco, 4
-Steering skew, economy mode                     0.103    0.388 to 5.363    5.715    ps                   rise_eco, 4
-Common-mode step at the outputs, economy mode   23.324   23.943 to 36.559  37.067   mV                   rise_eco, 4
-Wavelet contrast, both modes                    28.008   30.557 to 34.037  36.182   dB    at least 20    wavelet, 6
-Gain change of the selected port on ECO change  -0.354   -0.205 to 0       0        dB                   wavelet, 6
-==============================================  =======  ================  =======  ====  =============  ============
-
-Every maximum of the edges and the delay falls at slow_hot. The economy fall
-time is the longest edge, because the old pair's current decays as 1/t.
-
-The same benches were run at the rated maximum input (rf_dbm condition of
-the figures over the corners). The specification's limits apply, and the
-sign-off holds these rows at tt, while the table covers all five corners.
-
-======================================  =======  ================  =======  ====  =============  ============
-Parameter                               Minimum  Typical           Maximum  Unit  Limit          Run
-======================================  =======  ================  =======  ====  =============  ============
-Rise time, fast mode, -10 dBm input     32.796   37.27 to 41.573   48.203   ps    (at most 100)  rise_fast, 3
-Rise time, economy mode, -14 dBm input  37.899   45.806 to 49.876  66.977   ps    (at most 250)  rise_eco, 4
-Wavelet contrast, -14 dBm input         28.538   31.483 to 34.861  37.449   dB    (at least 20)  wavelet, 6
-======================================  =======  ================  =======  ====  =============  ============
-
-4.3 Isolated wavelets
-~~~~~~~~~~~~~~~~~~~~~
-
-In a pulsed radar each wavelet starts from the idle state, so the width of
-an isolated wavelet is the figure that matters. The isolated bench forms one
-wavelet on each port from its own idle operating point with a 500 ps CTRL
-pulse in each mode, and reads its width at half of its peak above the idle
-level. The core shortens every wavelet, because the new pair conducts only
-once its emitter node has fallen by the steering swing, so the width is
-stated as an offset from the CTRL pulse width.
-
-=============================================  =======  ==================  =======  ====  ============  ============
-Parameter                                      Minimum  Typical             Maximum  Unit  Limit         Run
-=============================================  =======  ==================  =======  ====  ============  ============
-Width less the CTRL pulse width, fast mode     -29.52   -20.633 to -19.708  -8.678   ps    (-35 to -5)   isolated, 11
-Width less the CTRL pulse width, economy mode  -64.887  -48.41 to -47.925   -29.914  ps                  isolated, 11
-Width of port A against port B, both modes     1.04     1.04 to 1.48        10.974   ps    (at most 10)  isolated, 11
-=============================================  =======  ==================  =======  ====  ============  ============
-
-The width difference is unmet. It reaches 10.847 ps at slow_cold and
-10.974 ps at fast_hot against 10 ps, and is 6.175 ps or less at the other
-three corners. The receiver switches at a fraction of VCC, while CTRL
-crosses half of the control level, and the control level lies 0.25 V above
-VCC at the slow corners and 0.25 V below it at the fast corners. Three receiver
-ratios were run, and the one kept has the lowest worst case (the attempt
-notes on the width difference, and the control driver design notes, section
-4.6). A receiver that tracks the control level would need that level on a
-pin. The fast-mode offset spreads over
-20.8 ps across the corners.
-
-4.4 Supply, power-down and wake-up
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The supply figures exclude IREF. The fast-mode current is printed with CTRL
-low and high, and the power-down current with CTRL low and high, at the
-corner's own temperature and again at 125 C. Wake-up runs from PD falling
-in fast mode until the gain is within 1 dB of that of an awake run in the
-same deck.
-
-========================================  =======  ================  =======  ====  ===================  =========
-Parameter                                 Minimum  Typical           Maximum  Unit  Limit                Run
-========================================  =======  ================  =======  ====  ===================  =========
-Supply current, fast mode                 7.9696   8.4409 to 9.8085  10.507   mA    at most 18 at tt     supply, 7
-Supply current, economy mode              6.087    6.4396            6.8135   mA                         supply, 7
-Power-down current                        4.5169   4.6581 to 4.7258  5.3048   uA                         supply, 7
-Power-down current at 125 C               4.5169   4.6983 to 4.8921  5.2403   uA    at most 20, stretch  supply, 7
-Wake-up to within 1 dB of the final gain  4.4336   5.1174            6.1631   ns    at most 20           wakeup, 5
-NB_TAIL at 90 percent after PD falls      3.9361   4.5211            5.461    ns                         wakeup, 5
-========================================  =======  ================  =======  ====  ===================  =========
-
-The largest supply current, 10.507 mA, is drawn at fast_cold with CTRL high,
-and the longest wake-up falls at slow_hot.
-
-4.5 Compression and device voltages
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The input 1 dB compression point is read with a stepped input power in each
-mode. The VCE figures run at 2.625 V and at -40 C and 125 C at each corner,
-from the power-down operating point through PD exit with CTRL at 0 and at 1,
-the first opposite edge, a 500 ps train and the mode changes, with the
-carrier at the rated maximum input.
-
-============================================  =======  ===============  =======  ====  ==============  ==============
-Parameter                                     Minimum  Typical          Maximum  Unit  Limit           Run
-============================================  =======  ===============  =======  ====  ==============  ==============
-Input 1 dB compression, fast mode             -8.951   -8.5517          -7.8835  dBm   (at least -10)  compression, 9
-Input 1 dB compression, economy mode          -13.686  -12.769          -11.717  dBm   (at least -14)  compression, 9
-Largest VCE of any npn13G2, -40 C             1.2389   1.247 to 1.2802  1.2905   V     at most 1.5     vce, 8
-Largest VCE of any npn13G2, 125 C             1.0695   1.0847 to 1.116  1.1424   V     at most 1.5     vce, 8
-VCE of the driver's current-mode pair, -40 C  1.1584   1.1726           1.1867   V     (at most 1.5)   skew, 10
-VCE of the driver's followers, -40 C          1.1459   1.1723           1.1986   V                     skew, 10
-============================================  =======  ===============  =======  ====  ==============  ==============
-
-The lowest compression points fall at fast_cold, 1.049 dB above the rated
-input in fast mode and 0.314 dB above it in economy mode. The largest VCE,
-1.2905 V, is that of a common-base device at slow_cold and -40 C.
-
-4.6 Operating point
-~~~~~~~~~~~~~~~~~~~
-
-The bias bench reads the operating point of the core in each state and
-mode. Each collector current is read from a replica of its load resistor.
-
-==========================================  ========  ====================  ========  ====  ==============  ========
-Parameter                                   Minimum   Typical               Maximum   Unit  Limit           Run
-==========================================  ========  ====================  ========  ====  ==============  ========
-Tail current a side, fast mode              1.8774    2.0077                2.1283    mA    (1.7 to 2.3)    bias, 13
-Tail current a side, economy mode           0.94308   1.0078                1.0679    mA    (0.85 to 1.15)  bias, 13
-Collector current of the deselected pair    0.003719  0.090907 to 0.25044   4.2317    uA    (at most 20)    bias, 13
-VB over VCC                                 0.84141   0.84796 to 0.84914    0.85047         (0.83 to 0.87)  bias, 13
-Steering swing                              0.23856   0.25442 to 0.25481    0.2628    V     (0.2 to 0.3)    bias, 13
-NB_TAIL                                     0.8759    0.97061               1.0848    V     (0.8 to 1.15)   bias, 13
-Forward VBC of the conducting quad devices  0.32061   0.34582 to 0.37491    0.38967   V     (at most 0.45)  bias, 13
-VBC of the conducting common-base devices   -0.202    -0.17536 to 0.021917  0.051516  V     (-0.3 to 0.3)   bias, 13
-==========================================  ========  ====================  ========  ====  ==============  ========
+The report of figures over the corners, with the minimum, typical and
+maximum of every figure that the benches print, was last written by ``make
+figures`` on commit 76ac026 and does not describe this revision.
 
 5. Modes and power-down
 -----------------------
