@@ -52,91 +52,68 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 
 ## 3. Results
 
-The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, from the tables that `make figures` writes to doc/figures.rst by the same runs as below. Every figure below comes from the extracted core: cb_pairs and steer_quad drawn and extracted with their capacitance, with ctrl_driver, base_bias and bias_gen as schematics. Each is from `signoff sim signoff/kisteer.toml BENCH --corner C -j 1` of every bench at each of the five corners, on the netlists of this revision. signoff calls such mixed runs "met on the schematic", because three cells are not drawn. The model row compares the Verilog-A model with those same transistors. The worst value over the five corners is given, with its corner.
+The datasheet, doc/datasheet.rst, gives every figure of the switch. The table below gives every row of the sign-off with its worst value over the five corners and over every state, mode, edge, seed and condition of its bench, from `signoff run signoff/kisteer.toml` in `.ci/run` on a clean clone of commit fb56fe6. Every figure comes from transistors: cb_pairs and steer_quad drawn and extracted with their capacitance, cb_pairs with the strap inductances of `make splice`, and ctrl_driver, base_bias and bias_gen as schematics, which signoff calls "on the schematic". A limit in parentheses is the project's own. In that run the first state of the vce bench at slow_cold and -40 C found its operating point only through ngspice's transient fallback, which started the quad in a wrong state, so the vce rows read 1.69 V and 0.848 V there. The bench now finds that point by gmin stepping (whole-switch notes, section 12), and its reruns are in the datasheet, section 4. The spiral bench's Q rows were not measured in that run and read 11.999 and 12.000 at tt since.
 
-| Figure | Limit | Worst | Corner | Run | Status |
-|---|---|---|---|---|---|
-| Pass gain at 24.125 GHz, fast mode | at least -1 dB | 1.26 dB | slow_hot | sparam | met |
-| Isolation to the off port | at least 25 dB | 42.6 dB | fast_hot | isolation | met |
-| Isolation with mismatch, 8 seeds a corner | at least 25 dB | 41.2 dB | fast_hot, sample 5 | isolation | met |
-| Return loss, every port, state and mode, 23.5 to 24.5 GHz | at most -8 dB | -10.9 dB | slow_hot | sparam | met |
-| Return loss goal | at most -12 dB | -10.9 dB | slow_hot | sparam | missed at slow_hot and fast_hot (stretch) |
-| mu of the selected path, 1 to 100 GHz | at least 1 | 1.0065 | slow_cold | sparam | met |
-| Fast-mode envelope rise time, 10 to 90 percent | at most 100 ps | 49.5 ps | slow_hot | rise_fast | met |
-| Economy-mode envelope rise time | at most 250 ps | 64.5 ps | slow_hot | rise_eco | met |
-| Wake-up to within 1 dB of the awake gain | at most 20 ns | 6.16 ns | slow_hot | wakeup | met |
-| Fast-mode supply current | at most 18 mA | 9.81 mA, CTRL high | tt | supply | met |
-| Power-down supply current at 125 C | at most 20 uA | 5.24 uA | fast_hot | supply | met (stretch) |
-| VCE of every npn13G2 at 2.625 V, transients included | at most 1.5 V | 1.291 V | slow_cold, -40 C | vce | met |
-| Wavelet contrast, both modes, typical | at least 20 dB | 30.6 dB | tt | wavelet | met |
-| Wavelet contrast, both modes, every corner | at least 20 dB | 28.0 dB | slow_hot | wavelet | met |
-| Model rise time against the extracted transistors | at most 20 % | 15.6 % | slow_cold | model | met |
+| Row | Limit | Worst | Unit | Corner | Bench | Status |
+|---|---|---|---|---|---|---|
+| Pass gain at 24.125 GHz, fast mode, each state | at least -1 | 1.288 | dB | slow_hot | sparam | met |
+| Isolation to the off port, each state and mode | at least 25 | 42.61 | dB | fast_hot | isolation | met |
+| Isolation to the off port with mismatch, 8 seeds a corner | at least 25 | 41.18 | dB | slow_hot sample 6 | isolation | met |
+| Return loss, every RF port, both states and modes, 23.5 to 24.5 GHz | at most -8 | -10.81 | dB | slow_hot | sparam | met |
+| Return loss goal, every RF port, both states and modes | at most -12, stretch | -10.81 | dB | slow_hot | sparam | missed, stretch |
+| Edwards-Sinsky mu of the selected path, 1 to 100 GHz, both states and modes | at least 1.0 | 1.009 |  | slow_cold | sparam | met |
+| Fast-mode envelope rise time, 10 to 90 percent, every edge both ways | at most 100 | 50.02 | ps | slow_hot | rise_fast | met |
+| Economy-mode envelope rise time, 10 to 90 percent, every edge both ways | at most 250 | 65.05 | ps | slow_hot | rise_eco | met |
+| Wake-up from power-down to within 1 dB of final gain, fast mode | at most 20 | 6.177 | ns | slow_hot | wakeup | met |
+| Fast-mode supply current | at most 18 | 9.93 | mA | tt | supply | met |
+| Power-down supply current at 125 C | at most 20, stretch | 5.21 | uA | fast_hot temp=125 | supply | met |
+| Collector-emitter voltage of every npn13G2, transients included | at most 1.5 | 1.69 | V | slow_hot temp=-40 vdd=2.625 | vce | MISSED |
+| Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 30.61 | dB | tt | wavelet | met |
+| Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 28.08 | dB | slow_hot | wavelet | met |
+| Model fast-mode rise time against the extracted transistors | at most 20 | 15.76 | % | fast_cold | model | met |
+| Skew between the SEL_A and SEL_B crossings in the macro, each CTRL edge | (at most 10) | 5.229 | ps | slow_hot | rise_fast | met |
+| Input 1 dB compression point, fast mode | (at least -10) | -8.988 | dBm | fast_cold | compression | met |
+| Input 1 dB compression point, economy mode | (at least -14) | -13.73 | dBm | fast_cold | compression | met |
+| Fast-mode envelope rise time at the rated maximum input | (at most 100) | 42.9 | ps | tt rf_dbm=-10 | rise_fast | met |
+| Economy-mode envelope rise time at the rated maximum input | (at most 250) | 50.87 | ps | tt rf_dbm=-14 | rise_eco | met |
+| Wavelet contrast at the economy mode's rated maximum input, both modes | (at least 20) | 31.58 | dB | tt rf_dbm=-14 | wavelet | met |
+| Delay from CTRL to the new envelope's 50 percent point, fast mode | (at most 250) | 100.6 | ps | slow_hot | rise_fast | met |
+| Width of an isolated wavelet, port A against port B, both modes | (at most 10) | 11.36 | ps | slow_cold | isolated | unmet, out of reach |
+| Isolated fast-mode wavelet width less the CTRL pulse width, both ports | (-35 to -5) | -30.29 to -9.243 | ps | slow_cold, fast_hot | isolated | met |
+| New port against old port 500 ps after each CTRL edge of a train, fast mode | (at least 25) | 31.39 | dB | slow_hot | rise_fast | met |
+| New port against old port 500 ps after each CTRL edge of a train, economy mode | (at least 25) | 28.55 | dB | slow_hot | rise_eco | met |
+| VCE of the control driver's current-mode pair, edges included | (at most 1.5) | 1.187 | V | slow_hot temp=-40 vdd=2.625 | skew | met |
+| Forward base-collector bias of every quad device, transients included | (at most 0.45) | 0.8479 | V | slow_hot temp=-40 vdd=2.625 | vce | MISSED |
+| Forward base-collector bias of every common-base device, transients included | (at most 0.3) | 0.04135 | V | slow_hot temp=125 vdd=2.625 | vce | met |
+| mu of the selected path, differential mode, 1 to 450 GHz, both states and modes | (at least 1.0) | 1.001 |  | slow_hot | stability | met |
+| mu of the selected path, common mode, 1 to 450 GHz, both states and modes | (at least 1.0) | 1.001 |  | slow_hot | stability | met |
+| Largest differential reflection of any port, 1 to 450 GHz, both states and modes | (at most 1.0) | 0.9991 |  | slow_hot | stability | met |
+| Largest common-mode reflection of any port, 1 to 450 GHz, both states and modes | (at most 1.0) | 0.9993 |  | slow_cold | stability | met |
+| Q of the input shunt inductor at 24.125 GHz, at its pins | (11.5 to 12.5) | not measured |  |  | spiral | not measured |
+| Q of the output series inductor at 24.125 GHz, at its pins | (11.5 to 12.5) | not measured |  |  | spiral | not measured |
+| Frequency of the least differential mu, strictly inside the 1 to 450 GHz sweep | (1.01 to 449) | 318.4 to 450 | GHz | fast_cold, tt | stability | unmet, out of reach |
+| Frequency of the least common-mode mu, strictly inside the 1 to 450 GHz sweep | (1.01 to 449) | 450 to 450 | GHz | fast_cold, tt | stability | unmet, out of reach |
+| Least real part into the emitters of either pair, differential, 1 to 450 GHz | (at least 0) | 0.841 | ohm | slow_cold | stability | met |
+| Least real part into the emitters of either pair, common mode, 1 to 450 GHz | (at least 0) | 0.5715 | ohm | slow_cold | stability | met |
+| Least real part into the collectors of either pair, differential, 1 to 450 GHz | (at least 0) | 0.5471 | ohm | fast_cold | stability | met |
+| Least real part into the collectors of either pair, common mode, 1 to 450 GHz | (at least 0) | 0.2711 | ohm | slow_cold | stability | met |
+| Least real part into the device bases of either pair, differential, 1 to 450 GHz | (at least 0) | 4.753e-05 | ohm | slow_cold | stability | met |
+| Least real part into the device bases of either pair, common mode, 1 to 450 GHz | (at least 0) | 5.425 | ohm | fast_cold | stability | met |
+| Least real part into the tail nodes, differential, 1 to 450 GHz | (at least 0) | 0.7502 | ohm | fast_hot | stability | met |
+| Least real part into the tail nodes, common mode, 1 to 450 GHz | (at least 0) | 0.8943 | ohm | fast_hot | stability | met |
+| Largest slope 90 to 130 ps after a kick on VB or RFIN_P against 2 to 30 ps after it | (at most 1) | 0.002482 |  | slow_hot | stability_step | met |
+| Tail current of each side in fast mode, from the collector currents | (1.7 to 2.3) | 1.877 to 2.128 | mA | slow_cold, fast_hot | bias | met |
+| Tail current of each side in economy mode, from the collector currents | (0.85 to 1.15) | 0.9428 to 1.068 | mA | slow_cold, fast_hot | bias | met |
+| Collector current of the deselected pair, each side | (at most 20) | 4.276 | uA | slow_hot | bias | met |
+| Common-base bias VB as a fraction of VCC | (0.83 to 0.87) | 0.8414 to 0.8505 |  | slow_hot, fast_cold | bias | met |
+| Difference between the high and low steering levels | (0.2 to 0.3) | 0.2382 to 0.2624 | V | slow_hot, slow_cold | bias | met |
+| Gate line of the tail mirror | (0.8 to 1.15) | 0.8759 to 1.085 | V | fast_cold, slow_hot | bias | met |
+| Forward base-collector bias of the conducting quad devices | (at most 0.45) | 0.3868 | V | fast_cold | bias | met |
+| Base-collector bias of the conducting common-base devices | (-0.3 to 0.3) | -0.2021 to 0.0514 | V | fast_cold, slow_hot | bias | met |
+| Model economy-mode rise time against the extracted transistors | (at most 20) | 9.907 | % | fast_cold | model | met |
+| Model delay against the extracted transistors, every edge of a train, both modes | (at most 20) | 4.97 | ps | slow_hot | model | met |
 
-The project adds rows of its own for the design-review findings, the rated input level and the operating point. The table below gives them from the same runs.
-
-| Figure | Limit | Worst | Corner | Run | Status |
-|---|---|---|---|---|---|
-| Delay from CTRL to the new envelope's 50 percent point, fast mode | at most 250 ps | 100.0 ps | slow_hot | rise_fast | met |
-| Skew between the SEL_A and SEL_B crossings in the macro | at most 10 ps | 5.4 ps | slow_hot | rise_fast | met |
-| Isolated wavelet width, port A against port B, both modes | at most 10 ps | 11.0 ps | fast_hot | isolated | missed, listed in signoff/pending |
-| Isolated fast-mode width less the CTRL width | -35 to -5 ps | -29.5 ps to -8.7 ps | slow_cold, fast_hot | isolated | met |
-| mu in differential and common mode, 1 to 200 GHz | at least 1 | 1.0006 | slow_cold | stability | met |
-| Largest port reflection, differential and common mode, 1 to 200 GHz | at most 1 | 0.99937 | slow_cold | stability | met |
-| Input 1 dB compression, fast mode | at least -10 dBm | -8.95 dBm | fast_cold | compression | met |
-| Input 1 dB compression, economy mode | at least -14 dBm | -13.69 dBm | fast_cold | compression | met |
-| Fast-mode rise time at -10 dBm input | at most 100 ps | 41.6 ps | tt | rise_fast | met |
-| Economy-mode rise time at -14 dBm input | at most 250 ps | 49.9 ps | tt | rise_eco | met |
-| Wavelet contrast at -14 dBm input | at least 20 dB | 31.5 dB | tt | wavelet | met |
-| Tail current a side, fast and economy mode | 1.7 to 2.3 mA, 0.85 to 1.15 mA | 1.88 to 2.13 mA, 0.94 to 1.07 mA | slow_cold, fast_hot | bias | met |
-| Collector current of the deselected pair | at most 20 uA | 4.2 uA | slow_hot | bias | met |
-| VB as a fraction of VCC | 0.83 to 0.87 | 0.841 to 0.850 | slow_hot, fast_cold | bias | met |
-| Steering swing | 0.2 to 0.3 V | 0.239 to 0.263 V | slow_hot, slow_cold | bias | met |
-| NB_TAIL | 0.8 to 1.15 V | 0.876 to 1.085 V | fast_cold, slow_hot | bias | met |
-| Forward VBC of the conducting quad and CB devices | at most 0.45 V, within 0.3 V | 0.390 V, -0.202 to 0.052 V | fast_hot, fast_cold | bias | met |
-| VCE of the driver's current-mode pair, edges included | at most 1.5 V | 1.187 V | slow_hot, -40 C | skew | met |
-
-The isolated wavelets of ports A and B differ by 1.5 ps at tt but by 10.8 and 11.0 ps at slow_cold and fast_hot, because the receiver switches at a fraction of VCC while CTRL crosses half the control level, which lies 0.25 V away from VCC at those corners. Three receiver ratios were run and the best is kept (control driver design notes, section 4.6). The analog configuration of the drawn cells holds one row on each cell alone, from `signoff run signoff/kisteer_core.toml`.
-
-| Figure | Limit | Run | Status |
-|---|---|---|---|
-| DRC of cb_pairs and steer_quad in the kit's deck | no error | drc | met |
-| LVS of cb_pairs and steer_quad | match | lvs | met |
-| Idle emitter-node capacitance in cb_pairs | at most 0.32 pF | cb_pairs_alone | met at every corner |
-| Tail current a side in steer_quad, fast and economy mode | 1.8 to 2.2 mA, 0.9 to 1.1 mA | steer_quad_alone | met at every corner |
-| Selected against deselected emitter current | at least 40 dB | steer_quad_alone | met at every corner |
-
-The same runs printed the following figures, which have no limit.
-
-| Figure | Range over the corners | Run |
-|---|---|---|
-| Economy-mode gain at 24.125 GHz | -1.27 dB (slow_hot) to 1.00 dB | sparam |
-| Fast-mode envelope fall time, 90 to 10 percent | 30.4 to 73.7 ps (slow_hot) | rise_fast |
-| Economy-mode envelope fall time | 38.5 to 96.3 ps (slow_hot) | rise_eco |
-| Common-mode step at the output pins on each transition, fast mode | 53.8 to 77.1 mV (tt) | rise_fast |
-| Common-mode step, economy mode | 23.3 to 37.1 mV (fast_cold) | rise_eco |
-| Delay from CTRL to the new envelope's 50 percent point, economy mode | 65.5 to 133.6 ps (slow_hot) | rise_eco |
-| Isolated economy-mode width less the CTRL width | -64.9 ps (slow_cold) to -29.9 ps | isolated |
-| Fast-mode supply current, CTRL low and high | 7.97 to 10.51 mA (fast_cold, CTRL high) | supply |
-| Economy-mode supply current | 6.09 to 6.81 mA | supply |
-| Power-down supply current, CTRL low and high, every temperature | 4.52 to 5.30 uA | supply |
-| NB_TAIL at 90 percent after PD falls | 3.94 to 5.46 ns | wakeup |
-| Gain dip on an ECO change under CW | -0.35 dB at worst | wavelet |
-| Area of the drawn core (cb_pairs and steer_quad) | 9289 um2 | lvs |
-
-The Verilog-A model (model/kisteer.va) takes its parameters at each corner from runs of the core with its driver, of the output network's bandwidth and of the macro's AC gain, in the model bench (tcl/model.tcl), and is then compared with the transistors under the rise_fast stimulus. The following table gives that bench's other figures, from the same runs. The model notes describe the model and its parameters.
-
-| Figure | Range over the corners | Run |
-|---|---|---|
-| Model fast-mode rise time against the transistors | 11.3 (fast_hot) to 15.6 % (slow_cold), model slower at every corner | model |
-| Model fast-mode fall time against the transistors | 8.4 to 24.1 % (fast_cold) | model |
-| Difference in the new envelope's delay, first edge from the static state | 1.0 to 3.4 ps (fast_cold) | model |
-| Largest difference in the new envelope's delay at any edge of the train | 12.0 to 22.3 ps (slow_cold) | model |
-| Largest difference in the old envelope's release at one edge | 2.8 to 4.4 ps (slow_hot) | model |
-| Gain difference, static state | 0.07 to 0.08 dB | model |
-
-The envelope edges are under 100 ps in both directions in fast mode. In economy mode the fall reaches 96 ps at slow_hot, because the old pair's current decays as 1/t. The driver's followers reach 1.199 V at slow_cold, -40 C, in the same runs (vce_follower_v, no row). The open items are those of signoff/pending: the width difference of isolated wavelets, and the NaN that ngspice reports at the first operating point of every run, before gmin stepping reaches the operating point that the bias rows check. Both are out of reach after three recorded attempts each; the NaN comes from the CMOS outputs of the control and power-down logic, which start the plain Newton iteration undefined and swing by kilovolts into the current paths of the HBTs (whole-switch notes, section 5). Four planted faults, each a patch that sign-off applies to a copy, must each fail a row: follower_base_copied (ctrl_driver, isolation) and tail_source_short (bias_gen, the tail-current row, which also moves the model's core time constants and gain) in signoff/kisteer.toml, and quad_bases_crossed (steer_quad) and base_strap_missing (the layout script) in signoff/kisteer_core.toml, both caught by LVS. The corners' crossings (slow and cold at high supply, fast and hot at low supply, and passives against transistors) were run once with `make crossings`, outside CI, and the corner crossings report holds what they printed. Every row held there but the stretch return loss, which reached -11.2 dB at fast_hot_low and -11.9 dB at passives_slow.
-
-The release check, `signoff run signoff/kisteer.toml --release`, was run once, on commit 7c00b8b. The changes since then touch only the report writers and the plot script of the outside-CI runs, the notes and the reasons given for the open items. Its verdict was SIGNOFF OPEN (not signed off), with exit status 0: the lock and both planted faults of the configuration passed, and the specification's check passed 34 of its 35 items, model_rise among them. The one open item is the isolated wavelets' width difference, 10.974 ps at fast_hot against 10 ps, which is recorded as out of reach after three attempts and may stand at a release. The drawn cells' configuration was not run with --release.
+The drawn cells' configuration, `signoff run signoff/kisteer_core.toml`, passed in the same run: DRC and LVS of cb_pairs (5516 um2) and steer_quad (3773 um2), pex, its five rows (the idle emitter capacitance of cb_pairs at most 0.31 pF) and its two planted faults. The open items are those of signoff/pending: the width difference of isolated wavelets (11.36 ps at slow_cold), the two rows that ask for the least mu inside the 1 to 450 GHz sweep, and the NaN that ngspice prints at the first operating point of every run. Each is out of reach after three recorded attempts. The return-loss goal of -12 dB is missed at slow_hot and fast_hot, a stretch row that gates nothing.
 
 ## 4. Use
 
