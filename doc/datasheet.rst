@@ -409,34 +409,30 @@ Routing between the parts, pads and any shielding are not included.
 9. Unmet rows and open items
 ----------------------------
 
-Every row of the specification is met at the five corners in the runs of
-sections 4 and 7, apart from the stretch goal below. The following rows are
-not met at every corner.
+The following rows are not met at every corner in the run of section 4.
 
-========================  ==============  ===========  ===================================================================================================
-Row                       Limit           Best figure  Status
-========================  ==============  ===========  ===================================================================================================
-wavelet_width_difference  at most 10 ps   10.974 ps    Unmet at slow_cold (10.847 ps) and fast_hot (10.974 ps), out of reach after three recorded attempts
-return_loss_stretch       at most -12 dB  -10.863 dB   Missed at slow_hot and fast_hot, a stretch goal that gates nothing
-========================  ==============  ===========  ===================================================================================================
+==============================  ===================  ===========  ==============================================
+Row                             Limit                Best figure  Status
+==============================  ===================  ===========  ==============================================
+wavelet_width_difference        at most 10 ps        11.36 ps     Unmet at slow_cold and fast_hot, out of reach
+stability_differential_inside   1.01 to 449 GHz      450 GHz      Least mu at the top of the sweep, out of reach
+stability_common_mode_inside    1.01 to 449 GHz      450 GHz      Least mu at the top of the sweep, out of reach
+return_loss_stretch             at most -12 dB       -10.81 dB    Missed at slow_hot and fast_hot, stretch
+==============================  ===================  ===========  ==============================================
 
-The best figure is the worst corner of the receiver ratio that was kept.
-The following items are open as well:
+Each out-of-reach row has three recorded attempts (the attempt notes on the
+width difference and on the least mu inside the sweep). mu itself stays at
+least 1 from 1 to 450 GHz in both modes. The following items are open as
+well:
 
 - Every run prints once that the temperature limiting function of the
-  npn13G2 received NaN, at the first operating point. In ngspice's plain
-  Newton iteration from the all-zero start the CMOS outputs of the control
-  and power-down logic swing by kilovolts, and the HBTs whose current paths
-  they drive take it into self-heating; gmin stepping then reaches the
-  operating point, which the bias bench checks (whole-switch notes, section
-  5). It is out of reach after three recorded attempts (the attempt notes
-  on the first operating point, attempts 1 to 3).
-- ctrl_driver, base_bias and bias_gen are not drawn, so every figure of
-  section 4 holds the extracted core with these three cells as schematics,
-  and the macro area of section 8 is an estimate.
-- The corner crossings (slow and cold at high supply, fast and hot at low
-  supply, passives against transistors) were run once for the shortest bench
-  of each block, and the corner crossings report holds the result. They
-  were not run again for this datasheet.
+  npn13G2 received NaN, at the first operating point (whole-switch notes,
+  sections 5 and 12), out of reach after three recorded attempts.
+- ctrl_driver, base_bias and bias_gen are not drawn, so every figure holds
+  the drawn core with these three cells as schematics, and the macro area of
+  section 8 is an estimate.
+- The curves of section 6, the spectra and the report of figures over the
+  corners were made on earlier revisions, and the corner crossings were not
+  run again.
 - Mismatch was run on isolation only (8 seeds a corner). No skewed process
   corner (sf, fs) was run.
