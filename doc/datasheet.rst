@@ -76,6 +76,32 @@ VCC             supply     Main supply
 GND             supply     Ground
 ==============  =========  ===============================================================
 
+The pins bench gives the following DC and small-signal figures at tt, and
+the range over tt, slow_cold, slow_hot and fast_cold (``signoff sim
+signoff/kisteer.toml pins``, extracted core). At fast_hot its operating
+point was not found, so that corner is missing. Each threshold is the
+input level at which the steering levels cross (CTRL) or the internal
+enable passes VCC/2 (ECO, PD), and each capacitance is read at 100 MHz with
+the input low and high.
+
+===================================  =========  ==============  ====
+Figure                               tt         Range           Unit
+===================================  =========  ==============  ====
+CTRL switching threshold             1.364      1.309 to 1.442  V
+ECO switching threshold              1.173      1.093 to 1.193  V
+PD switching threshold               1.168      1.093 to 1.188  V
+CTRL input capacitance               22.8, 32.9 22.0 to 33.8    fF
+ECO and PD input capacitance         4.50, 5.31 4.48 to 5.47    fF
+IREF pin voltage at 50 uA            1.063      1.002 to 1.127  V
+RFIN_P to GND, DC (shunt inductor)   0.604      0.604           ohm
+RFA_P DC current at 10 mV            below 1 pA                 
+===================================  =========  ==============  ====
+
+RFIN_P and RFIN_N return to ground through the shunt inductors of the input
+match, so they must not carry a DC level from the source. The outputs are
+DC-blocked by their series capacitors. The source of IREF must comply with
+the pin voltage above, 1.0 to 1.13 V, at every corner measured.
+
 3. Operating conditions
 -----------------------
 
@@ -205,16 +231,18 @@ figures`` on commit 76ac026 and does not describe this revision.
 -----------------------
 
 The mode pins set the state of the macro as follows. The supply currents
-are those of the supply bench at tt (figures over the corners, section 7,
-extracted core).
+are those of the supply bench at tt (``signoff sim signoff/kisteer.toml
+supply --corner tt``, extracted core).
 
 ==  ===  ====  ==============  ===========  ====================
 PD  ECO  CTRL  Selected port   Tail a side  Supply current at tt
 ==  ===  ====  ==============  ===========  ====================
-0   0    0     A               2 mA         8.4409 mA
-0   0    1     B               2 mA         9.8085 mA
-0   1    X     A or B by CTRL  1 mA         6.4396 mA
-1   X    X     none            off          4.6581 to 4.7258 uA
+0   0    0     A               2 mA         8.562 mA
+0   0    1     B               2 mA         9.930 mA
+0   1    0     A               1 mA         6.562 mA
+0   1    1     B               1 mA         7.943 mA
+1   X    0     none            off          4.735 uA
+1   X    1     none            off          4.655 uA
 ==  ===  ====  ==============  ===========  ====================
 
 With CTRL high the window divider of the receiver draws about 1.4 mA more,
