@@ -158,8 +158,11 @@ gates nothing. In that run the first state of the vce bench at slow_cold
 and -40 C found its operating point only through ngspice's transient
 fallback, which started the quad in a wrong state (1.69 V VCE, 0.848 V
 forward VBC). The bench now finds that point by gmin stepping (whole-switch
-notes, section 12), and its runs at slow_cold and tt after the change are
-given below the table. The Q rows of the spiral bench were not measured in
+notes, section 12). After that change the vce bench at slow_cold read
+1.293 V of largest VCE, 0.406 V of quad forward VBC and 0.043 V of CB
+forward VBC, and at tt 1.283 V, 0.400 V and 0.027 V, each from gmin
+stepping (``signoff sim signoff/kisteer.toml vce``); the other corners were
+not rerun. The Q rows of the spiral bench were not measured in
 that run and were run at tt alone since (11.999 and 12.000).
 
 ===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
