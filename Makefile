@@ -49,19 +49,19 @@ build/netlist/%.spice: cells/%.sch | kit
 	@! grep -i 'not found\|error' build/netlist/$*.log || { echo "xschem reported a problem with $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Drawn core from Magic
+# Drawn cells from Magic
 # ----------------------------------------------------------------------------
 
 layout: $(LAYOUTS)
 
 # Magic leaves EXTBlock out of its GDS, so layout/extblock.py adds it.
-$(LAYOUTS) &: layout/kisteer_core.tcl layout/extblock.py | kit
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py | kit
 	@test -r $(MAGICRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(MAGICRC) is missing"; exit 1; }
 	@mkdir -p build/layout
-	@rm -f $(LAYOUTS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kisteer_core.tcl > build/layout/magic.log 2>&1 < /dev/null
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "Magic wrote no GDS of $$cell"; exit 1; }; done
-	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; done
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "Magic wrote no GDS of $*"; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/extblock.py
 
 # ----------------------------------------------------------------------------
 # Strap inductances spliced into the drawn pairs
