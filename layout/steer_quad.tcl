@@ -62,12 +62,21 @@ proc riser {u v1 v2} {
 set ground_v   -16.5
 set switch_v   -11.5
 set mirror_v   0.0
-set source_v   {SNF -4.1 SNB -5.1 SPF -6.1 SPB -7.1}
-set tail_v     {TAIL_P 4.6 TAIL_N 6.0}
 set quad_b_v   14.0
 set quad_a_v   23.0
 set trickle_v  8.5
 set drop_u     41.0
+
+# Tail and source buses run as mirrored pairs: on each half the net of that
+# half's polarity (P left, N right) takes the first level, and each pair
+# crosses over at the axis
+set buses      {TAIL {4.6 6.0} SF {-4.1 -5.1} SB {-6.1 -7.1}}
+
+proc bus {name polarity} {
+    global side buses
+    set own [expr {$side < 0 ? "P" : "N"}]
+    lindex [dict get $buses $name] [expr {$polarity eq $own ? 0 : 1}]
+}
 
 # mirror units from the axis outward, left half; the right half swaps P and N
 set order      {NF PF NB PB NF PF NB PB}
@@ -98,7 +107,7 @@ foreach x {-1 1} {
         rect m3 [expr {$u - 0.5}] [expr {$quad_b_v - 0.5}] [expr {$u + 0.5}] [expr {$quad_a_v + 0.5}]
     }
     rect m3 [expr {$row_start - 0.5}] [expr {$quad_b_v - 0.5}] [expr {$drop_u + 0.3}] [expr {$quad_b_v + 0.5}]
-    riser $drop_u $quad_b_v [dict get $tail_v TAIL_$polarity]
+    riser $drop_u $quad_b_v [bus TAIL $polarity]
 
     # tail mirror units with a dummy at the end
     for {set k 1} {$k <= 8} {incr k} {
@@ -110,8 +119,8 @@ foreach x {-1 1} {
         unit M$kind $u $mirror_v top
         strap $u [expr {$mirror_v + 1.6}] $drains
         strap $u [expr {$mirror_v - 2.0}] $sources
-        riser $u [expr {$mirror_v + 1.6}] [dict get $tail_v TAIL_[string index $kind 0]]
-        riser $u [expr {$mirror_v - 2.0}] [dict get $source_v S$kind]
+        riser $u [expr {$mirror_v + 1.6}] [bus TAIL [string index $kind 0]]
+        riser $u [expr {$mirror_v - 2.0}] [bus S[string index $kind 1] [string index $kind 0]]
     }
     set u [expr {8.5 * $unit_pitch}]
     unit MDUMMY $u $mirror_v top
@@ -132,7 +141,7 @@ foreach x {-1 1} {
         unit MS$kind $u $switch_v $gate
         strap $u [expr {$switch_v + 1.6}] $drains
         strap $u [expr {$switch_v - 2.0}] $sources
-        riser [expr {$u - 1.2}] [expr {$switch_v + 1.6}] [dict get $source_v S$polarity$kind]
+        riser [expr {$u - 1.2}] [expr {$switch_v + 1.6}] [bus S$kind $polarity]
         riser $u [expr {$switch_v - 2.0}] $ground_v
     }
 }
@@ -142,7 +151,7 @@ foreach x {-1 1} {
 foreach x {-1 1} {
     quadrant $x 1
     set polarity [expr {$x < 0 ? "P" : "N"}]
-    set tail [dict get $tail_v TAIL_$polarity]
+    set tail [bus TAIL $polarity]
     trickle MKT$polarity [expr {$x * 8.0}] $trickle_v
     rect m2 5.66 [expr {$tail - 0.3}] 5.96 [expr {$trickle_v + 0.05}]
     rect via2 5.71 [expr {$tail - 0.2}] 5.91 [expr {$tail + 0.2}]
@@ -174,12 +183,22 @@ foreach v [list $trickle_v $top_v] {
 }
 rect m3 -1.2 [expr {$trickle_v + 0.25}] -0.8 [expr {$top_v + 0.65}]
 
-# buses across the axis
+# buses: the P net changes level under the axis on metal2, the N net
+# jogs across on metal3
 quadrant 1 1
 set span [expr {8.0 * $unit_pitch}]
-foreach {name v} [concat $source_v $tail_v] {
-    set reach [expr {[string match TAIL* $name] ? $drop_u + 0.3 : $span}]
-    rect m3 -$reach [expr {$v - 0.3}] $reach [expr {$v + 0.3}]
+foreach name {TAIL SF SB} {
+    lassign [dict get $buses $name] near far
+    set reach [expr {$name eq "TAIL" ? $drop_u + 0.3 : $span}]
+    rect m3 -$reach [expr {$near - 0.3}] -0.8 [expr {$near + 0.3}]
+    rect m3 0.8 [expr {$far - 0.3}] [expr {$span}] [expr {$far + 0.3}]
+    rect m2 -1.2 [expr {min($near, $far) - 0.2}] -0.8 [expr {max($near, $far) + 0.2}]
+    rect m2 -1.2 [expr {$far - 0.2}] 1.2 [expr {$far + 0.2}]
+    rect via2 -1.1 [expr {$near - 0.1}] -0.9 [expr {$near + 0.1}]
+    rect via2 0.9 [expr {$far - 0.1}] 1.1 [expr {$far + 0.1}]
+    rect m3 -$span [expr {$far - 0.3}] 0.3 [expr {$far + 0.3}]
+    rect m3 -0.3 [expr {$near - 0.3}] $reach [expr {$near + 0.3}]
+    rect m3 -0.3 [expr {min($near, $far) - 0.3}] 0.3 [expr {max($near, $far) + 0.3}]
 }
 rect m3 -[expr {$drop_u + 0.3}] [expr {$ground_v - 0.5}] [expr {$drop_u + 0.3}] [expr {$ground_v + 0.5}]
 
@@ -209,8 +228,8 @@ pin EN_FULL m1 -1.0 $enable_full 1.0 [expr {$enable_full + 0.21}]
 pin EN_TAIL m1 -1.0 [expr {$enable_tail - 0.47}] 1.0 [expr {$enable_tail - 0.26}]
 pin GND     m3 -1.0 [expr {$ground_v - 0.4}] 1.0 [expr {$ground_v + 0.4}]
 pin NB_REF  m1 4.0 [expr {$trickle_v + 0.195}] 5.0 [expr {$trickle_v + 0.355}]
-foreach {name v} $tail_v {
-    place -1.0 [expr {$v - 0.2}] 1.0 [expr {$v + 0.2}]
+foreach {name v} {TAIL_P 4.6 TAIL_N 6.0} {
+    place -21.0 [expr {$v - 0.2}] -19.0 [expr {$v + 0.2}]
     label $name c m3
 }
 
