@@ -72,3 +72,21 @@ proc finish {cell} {
     units {*}$savedunits
     quit -noprompt
 }
+
+# Via stack centred on (u, v) from metal level `low` up to `high` (1 to 7,
+# metal1 to TopMetal2), each level padded to its own minimum
+proc via_stack {u v low high} {
+    set pads {1 0.4 2 0.4 3 0.4 4 0.4 5 0.45 6 0.82 7 1.0}
+    set cuts {1 0.2 2 0.2 3 0.2 4 0.2 5 0.35 6 1.0}
+    for {set level $low} {$level <= $high} {incr level} {
+        set pad [dict get $pads $level]
+        if {$level == 6 && $high == 7} {
+            set pad 1.0
+        }
+        rect m$level [expr {$u - $pad}] [expr {$v - $pad}] [expr {$u + $pad}] [expr {$v + $pad}]
+        if {$level < $high} {
+            set cut [dict get $cuts $level]
+            rect via$level [expr {$u - $cut}] [expr {$v - $cut}] [expr {$u + $cut}] [expr {$v + $cut}]
+        }
+    }
+}

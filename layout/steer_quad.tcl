@@ -96,10 +96,12 @@ foreach x {-1 1} {
         }
         rect m2 [expr {$row_start - 0.925}] [expr {$v + 1.01}] [expr {$row_end + 0.925}] [expr {$v + 2.2}]
         rect m2 0 [expr {$v - 2.2}] [expr {$row_end + 0.975}] [expr {$v - 1.02}]
-        pin E$row\_$polarity m2 [expr {$row_start}] [expr {$v + 1.4}] [expr {$row_start + 1.0}] [expr {$v + 1.8}]
+
+        # collector up to the TopMetal2 stub from the pair's emitter
+        set stub [dict get {A 23.0 B 17.0} $row]
+        via_stack $stub [expr {$v + 1.6}] 2 7
+        pin E$row\_$polarity m7 [expr {$stub - 0.5}] [expr {$v + 1.1}] [expr {$stub + 0.5}] [expr {$v + 2.1}]
     }
-    pin SEL_A m2 0.5 [expr {$quad_a_v - 1.9}] 1.5 [expr {$quad_a_v - 1.3}]
-    pin SEL_B m2 0.5 [expr {$quad_b_v - 1.9}] 1.5 [expr {$quad_b_v - 1.3}]
 
     # emitters of both rows to the tail, dropped at the outer end on metal4
     for {set k 0} {$k < 4} {incr k} {
@@ -217,17 +219,43 @@ foreach x {-1 1} {
 quadrant 1 1
 rect m1 -[expr {$outer - 1.03}] [expr {$enable_tail - 0.47}] [expr {$outer - 1.03}] [expr {$enable_tail - 0.26}]
 
-# substrate tie under the ground bus
+# substrate tie under the ground bus, its vias cut near the axis where
+# the enable lines leave on metal2
 rect psd -[expr {$drop_u - 0.8}] [expr {$ground_v - 0.5}] [expr {$drop_u - 0.8}] [expr {$ground_v + 0.5}]
 rect psc -[expr {$drop_u - 1.0}] [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
-rect via1 -[expr {$drop_u - 1.0}] [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
-rect via2 -[expr {$drop_u - 1.0}] [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
+foreach x {-1 1} {
+    quadrant $x 1
+    rect via1 5.0 [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
+    rect via2 5.0 [expr {$ground_v - 0.3}] [expr {$drop_u - 1.0}] [expr {$ground_v + 0.3}]
+}
+quadrant 1 1
 
-pin NB_TAIL m1 -1.0 $gate_top 1.0 [expr {$gate_top + 0.21}]
-pin EN_FULL m1 -1.0 $enable_full 1.0 [expr {$enable_full + 0.21}]
-pin EN_TAIL m1 -1.0 [expr {$enable_tail - 0.47}] 1.0 [expr {$enable_tail - 0.26}]
-pin GND     m3 -1.0 [expr {$ground_v - 0.4}] 1.0 [expr {$ground_v + 0.4}]
-pin NB_REF  m1 4.0 [expr {$trickle_v + 0.195}] 5.0 [expr {$trickle_v + 0.355}]
+# ports brought to the edges: the steering lines on TopMetal1, the enables
+# on metal2 down through the gaps of the switch straps, the gate lines on metal5
+set bottom -17.03
+foreach {name u v} [list SEL_A -3.0 [expr {$quad_a_v - 1.6}] SEL_B 3.0 [expr {$quad_b_v - 1.6}]] {
+    via_stack $u $v 2 6
+    rect m6 [expr {$u - 0.82}] $bottom [expr {$u + 0.82}] $v
+    pin $name m6 [expr {$u - 0.82}] $bottom [expr {$u + 0.82}] [expr {$bottom + 1.0}]
+}
+foreach {name u v} [list EN_FULL -3.445 [expr {$enable_full + 0.105}] EN_TAIL 3.3 [expr {$enable_tail - 0.365}]] {
+    rect m1 [expr {$u - 0.1}] [expr {$v - 0.15}] [expr {$u + 0.1}] [expr {$v + 0.15}]
+    rect via1 [expr {$u - 0.1}] [expr {$v - 0.1}] [expr {$u + 0.1}] [expr {$v + 0.1}]
+    rect m2 [expr {$u - 0.1}] $bottom [expr {$u + 0.1}] [expr {$v + 0.15}]
+    pin $name m2 [expr {$u - 0.1}] $bottom [expr {$u + 0.1}] [expr {$bottom + 0.5}]
+}
+set edge [expr {$drop_u + 0.3}]
+rect m1 -35.4 $gate_top -34.0 [expr {$gate_top + 0.21}]
+rect m1 -35.4 $gate_top -35.0 7.9
+via_stack -35.2 7.5 1 5
+rect m5 -$edge 7.25 -35.2 7.75
+pin NB_TAIL m5 -$edge 7.25 [expr {1.0 - $edge}] 7.75
+set reference [expr {$trickle_v + 0.275}]
+rect m1 -4.85 [expr {$reference - 0.2}] -4.35 [expr {$reference + 0.2}]
+via_stack -4.6 $reference 1 5
+rect m5 -4.6 [expr {$reference - 0.25}] $edge [expr {$reference + 0.25}]
+pin NB_REF m5 [expr {$edge - 1.0}] [expr {$reference - 0.25}] $edge [expr {$reference + 0.25}]
+pin GND m3 -1.0 [expr {$ground_v - 0.4}] 1.0 [expr {$ground_v + 0.4}]
 foreach {name v} {TAIL_P 4.6 TAIL_N 6.0} {
     place -21.0 [expr {$v - 0.2}] -19.0 [expr {$v + 0.2}]
     label $name c m3
