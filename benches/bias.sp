@@ -42,18 +42,18 @@ foreach economy 0 1
       let on_n = i(brep_an)
       let off_p = i(brep_bp)
       let off_n = i(brep_bn)
-      let sel_high = v(xdut.sel_a)
-      let sel_low = v(xdut.sel_b)
-      let emitter_on = v(xdut.xcore.ea_p)
+      let sel_high = v(xdut.xactive.sel_a)
+      let sel_low = v(xdut.xactive.sel_b)
+      let emitter_on = v(xdut.xactive.ea_p)
       let collector_on = v(xdut.ca_p)
     else
       let on_p = i(brep_bp)
       let on_n = i(brep_bn)
       let off_p = i(brep_ap)
       let off_n = i(brep_an)
-      let sel_high = v(xdut.sel_b)
-      let sel_low = v(xdut.sel_a)
-      let emitter_on = v(xdut.xcore.eb_p)
+      let sel_high = v(xdut.xactive.sel_b)
+      let sel_low = v(xdut.xactive.sel_a)
+      let emitter_on = v(xdut.xactive.eb_p)
       let collector_on = v(xdut.cb_p)
     end
 
@@ -75,11 +75,11 @@ foreach economy 0 1
     print ioff_ua
 
     * levels
-    let vb_ratio = v(xdut.vb) / v(vcc)
+    let vb_ratio = v(xdut.xactive.vb) / v(vcc)
     let sel_high_v = sel_high
     let sel_low_v = sel_low
     let sel_swing_v = sel_high - sel_low
-    let nb_tail_v = v(xdut.nb_tail)
+    let nb_tail_v = v(xdut.xactive.nb_tail)
     print vb_ratio
     print sel_high_v
     print sel_low_v
@@ -88,7 +88,7 @@ foreach economy 0 1
 
     * forward base-collector bias of the conducting quad and CB devices
     let quad_vbc_v = sel_high - emitter_on
-    let cb_vbc_v = v(xdut.vb) - collector_on
+    let cb_vbc_v = v(xdut.xactive.vb) - collector_on
     print quad_vbc_v
     print cb_vbc_v
   end

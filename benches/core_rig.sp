@@ -2,11 +2,11 @@
 * core_rig.sp              Core with its driver and bias, open collectors
 * ============================================================================
 
-* The core, its driver and bias as in the macro, with the input network
-* and without the output networks. The collectors ca_p to cb_n are left to
+* The drawn cell as in the macro, with the input network and without the
+* output networks. The collectors ca_p to cb_n are left to
 * the deck that includes this file.
 
-.include ../spice/kisteer_core.spice
+.include ../spice/kisteer_active.spice
 .include ../spice/rf_match.spice
 
 .param vdd=2.5 vctl=2.5 economy=0
@@ -31,13 +31,8 @@ Reco     eco_src   eco      50
 Rpd      pd_src    pd       50
 
 * ----------------------------------------------------------------------------
-* Core, driver and bias
+* Drawn cell
 * ----------------------------------------------------------------------------
 
-xinput   rfin_p rfin_n 0 input_match
-xcore    rfin_p rfin_n ca_p ca_n cb_p cb_n vb sel_a sel_b nb_tail en_tail en_full
-+        iref vcc 0 kisteer_core
-xdriver  ctrl eco pd nb_ef nb_ls sel_a sel_b en_tail en_full pdb vcc 0 ctrl_driver
-xbase    pdb vb_bias vcc 0 base_bias
-xbias    iref pdb nb_tail nb_ef nb_ls vcc 0 bias_gen
-Lroute   vb_bias   vb       0.3n
+xinput   rfin_p rfin_n pin_p pin_n 0 input_match
+xactive  pin_p pin_n ca_p ca_n cb_p cb_n ctrl eco pd iref vcc 0 kisteer_active

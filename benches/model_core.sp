@@ -21,7 +21,7 @@ Vcb_n    hold      cb_n     0
 .include train.sp
 
 .control
-save v(ctrl) i(vca_p) i(vca_n) i(vcb_p) i(vcb_n) v(xcore.ea_p) v(xcore.ea_n) v(xcore.eb_p) v(xcore.eb_n)
+save v(ctrl) i(vca_p) i(vca_n) i(vcb_p) i(vcb_n) v(xactive.ea_p) v(xactive.ea_n) v(xactive.eb_p) v(xactive.eb_n)
 tran 0.25p 4.0n 0 0.5p
 set wr_singlescale
 set wr_vecnames
@@ -33,7 +33,7 @@ let outa = 100*(i(vca_p) - i(vca_n))
 let outb = 100*(i(vcb_p) - i(vcb_n))
 
 * emitter nodes of each pair, common mode
-let ea = (v(xcore.ea_p) + v(xcore.ea_n))/2
-let eb = (v(xcore.eb_p) + v(xcore.eb_n))/2
+let ea = (v(xactive.ea_p) + v(xactive.ea_n))/2
+let eb = (v(xactive.eb_p) + v(xactive.eb_n))/2
 wrdata core.dat ctrl outa outb ea eb
 .endc

@@ -17,11 +17,11 @@ save all
 
 * switching thresholds, swept to the highest control level
 dc vctrl 0 2.625 5m
-meas dc ctrl_threshold_v when v(xdut.sel_a)=v(xdut.sel_b)
+meas dc ctrl_threshold_v when v(xdut.xactive.sel_a)=v(xdut.xactive.sel_b)
 dc veco 0 2.625 5m
-meas dc eco_threshold_v when v(xdut.en_full)=v(half)
+meas dc eco_threshold_v when v(xdut.xactive.en_full)=v(half)
 dc vpd 0 2.625 5m
-meas dc pd_threshold_v when v(xdut.pdb)=v(half)
+meas dc pd_threshold_v when v(xdut.xactive.pdb)=v(half)
 
 * input capacitance at 100 MHz, each pin low and high
 foreach level 0 1

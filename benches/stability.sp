@@ -26,20 +26,20 @@ Vpd      pd_src    0        0
 * and N node with +1/2 and -1/2 A (differential) or 1/2 A each (common
 * mode); the real part of (Vp - Vn) or (Vp + Vn) / 2 is what the node
 * presents. The bases are probed on the device side of the spliced straps.
-Ip_emitter_a    0  xdut.xcore.ea_p                dc 0 ac 0
-In_emitter_a    0  xdut.xcore.ea_n                dc 0 ac 0
-Ip_emitter_b    0  xdut.xcore.eb_p                dc 0 ac 0
-In_emitter_b    0  xdut.xcore.eb_n                dc 0 ac 0
+Ip_emitter_a    0  xdut.xactive.ea_p                dc 0 ac 0
+In_emitter_a    0  xdut.xactive.ea_n                dc 0 ac 0
+Ip_emitter_b    0  xdut.xactive.eb_p                dc 0 ac 0
+In_emitter_b    0  xdut.xactive.eb_n                dc 0 ac 0
 Ip_collector_a  0  xdut.ca_p                      dc 0 ac 0
 In_collector_a  0  xdut.ca_n                      dc 0 ac 0
 Ip_collector_b  0  xdut.cb_p                      dc 0 ac 0
 In_collector_b  0  xdut.cb_n                      dc 0 ac 0
-Ip_base_a       0  xdut.xcore.xpairs.base_a_p     dc 0 ac 0
-In_base_a       0  xdut.xcore.xpairs.base_a_n     dc 0 ac 0
-Ip_base_b       0  xdut.xcore.xpairs.base_b_p     dc 0 ac 0
-In_base_b       0  xdut.xcore.xpairs.base_b_n     dc 0 ac 0
-Ip_tail         0  xdut.xcore.xquad.tail_p        dc 0 ac 0
-In_tail         0  xdut.xcore.xquad.tail_n        dc 0 ac 0
+Ip_base_a       0  xdut.xactive.xpairs_base_a_p     dc 0 ac 0
+In_base_a       0  xdut.xactive.xpairs_base_a_n     dc 0 ac 0
+Ip_base_b       0  xdut.xactive.xpairs_base_b_p     dc 0 ac 0
+In_base_b       0  xdut.xactive.xpairs_base_b_n     dc 0 ac 0
+Ip_tail         0  xdut.xactive.xquad_tail_p        dc 0 ac 0
+In_tail         0  xdut.xactive.xquad_tail_n        dc 0 ac 0
 
 .control
 save all
@@ -161,9 +161,9 @@ foreach economy 0 1
       end
       ac dec 40 1g 450g
       if $mode = 0
-        let z = v(xdut.xcore.ea_p) - v(xdut.xcore.ea_n)
+        let z = v(xdut.xactive.ea_p) - v(xdut.xactive.ea_n)
       else
-        let z = (v(xdut.xcore.ea_p) + v(xdut.xcore.ea_n))/2
+        let z = (v(xdut.xactive.ea_p) + v(xdut.xactive.ea_n))/2
       end
       let lowest = vecmin(real(z))
       if lowest < $least
@@ -180,9 +180,9 @@ foreach economy 0 1
       end
       ac dec 40 1g 450g
       if $mode = 0
-        let z = v(xdut.xcore.eb_p) - v(xdut.xcore.eb_n)
+        let z = v(xdut.xactive.eb_p) - v(xdut.xactive.eb_n)
       else
-        let z = (v(xdut.xcore.eb_p) + v(xdut.xcore.eb_n))/2
+        let z = (v(xdut.xactive.eb_p) + v(xdut.xactive.eb_n))/2
       end
       let lowest = vecmin(real(z))
       if lowest < $least
@@ -253,9 +253,9 @@ foreach economy 0 1
       end
       ac dec 40 1g 450g
       if $mode = 0
-        let z = v(xdut.xcore.xpairs.base_a_p) - v(xdut.xcore.xpairs.base_a_n)
+        let z = v(xdut.xactive.xpairs_base_a_p) - v(xdut.xactive.xpairs_base_a_n)
       else
-        let z = (v(xdut.xcore.xpairs.base_a_p) + v(xdut.xcore.xpairs.base_a_n))/2
+        let z = (v(xdut.xactive.xpairs_base_a_p) + v(xdut.xactive.xpairs_base_a_n))/2
       end
       let lowest = vecmin(real(z))
       if lowest < $least
@@ -272,9 +272,9 @@ foreach economy 0 1
       end
       ac dec 40 1g 450g
       if $mode = 0
-        let z = v(xdut.xcore.xpairs.base_b_p) - v(xdut.xcore.xpairs.base_b_n)
+        let z = v(xdut.xactive.xpairs_base_b_p) - v(xdut.xactive.xpairs_base_b_n)
       else
-        let z = (v(xdut.xcore.xpairs.base_b_p) + v(xdut.xcore.xpairs.base_b_n))/2
+        let z = (v(xdut.xactive.xpairs_base_b_p) + v(xdut.xactive.xpairs_base_b_n))/2
       end
       let lowest = vecmin(real(z))
       if lowest < $least
@@ -299,9 +299,9 @@ foreach economy 0 1
       end
       ac dec 40 1g 450g
       if $mode = 0
-        let z = v(xdut.xcore.xquad.tail_p) - v(xdut.xcore.xquad.tail_n)
+        let z = v(xdut.xactive.xquad_tail_p) - v(xdut.xactive.xquad_tail_n)
       else
-        let z = (v(xdut.xcore.xquad.tail_p) + v(xdut.xcore.xquad.tail_n))/2
+        let z = (v(xdut.xactive.xquad_tail_p) + v(xdut.xactive.xquad_tail_n))/2
       end
       let lowest = vecmin(real(z))
       if lowest < $least

@@ -12,15 +12,15 @@ Veco     eco_src   0        {economy*vctl}
 Vpd      pd_src    0        0
 
 * 1 pC-scale kicks, 1 mA for 1 ps: into VB at 10 ps, into RFIN_P at 150 ps
-Ikick_vb  0  xdut.vb  dc 0 pulse(0 1m 10p 0.2p 0.2p 1p 1)
+Ikick_vb  0  xdut.xactive.vb  dc 0 pulse(0 1m 10p 0.2p 0.2p 1p 1)
 Ikick_in  0  rfin_p   dc 0 pulse(0 1m 150p 0.2p 0.2p 1p 1)
 
 .control
 * Gear damps a 300 GHz mode by a damping ratio of about 0.06 at 0.5 ps, so
 * this deck integrates trapezoidally with at most 0.1 ps per step.
 option method=trap
-save xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.eb_p xdut.xcore.eb_n xdut.vb
-save xdut.xcore.xpairs.base_a_p xdut.xcore.xpairs.base_b_p
+save xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.xactive.ea_p xdut.xactive.ea_n xdut.xactive.eb_p xdut.xactive.eb_n xdut.xactive.vb
+save xdut.xactive.xpairs_base_a_p xdut.xactive.xpairs_base_b_p
 
 foreach economy 0 1
   foreach select_b 0 1
@@ -36,15 +36,15 @@ foreach economy 0 1
       if $select_b = 0
         let cp = v(xdut.ca_p)
         let cn = v(xdut.ca_n)
-        let ep = v(xdut.xcore.ea_p)
-        let en = v(xdut.xcore.ea_n)
-        let base = v(xdut.xcore.xpairs.base_a_p)
+        let ep = v(xdut.xactive.ea_p)
+        let en = v(xdut.xactive.ea_n)
+        let base = v(xdut.xactive.xpairs_base_a_p)
       else
         let cp = v(xdut.cb_p)
         let cn = v(xdut.cb_n)
-        let ep = v(xdut.xcore.eb_p)
-        let en = v(xdut.xcore.eb_n)
-        let base = v(xdut.xcore.xpairs.base_b_p)
+        let ep = v(xdut.xactive.eb_p)
+        let en = v(xdut.xactive.eb_n)
+        let base = v(xdut.xactive.xpairs_base_b_p)
       end
       if $node = 1
         let wave = cp - cn
@@ -56,7 +56,7 @@ foreach economy 0 1
         let wave = ep + en
       end
       if $node = 4
-        let wave = v(xdut.vb)
+        let wave = v(xdut.xactive.vb)
       end
       if $node = 5
         let wave = base

@@ -44,12 +44,12 @@ Veco     eco_src   0        pwl(0 {economy*vctl} 28.5n {economy*vctl} {28.5n+edg
 Vpd      pd_src    0        pwl(0 {vctl} 1n {vctl} {1n+edge} 0 31.5n 0 {31.5n+edge} {vctl})
 
 .control
-save vcc xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.sel_a xdut.sel_b
-+ xdut.xcore.ea_p xdut.xcore.ea_n xdut.xcore.eb_p xdut.xcore.eb_n
-+ xdut.xcore.xquad.tail_p xdut.xcore.xquad.tail_n
-+ xdut.xdriver.load_a xdut.xdriver.load_b xdut.xdriver.tail
-+ xdut.xcore.xpairs.base_a_p xdut.xcore.xpairs.base_a_n
-+ xdut.xcore.xpairs.base_b_p xdut.xcore.xpairs.base_b_n
+save vcc xdut.ca_p xdut.ca_n xdut.cb_p xdut.cb_n xdut.xactive.sel_a xdut.xactive.sel_b
++ xdut.xactive.ea_p xdut.xactive.ea_n xdut.xactive.eb_p xdut.xactive.eb_n
++ xdut.xactive.xquad_tail_p xdut.xactive.xquad_tail_n
++ xdut.xactive.xdriver_load_a xdut.xactive.xdriver_load_b xdut.xactive.xdriver_tail
++ xdut.xactive.xpairs_base_a_p xdut.xactive.xpairs_base_a_n
++ xdut.xactive.xpairs_base_b_p xdut.xactive.xpairs_base_b_n
 
 foreach economy 0 1
   foreach select_b 0 1
@@ -68,45 +68,45 @@ foreach economy 0 1
     end
 
     * common-base pairs
-    let vce_cb_v = vecmax(v(xdut.ca_p) - v(xdut.xcore.ea_p))
-    let next = vecmax(v(xdut.ca_n) - v(xdut.xcore.ea_n))
+    let vce_cb_v = vecmax(v(xdut.ca_p) - v(xdut.xactive.ea_p))
+    let next = vecmax(v(xdut.ca_n) - v(xdut.xactive.ea_n))
     if next > vce_cb_v
       let vce_cb_v = next
     end
-    let next = vecmax(v(xdut.cb_p) - v(xdut.xcore.eb_p))
+    let next = vecmax(v(xdut.cb_p) - v(xdut.xactive.eb_p))
     if next > vce_cb_v
       let vce_cb_v = next
     end
-    let next = vecmax(v(xdut.cb_n) - v(xdut.xcore.eb_n))
+    let next = vecmax(v(xdut.cb_n) - v(xdut.xactive.eb_n))
     if next > vce_cb_v
       let vce_cb_v = next
     end
 
     * steering quad
-    let vce_quad_v = vecmax(v(xdut.xcore.ea_p) - v(xdut.xcore.xquad.tail_p))
-    let next = vecmax(v(xdut.xcore.eb_p) - v(xdut.xcore.xquad.tail_p))
+    let vce_quad_v = vecmax(v(xdut.xactive.ea_p) - v(xdut.xactive.xquad_tail_p))
+    let next = vecmax(v(xdut.xactive.eb_p) - v(xdut.xactive.xquad_tail_p))
     if next > vce_quad_v
       let vce_quad_v = next
     end
-    let next = vecmax(v(xdut.xcore.ea_n) - v(xdut.xcore.xquad.tail_n))
+    let next = vecmax(v(xdut.xactive.ea_n) - v(xdut.xactive.xquad_tail_n))
     if next > vce_quad_v
       let vce_quad_v = next
     end
-    let next = vecmax(v(xdut.xcore.eb_n) - v(xdut.xcore.xquad.tail_n))
+    let next = vecmax(v(xdut.xactive.eb_n) - v(xdut.xactive.xquad_tail_n))
     if next > vce_quad_v
       let vce_quad_v = next
     end
 
     * emitter followers of the driver, collectors on VCC
-    let vce_follower_v = vecmax(v(vcc) - v(xdut.sel_a))
-    let next = vecmax(v(vcc) - v(xdut.sel_b))
+    let vce_follower_v = vecmax(v(vcc) - v(xdut.xactive.sel_a))
+    let next = vecmax(v(vcc) - v(xdut.xactive.sel_b))
     if next > vce_follower_v
       let vce_follower_v = next
     end
 
     * current-mode pair of the driver
-    let vce_pair_v = vecmax(v(xdut.xdriver.load_a) - v(xdut.xdriver.tail))
-    let next = vecmax(v(xdut.xdriver.load_b) - v(xdut.xdriver.tail))
+    let vce_pair_v = vecmax(v(xdut.xactive.xdriver_load_a) - v(xdut.xactive.xdriver_tail))
+    let next = vecmax(v(xdut.xactive.xdriver_load_b) - v(xdut.xactive.xdriver_tail))
     if next > vce_pair_v
       let vce_pair_v = next
     end
@@ -124,14 +124,14 @@ foreach economy 0 1
     * forward base-collector bias, quad and common-base devices
     * The bias rows take each pair's common mode, which the differential
     * carrier leaves out; the peaks with the carrier are printed apart.
-    let ea_cm = (v(xdut.xcore.ea_p) + v(xdut.xcore.ea_n))/2
-    let eb_cm = (v(xdut.xcore.eb_p) + v(xdut.xcore.eb_n))/2
+    let ea_cm = (v(xdut.xactive.ea_p) + v(xdut.xactive.ea_n))/2
+    let eb_cm = (v(xdut.xactive.eb_p) + v(xdut.xactive.eb_n))/2
     let ca_cm = (v(xdut.ca_p) + v(xdut.ca_n))/2
     let cb_cm = (v(xdut.cb_p) + v(xdut.cb_n))/2
-    let base_a_cm = (v(xdut.xcore.xpairs.base_a_p) + v(xdut.xcore.xpairs.base_a_n))/2
-    let base_b_cm = (v(xdut.xcore.xpairs.base_b_p) + v(xdut.xcore.xpairs.base_b_n))/2
-    let vbc_quad_v = vecmax(v(xdut.sel_a) - ea_cm)
-    let next = vecmax(v(xdut.sel_b) - eb_cm)
+    let base_a_cm = (v(xdut.xactive.xpairs_base_a_p) + v(xdut.xactive.xpairs_base_a_n))/2
+    let base_b_cm = (v(xdut.xactive.xpairs_base_b_p) + v(xdut.xactive.xpairs_base_b_n))/2
+    let vbc_quad_v = vecmax(v(xdut.xactive.sel_a) - ea_cm)
+    let next = vecmax(v(xdut.xactive.sel_b) - eb_cm)
     if next > vbc_quad_v
       let vbc_quad_v = next
     end
@@ -141,29 +141,29 @@ foreach economy 0 1
       let vbc_cb_v = next
     end
 
-    let vbc_quad_peak_v = vecmax(v(xdut.sel_a) - v(xdut.xcore.ea_p))
-    let next = vecmax(v(xdut.sel_a) - v(xdut.xcore.ea_n))
+    let vbc_quad_peak_v = vecmax(v(xdut.xactive.sel_a) - v(xdut.xactive.ea_p))
+    let next = vecmax(v(xdut.xactive.sel_a) - v(xdut.xactive.ea_n))
     if next > vbc_quad_peak_v
       let vbc_quad_peak_v = next
     end
-    let next = vecmax(v(xdut.sel_b) - v(xdut.xcore.eb_p))
+    let next = vecmax(v(xdut.xactive.sel_b) - v(xdut.xactive.eb_p))
     if next > vbc_quad_peak_v
       let vbc_quad_peak_v = next
     end
-    let next = vecmax(v(xdut.sel_b) - v(xdut.xcore.eb_n))
+    let next = vecmax(v(xdut.xactive.sel_b) - v(xdut.xactive.eb_n))
     if next > vbc_quad_peak_v
       let vbc_quad_peak_v = next
     end
-    let vbc_cb_peak_v = vecmax(v(xdut.xcore.xpairs.base_a_p) - v(xdut.ca_p))
-    let next = vecmax(v(xdut.xcore.xpairs.base_a_n) - v(xdut.ca_n))
+    let vbc_cb_peak_v = vecmax(v(xdut.xactive.xpairs_base_a_p) - v(xdut.ca_p))
+    let next = vecmax(v(xdut.xactive.xpairs_base_a_n) - v(xdut.ca_n))
     if next > vbc_cb_peak_v
       let vbc_cb_peak_v = next
     end
-    let next = vecmax(v(xdut.xcore.xpairs.base_b_p) - v(xdut.cb_p))
+    let next = vecmax(v(xdut.xactive.xpairs_base_b_p) - v(xdut.cb_p))
     if next > vbc_cb_peak_v
       let vbc_cb_peak_v = next
     end
-    let next = vecmax(v(xdut.xcore.xpairs.base_b_n) - v(xdut.cb_n))
+    let next = vecmax(v(xdut.xactive.xpairs_base_b_n) - v(xdut.cb_n))
     if next > vbc_cb_peak_v
       let vbc_cb_peak_v = next
     end

@@ -29,18 +29,18 @@ wrdata wake_reference.dat pd out
 * from the power-down operating point
 alterparam sleep = 1
 reset
-save v(pd) v(rfa_p) v(rfa_n) v(xdut.nb_tail)
+save v(pd) v(rfa_p) v(rfa_n) v(xdut.xactive.nb_tail)
 tran 0.25p 31n 0 0.5p
 let pd = v(pd)
 let out = v(rfa_p) - v(rfa_n)
 wrdata wake.dat pd out
 
 * R1: NB_TAIL to 90 percent of its final value, from PD at 50 percent
-let nb_final = v(xdut.nb_tail)[length(v(xdut.nb_tail)) - 1]
+let nb_final = v(xdut.xactive.nb_tail)[length(v(xdut.xactive.nb_tail)) - 1]
 let nb_level = 0.9 * nb_final
 let pd_middle = v(pd)[0] / 2
 meas tran pd_half when v(pd) = $&pd_middle fall=1
-meas tran nb_tail_90 when v(xdut.nb_tail) = $&nb_level rise=1
+meas tran nb_tail_90 when v(xdut.xactive.nb_tail) = $&nb_level rise=1
 let nb_tail_ns = (nb_tail_90 - pd_half) * 1e9
 print nb_tail_ns
 .endc

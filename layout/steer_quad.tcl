@@ -62,8 +62,8 @@ proc riser {u v1 v2} {
 set ground_v   -16.5
 set switch_v   -11.5
 set mirror_v   0.0
-set quad_b_v   14.0
-set quad_a_v   23.0
+set quad_a_v   14.0
+set quad_b_v   23.0
 set trickle_v  8.5
 set drop_u     41.0
 
@@ -85,7 +85,7 @@ foreach x {-1 1} {
     quadrant $x 1
     set polarity [expr {$x < 0 ? "P" : "N"}]
 
-    # quad rows: A above B, each four kit devices
+    # quad rows: B above A, each four kit devices; B faces pair B
     foreach {row v} [list A $quad_a_v B $quad_b_v] {
         for {set k 0} {$k < 4} {incr k} {
             set u [expr {$row_start + $k * $pitch}]
@@ -97,8 +97,12 @@ foreach x {-1 1} {
         rect m2 [expr {$row_start - 0.925}] [expr {$v + 1.01}] [expr {$row_end + 0.925}] [expr {$v + 2.2}]
         rect m2 0 [expr {$v - 2.2}] [expr {$row_end + 0.975}] [expr {$v - 1.02}]
 
-        # collector up to the TopMetal2 stub from the pair's emitter
-        set stub [dict get {A 23.0 B 17.0} $row]
+        # collector up to the TopMetal2 stub from the pair's emitter; row A's
+        # bar runs on past the rows to meet its stub outside them
+        set stub [dict get {A 29.0 B 20.15} $row]
+        if {$row eq "A"} {
+            rect m2 [expr {$row_end + 0.9}] [expr {$v + 1.01}] [expr {$stub + 0.5}] [expr {$v + 2.2}]
+        }
         via_stack $stub [expr {$v + 1.6}] 2 7
         pin E$row\_$polarity m7 [expr {$stub - 0.5}] [expr {$v + 1.1}] [expr {$stub + 0.5}] [expr {$v + 2.1}]
     }
@@ -106,10 +110,10 @@ foreach x {-1 1} {
     # emitters of both rows to the tail, dropped at the outer end on metal4
     for {set k 0} {$k < 4} {incr k} {
         set u [expr {$row_start + $k * $pitch}]
-        rect m3 [expr {$u - 0.5}] [expr {$quad_b_v - 0.5}] [expr {$u + 0.5}] [expr {$quad_a_v + 0.5}]
+        rect m3 [expr {$u - 0.5}] [expr {$quad_a_v - 0.5}] [expr {$u + 0.5}] [expr {$quad_b_v + 0.5}]
     }
-    rect m3 [expr {$row_start - 0.5}] [expr {$quad_b_v - 0.5}] [expr {$drop_u + 0.3}] [expr {$quad_b_v + 0.5}]
-    riser $drop_u $quad_b_v [bus TAIL $polarity]
+    rect m3 [expr {$row_start - 0.5}] [expr {$quad_a_v - 0.5}] [expr {$drop_u + 0.3}] [expr {$quad_a_v + 0.5}]
+    riser $drop_u $quad_a_v [bus TAIL $polarity]
 
     # tail mirror units with a dummy at the end
     for {set k 1} {$k <= 8} {incr k} {
@@ -149,7 +153,7 @@ foreach x {-1 1} {
 }
 
 # power-down trickle sinks on the NB_REF line: the tail pair in the band
-# under the quad rows, SEL_B on the axis between them, SEL_A above the rows
+# under the quad rows, SEL_A on the axis between them, SEL_B above the rows
 foreach x {-1 1} {
     quadrant $x 1
     set polarity [expr {$x < 0 ? "P" : "N"}]
@@ -163,8 +167,8 @@ foreach x {-1 1} {
     riser 10.34 [expr {$trickle_v - 0.2}] $ground_v
 }
 quadrant 1 1
-set top_v [expr {$quad_a_v + 5.0}]
-foreach {v bar} [list $trickle_v $quad_b_v $top_v $quad_a_v] {
+set top_v [expr {$quad_b_v + 5.0}]
+foreach {v bar} [list $trickle_v $quad_a_v $top_v $quad_b_v] {
     trickle MKS 0 $v
     rect m2 -2.34 [expr {min($v - 0.25, $bar - 1.6)}] -2.04 [expr {max($v + 0.05, $bar - 1.6)}]
     rect m2 -0.3 [expr {$v - 0.25}] 2.34 [expr {$v + 0.05}]

@@ -101,13 +101,19 @@ xspiral A B SUB spiral turns=2 inner=67.4u q=13.37
 
 * Cp in cb_pairs is the series element of this match. With the emitter
 * resistance and the idle pair it looks like 55 to 65 ohm in parallel with
-* 0.15 to 0.2 pF, so one shunt inductor per pin completes it. The RF input
-* pins are IN_P and IN_N themselves.
-.subckt input_match IN_P IN_N GND
+* 0.15 to 0.2 pF, so one shunt inductor per pin completes it. IN_P and IN_N
+* are the switch's RF inputs at the spirals; CORE_P and CORE_N are the pins
+* of the drawn cell, one route away.
+.subckt input_match IN_P IN_N CORE_P CORE_N GND
 
 * 0.26 nH resonates the 0.15 to 0.2 pF at 24.125 GHz
 xshunt_p  IN_P  GND  GND  inductor_shunt
 xshunt_n  IN_N  GND  GND  inductor_shunt
+
+* Route from each spiral's feed to the drawn cell's pin, 20 um of 3 um
+* TopMetal2 (Grover's straight bar); its 0.2 fF is left out
+Lroute_p  IN_P  CORE_P  10p
+Lroute_n  IN_N  CORE_N  10p
 .ends input_match
 
 * ----------------------------------------------------------------------------
