@@ -337,33 +337,120 @@ the tail at wake-up. Fourteen were enough with
 the bench loads, but not with 100 fF more on
 NB_TAIL.} 2700 -240 0 0 0.2 0.2 {}
 
-T {wire loads} 2700 -960 0 0 0.3 0.3 {}
-N 2720 -830 2720 -860 {lab=NB_TAIL}
-N 2720 -770 2720 -740 {lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2720 -800 0 0 {name=C1
-model=cparasitic
-C=30f
+T {layout dummies, every terminal on one rail} 2700 -960 0 0 0.3 0.3 {}
+N 2760 -860 2760 -890 {lab=GND}
+N 2760 -800 2760 -770 {lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 -830 0 0 {name=MD1
+l=1u
+w=4.8u
+ng=1
+m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -860 0 1 {name=l81 sig_type=std_logic lab=NB_TAIL}
-C {lab_pin.sym} 2720 -740 0 1 {name=l82 sig_type=std_logic lab=GND}
-N 2880 -830 2880 -860 {lab=NB_EF}
-N 2880 -770 2880 -740 {lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2880 -800 0 0 {name=C2
-model=cparasitic
-C=30f
+C {lab_pin.sym} 2720 -830 0 0 {name=lMD1 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2760 -890 0 1 {name=lMD1d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2760 -830 0 0 {name=lMD1b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2760 -770 0 1 {name=lMD1s sig_type=std_logic lab=GND}
+N 2960 -860 2960 -890 {lab=GND}
+N 2960 -800 2960 -770 {lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -830 0 0 {name=MD2
+l=1u
+w=4.8u
+ng=1
+m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2880 -860 0 1 {name=l83 sig_type=std_logic lab=NB_EF}
-C {lab_pin.sym} 2880 -740 0 1 {name=l84 sig_type=std_logic lab=GND}
-N 3040 -830 3040 -860 {lab=NB_LS}
-N 3040 -770 3040 -740 {lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 3040 -800 0 0 {name=C3
-model=cparasitic
-C=30f
+C {lab_pin.sym} 2920 -830 0 0 {name=lMD2 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2960 -890 0 1 {name=lMD2d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2960 -830 0 0 {name=lMD2b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2960 -770 0 1 {name=lMD2s sig_type=std_logic lab=GND}
+T {ends of the M3 and M4 row} 3080 -840 0 0 0.2 0.2 {}
+N 2760 -660 2760 -690 {lab=VCC}
+N 2760 -600 2760 -570 {lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -630 0 0 {name=MD3
+l=0.45u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3040 -860 0 1 {name=l85 sig_type=std_logic lab=NB_LS}
-C {lab_pin.sym} 3040 -740 0 1 {name=l86 sig_type=std_logic lab=GND}
-T {routes to the core and the driver,
-about 300 um each} 2700 -700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 -630 0 0 {name=lMD3 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2760 -690 0 1 {name=lMD3d sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2760 -630 0 0 {name=lMD3b sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2760 -570 0 1 {name=lMD3s sig_type=std_logic lab=VCC}
+N 2960 -660 2960 -690 {lab=VCC}
+N 2960 -600 2960 -570 {lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 -630 0 0 {name=MD4
+l=0.45u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 -630 0 0 {name=lMD4 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2960 -690 0 1 {name=lMD4d sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2960 -630 0 0 {name=lMD4b sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2960 -570 0 1 {name=lMD4s sig_type=std_logic lab=VCC}
+T {ends of the M6 and M8 to M10 row} 3080 -640 0 0 0.2 0.2 {}
+N 3460 -860 3460 -890 {lab=GND}
+N 3460 -800 3460 -770 {lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3440 -830 0 0 {name=MD5
+l=0.45u
+w=12u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -830 0 0 {name=lMD5 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3460 -890 0 1 {name=lMD5d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3460 -830 0 0 {name=lMD5b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3460 -770 0 1 {name=lMD5s sig_type=std_logic lab=GND}
+N 3660 -860 3660 -890 {lab=GND}
+N 3660 -800 3660 -770 {lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -830 0 0 {name=MD6
+l=0.45u
+w=12u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -830 0 0 {name=lMD6 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3660 -890 0 1 {name=lMD6d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3660 -830 0 0 {name=lMD6b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3660 -770 0 1 {name=lMD6s sig_type=std_logic lab=GND}
+T {ends of the line diode row} 3780 -840 0 0 0.2 0.2 {}
+N 3460 -660 3460 -690 {lab=GND}
+N 3460 -600 3460 -570 {lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3440 -630 0 0 {name=MD7
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -630 0 0 {name=lMD7 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3460 -690 0 1 {name=lMD7d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3460 -630 0 0 {name=lMD7b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3460 -570 0 1 {name=lMD7s sig_type=std_logic lab=GND}
+N 3660 -660 3660 -690 {lab=GND}
+N 3660 -600 3660 -570 {lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -630 0 0 {name=MD8
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -630 0 0 {name=lMD8 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3660 -690 0 1 {name=lMD8d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3660 -630 0 0 {name=lMD8b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3660 -570 0 1 {name=lMD8s sig_type=std_logic lab=GND}
+T {ends of the source switch row} 3780 -640 0 0 0.2 0.2 {}
