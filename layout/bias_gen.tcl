@@ -25,6 +25,7 @@ proc mos {kind name x y w l nf} {
     magic::gencell sg13g2::sg13_hv_$kind $name w $w l $l nf $nf topc 1 botc 0 viagate 0
 }
 
+# Active area from the device's origin, across and up
 proc offset {kind} {
     expr {$kind eq "pmos" ? 0.62 : 0.0}
 }
@@ -33,13 +34,13 @@ proc column {kind x l k} {
     expr {$x + [offset $kind] + 0.15 + $k * ($l + 0.38)}
 }
 
-proc lift_v {kind} {
+proc base {kind} {
     expr {$kind eq "pmos" ? 0.62 : 0.18}
 }
 
 proc pad {kind x y w l k} {
     set left [expr {$x + [offset $kind] + 0.36 + $k * ($l + 0.38)}]
-    set bottom [expr {$y + [lift_v $kind] + $w + 0.14}]
+    set bottom [expr {$y + [base $kind] + $w + 0.14}]
     list $left $bottom [expr {$left + $l - 0.04}] [expr {$bottom + 0.16}]
 }
 
@@ -53,8 +54,8 @@ proc track {y x1 x2} {
     rect m3 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
 }
 
-# Metal1 up to metal3 at one point, optionally on to metal4
-proc lift {x y {riser 0}} {
+# Metal1 up to metal3 at one point
+proc lift {x y} {
     rect m1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -84,7 +85,7 @@ proc tie {x1 x2 y} {
 proc tied {kind x y w l nf} {
     set width [expr {$nf * ($l + 0.38) + 0.3}]
     set left [expr {$x + [offset $kind]}]
-    set bottom [expr {$y + [lift_v $kind] + $w - 0.17}]
+    set bottom [expr {$y + [base $kind] + $w - 0.17}]
     rect m1 $left $bottom [expr {$left + $width}] [expr {$bottom + 0.47}]
 }
 
@@ -108,10 +109,9 @@ set diode_v    41.5
 set source_v   51.5
 
 set bus_v      [dict create cap 11.9 mirror 21.9 switch 30.3 diode 40.3]
-set gnd_lanes  [list [dict get $lane gnd_left] [dict get $lane gnd_right]]
 
 # ----------------------------------------------------------------------------
-# Rails, pins stubs and substrate ties
+# Rails and substrate ties
 # ----------------------------------------------------------------------------
 
 rect m3 -$edge [expr {$gnd_rail - 1.0}] $edge [expr {$gnd_rail + 1.0}]
@@ -311,9 +311,6 @@ set k 0
 foreach kind $order {
     set x [expr {-16.2 + $k * 1.8 - 1.185}]
     incr k
-    if {$kind eq "-"} {
-        continue
-    }
     set source [column pmos $x 0.45 0]
     set drain  [column pmos $x 0.45 1]
     drop $source [expr {$y + 0.65}] $high [dict get $source_tracks vcc]
@@ -393,6 +390,9 @@ riser [dict get $lane pd] [list [dict get $source_tracks pd] $pd_v $pd_low]
 # Pins
 # ----------------------------------------------------------------------------
 
+# Signal pins are stubs outside the rails, so both rails span the whole
+# width. PDB runs along the top edge from its stub to its riser at x = 24,
+# which clears the PMOS row.
 rect m3 13.5 [expr {$pin_v - 0.35}] [expr {[dict get $lane pdb] + 0.3}] $top
 foreach x {-35.0 -6.0 0.0} {
     rect m3 [expr {$x - 0.5}] [expr {$pin_v - 0.35}] [expr {$x + 0.5}] $top
