@@ -143,3 +143,134 @@ both. The circuit fault of the switch's own configuration,
 tests/faults/follower_base_copied.patch, gives the follower of SEL_B the base
 of SEL_A in ctrl_driver, and the isolation row catches it (3.0 dB at tt in a
 scratch run).
+
+5. bias_gen
+-----------
+
+layout/bias_gen.tcl draws bias_gen in Magic on the helpers of
+layout/common.tcl. The cell is 76 um wide and 64 um tall, centred on the
+differential axis with its bottom edge at y = 0, and is built of five rows
+of kit sg13_hv devices. From the bottom, the rows hold the NB_LS gate
+capacitor M20, the reference mirror, the source switches and pull-downs, the
+line diodes and the PMOS sources. GND runs along the bottom edge and VCC
+along the top, each a Metal3 rail 2 um wide across the whole cell. Every
+row reaches its nets on Metal3 tracks, and the tracks of one net are joined
+by a Metal4 riser in a lane of its own, the lanes at the cell's sides or at
+the pin they serve.
+
+The matched devices are drawn as units of one finger (two for the line
+diodes), so that units of different devices can alternate. The following
+table gives each matched row from left to right.
+
+=====================  ==========================================  =============
+Row                    Units                                       Dummies
+=====================  ==========================================  =============
+Reference mirror       D M4 M3 M4 D, w = 4.8 um, l = 1 um          MD1, MD2
+Source switches        D M12 M14 M16 D, w = 6 um                   MD7, MD8
+Line diodes            D M11 M13 M15 M15 M13 M11 D, 2 x 6 um       MD5, MD6
+PMOS sources           D E T L P L E T E T L T L E P L T E D, 8 um  MD3, MD4
+=====================  ==========================================  =============
+
+In the PMOS row T, E, L and P are units of M8, M9, M10 and M6. Each of the
+four devices has its centroid on the row's centre unit, and no two units of
+one device are neighbours. M3 and M4 share one centroid, as do the three line
+diodes. Every dummy has all its terminals on one rail (GND, or VCC in the
+PMOS row), and the schematic holds the same dummies, so that LVS drops them
+on both sides. M20 is two devices of forty 6 um fingers in parallel, with
+every source and drain strapped to GND on Metal3. M1 and M7 share the PMOS
+row's n-well beyond its right dummy, and the well is tied to VCC under the
+rail along its whole length. Substrate ties run under the GND rail and under
+the ground bus below each NMOS row.
+
+The pins are Metal3 stubs beyond the rails, as listed below.
+
+=========  ===========  ================================
+Pin        Edge         Label centre (um)
+=========  ===========  ================================
+IREF       bottom       (-30.0, 0.3)
+GND        bottom rail  (0.0, 1.9)
+NB_TAIL    top          (-35.0, 63.65)
+NB_EF      top          (-6.0, 63.65)
+NB_LS      top          (0.0, 63.65)
+PDB        top          (14.0, 63.65)
+VCC        top rail     (0.0, 62.0)
+=========  ===========  ================================
+
+The figures below come from ``signoff run`` of a configuration that holds
+bias_gen alone with the corners of signoff/kisteer_core.toml (DRC, LVS, pex
+and its rows), and from ``signoff extract signoff/kisteer_core.toml
+bias_gen`` on the extracted layout (capacitance only).
+
+================================  ==========
+Figure                            bias_gen
+================================  ==========
+Area                              4864 um2
+DRC errors in the kit's deck      0
+LVS                               match
+Wiring, all nets                  248 fF
+Wiring on NB_TAIL                 40.3 fF
+Wiring on NB_EF                   31.9 fF
+Wiring on NB_LS                   90.0 fF
+Wiring on pgate                   38.0 fF
+================================  ==========
+
+The schematic had estimated 30 fF on each gate line for its routes to the
+core and the driver. Those loads are removed, because the drawn cell's own
+wiring is now extracted, and the routes between the leaves will come from
+the drawn top cell. NB_LS carries the most wiring, most of it from its gate
+strips over M20's ground straps, which only adds to the delay that M20
+gives it at wake-up.
+
+5.1 Rows on bias_gen alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/bias_gen_alone.sp feeds the cell from a 50 uA reference with its
+own supply and copies each gate line into a diode unit over its replica
+switch, with its drain held at the line's own voltage, so that the copy
+carries the line's current. The gate loads of the lines draw no current at
+the operating point, so they are left out. With PDB low it reads each line's
+voltage and the current of one unit on each line with its drain at 1 V. The
+figures below are from the extracted layout, one run at each corner.
+
+=====================  ======  =========  ========  =========  ========
+Figure                 tt      slow_cold  slow_hot  fast_cold  fast_hot
+=====================  ======  =========  ========  =========  ========
+Line current (uA)      256.5   251.2      250.6     263.0      261.6
+Line voltage (V)       0.971   1.029      1.085     0.876      0.917
+Unit current, PD (nA)  0.0007  0.000002   0.077     0.00002    1.26
+Line voltage, PD (uV)  0.002   0.00001    0.82      0.001      3.97
+=====================  ======  =========  ========  =========  ========
+
+The three lines read the same to the figures given. The macro's rise_fast
+bench at tt gives the same rise, fall and delay on the drawn cell as on the
+schematic with its estimated loads, within 0.05 ps.
+
+5.2 Design failures
+~~~~~~~~~~~~~~~~~~~
+
+Symptom. LVS found IREF and NB_LS shorted to the substrate, and the cell was
+128 um tall.
+
+Cause. The loop over the two halves of M20 counted in a variable named
+``half``, which the ``place`` helper of layout/common.tcl reads as the
+vertical mirror sign, so every shape drawn after it was scaled by two in y.
+
+Fix. The counter is renamed.
+
+Symptom. LVS found PDB shorted to VCC.
+
+Cause. The loop that draws the PMOS row's tracks reused ``y`` as its
+variable, so the PDB route of M1 and M7 was drawn from the last track's
+height and landed on the n-well tie under the VCC rail.
+
+Fix. The loop variable is renamed.
+
+5.3 Planted fault
+~~~~~~~~~~~~~~~~~
+
+tests/faults/tail_source_short.patch gives M8 three fingers instead of five
+in the schematic and draws two of its units as dummies, so the patched cell
+still passes LVS. On a patched copy, bias_gen_alone reads 151.0 to
+158.2 uA on the tail line over the five corners, and the bias bench of the
+switch reads 1.223 mA of fast-mode tail current at tt against the 1.7 mA of
+bias_tail_fast.
