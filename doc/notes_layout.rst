@@ -162,14 +162,14 @@ The matched devices are drawn as units of one finger (two for the line
 diodes), so that units of different devices can alternate. The following
 table gives each matched row from left to right.
 
-=====================  ==========================================  =============
-Row                    Units                                       Dummies
-=====================  ==========================================  =============
-Reference mirror       D M4 M3 M4 D, w = 4.8 um, l = 1 um          MD1, MD2
-Source switches        D M12 M14 M16 D, w = 6 um                   MD7, MD8
-Line diodes            D M11 M13 M15 M15 M13 M11 D, 2 x 6 um       MD5, MD6
-PMOS sources           D E T L P L E T E T L T L E P L T E D, 8 um  MD3, MD4
-=====================  ==========================================  =============
+=====================  =============================================  ========
+Row                    Units                                          Dummies
+=====================  =============================================  ========
+Reference mirror       D M4 M3 M4 D, w = 4.8 um, l = 1 um             MD1, MD2
+Source switches        D M12 M14 M16 D, w = 6 um                      MD7, MD8
+Line diodes            D M11 M13 M15 M15 M13 M11 D, 2 x 6 um          MD5, MD6
+PMOS sources           D E T L P L E T E T L T L E P L T E D, 8 um    MD3, MD4
+=====================  =============================================  ========
 
 In the PMOS row T, E, L and P are units of M8, M9, M10 and M6. Each of the
 four devices has its centroid on the row's centre unit, and no two units of
