@@ -43,10 +43,14 @@ proc rect {layer u1 v1 u2 v2} {
     paint $layer
 }
 
-proc pin {name layer u1 v1 u2 v2} {
+proc pin {name layer u1 v1 u2 v2 {class ""} {use ""}} {
     place $u1 $v1 $u2 $v2
     label $name c $layer
     port make
+    if {$class ne ""} {
+        port class $class
+        port use $use
+    }
 }
 
 # Kit npn13G2 (one emitter) with its origin at (u, v)
