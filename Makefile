@@ -6,8 +6,10 @@ SHELL     := /bin/bash
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := cb_pairs steer_quad ctrl_driver base_bias bias_gen
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-DRAWN     := cb_pairs steer_quad bias_gen
+LEAVES    := cb_pairs steer_quad ctrl_driver base_bias bias_gen
+DRAWN     := $(LEAVES) kisteer_active
 LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
+DRAWN_CONFIG := signoff/kisteer_drawn.toml
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG    := signoff/kisteer.toml
 BENCH     ?= wavelet
@@ -55,6 +57,11 @@ build/netlist/%.spice: cells/%.sch | kit
 layout: $(LAYOUTS)
 
 # Magic leaves EXTBlock out of its GDS, so layout/extblock.py adds it.
+# The top cell reads its leaves' GDS and writes its LEF abstract beside
+# its own.
+build/layout/kisteer_active.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/kisteer_active.lef: build/layout/kisteer_active.gds
+
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py | kit
 	@test -r $(MAGICRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(MAGICRC) is missing"; exit 1; }
 	@mkdir -p build/layout
@@ -64,18 +71,18 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py | kit
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 
 # ----------------------------------------------------------------------------
-# Strap inductances spliced into the drawn pairs
+# Route and strap inductances spliced into the drawn macro
 # ----------------------------------------------------------------------------
 
-splice: build/spliced/cb_pairs.spice
+splice: build/spliced/kisteer_active.spice
 
-# Magic extracts no inductance, so the estimates of layout/cb_pairs.splice
-# are added to sign-off's extraction for the benches of kisteer.toml.
-build/extracted/cb_pairs.spice: build/layout/cb_pairs.gds build/netlist/cb_pairs.spice
-	signoff extract signoff/kisteer_core.toml cb_pairs
+# Magic extracts no inductance, so the estimates of layout/kisteer_active.splice
+# are added to sign-off's flat extraction of the macro for every bench.
+build/extracted/kisteer_active.spice: $(LAYOUTS) $(NETLISTS) spice/kisteer_active.spice
+	signoff extract $(DRAWN_CONFIG) kisteer_active
 
-build/spliced/cb_pairs.spice: build/extracted/cb_pairs.spice layout/cb_pairs.splice tcl/splice.tcl
-	tclsh tcl/splice.tcl layout/cb_pairs.splice $< $@
+build/spliced/kisteer_active.spice: build/extracted/kisteer_active.spice layout/kisteer_active.splice tcl/splice.tcl
+	tclsh tcl/splice.tcl layout/kisteer_active.splice $< $@
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
@@ -100,10 +107,11 @@ model-params: kit netlist layout model splice
 # Views
 # ----------------------------------------------------------------------------
 
-views: doc/kisteer_core_layout.png
+# GDS and LEF of the macro in build/layout, and its picture in doc/
+views: build/layout/kisteer_active.gds build/layout/kisteer_active.lef doc/kisteer_active_layout.png
 
-doc/kisteer_core_layout.png: $(LAYOUTS) layout/picture.py
-	klayout -zz -rd cells="$(LAYOUTS)" -rd png=$@ -r layout/picture.py
+doc/kisteer_active_layout.png: build/layout/kisteer_active.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -114,7 +122,7 @@ test:
 
 signoff: kit netlist layout model splice
 	signoff run $(CONFIG)
-	signoff run signoff/kisteer_core.toml
+	signoff run $(DRAWN_CONFIG)
 
 sim: kit netlist layout model splice
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -136,7 +144,7 @@ clean:
 # too. They are run again only when a source is newer than their outputs.
 SPECTRA_SOURCES := tcl/spectra.tcl tcl/model.tcl tcl/envelope.tcl $(wildcard benches/*.sp) \
                    $(wildcard spice/*.spice) model/kisteer.spice $(NETLISTS) $(LAYOUTS) \
-                   build/model/kisteer.osdi build/spliced/cb_pairs.spice
+                   build/model/kisteer.osdi build/spliced/kisteer_active.spice
 
 spectra: doc/spectra.rst build/spectra/spectrum_fast.dat
 

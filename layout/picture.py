@@ -1,10 +1,10 @@
 # ============================================================================
-# picture.py               PNG of the drawn core cells side by side
+# picture.py               PNG of the drawn macro
 # ============================================================================
 
-# Writes doc/kisteer_core_layout.png from the GDS of make layout. Run with:
-# klayout -zz -rd cells="build/layout/cb_pairs.gds build/layout/steer_quad.gds"
-#         -rd png=doc/kisteer_core_layout.png -r layout/picture.py
+# Writes doc/kisteer_active_layout.png from the GDS of make layout. Run with:
+# klayout -zz -rd gds=build/layout/kisteer_active.gds
+#         -rd png=doc/kisteer_active_layout.png -r layout/picture.py
 
 import os
 import klayout.db as db
@@ -12,23 +12,17 @@ import klayout.lay as lay
 
 technology = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")
 
-# both cells in one layout, 10 um apart
+# turned a quarter, so that the tall macro fills a wide picture
+macro = db.Layout()
+macro.read(gds)
+top = macro.top_cell()
 sheet = db.Layout()
-sheet.dbu = 0.001
-top = sheet.create_cell("kisteer_core_view")
-offset = 0
-for path in cells.split():
-    part = db.Layout()
-    part.read(path)
-    source = part.top_cell()
-    target = sheet.create_cell(source.name)
-    target.copy_tree(source)
-    box = target.bbox()
-    top.insert(db.CellInstArray(target.cell_index(), db.Trans(offset - box.left, -box.bottom)))
-    offset += box.width() + 10000
-
-folder = os.path.dirname(png) or "."
-view_path = os.path.join("build", "layout", "kisteer_core_view.gds")
+sheet.dbu = macro.dbu
+view_top = sheet.create_cell(top.name + "_view")
+target = sheet.create_cell(top.name)
+target.copy_tree(top)
+view_top.insert(db.CellInstArray(target.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+view_path = os.path.join("build", "layout", top.name + "_view.gds")
 sheet.write(view_path)
 
 view = lay.LayoutView()
@@ -39,4 +33,4 @@ view.load_layout(view_path, True)
 view.load_layer_props(os.path.join(technology, "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1000, 420)
+view.save_image(png, 1200, 320)

@@ -9,8 +9,9 @@
 # and moves the listed terminals from NET to NEW_NET, then joins the two
 # nets by an inductor named L_NAME. A device is an instance name (XQAP) or,
 # for the passives that Magic numbers, MODEL(NET,NET,...) matching exactly
-# one instance by its model and leading nodes, or MODEL(NET,...)#K for the
-# Kth of several such instances in the netlist's order, where they are
+# one instance by its model and leading nodes (* for any net, where Magic
+# names a net only by its place), or MODEL(NET,...)#K for the Kth of
+# several such instances in the netlist's order, where they are
 # mirror images and either may take either side. Lines apply in order, so
 # a later line may split a net that an earlier one made.
 
@@ -123,6 +124,19 @@ proc splice::model_of {element} {
     return [string tolower [lindex $element 2 0]]
 }
 
+# Leading nodes against a pattern of nets, * standing for any net
+proc splice::nodes_match {nodes nets} {
+    if {[llength $nodes] < [llength $nets]} {
+        return 0
+    }
+    foreach node $nodes net $nets {
+        if {$net ne "" && $net ne "*" && $node ne $net} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Index of the one element that a device name or MODEL(NET,...) selects
 proc splice::find_device {elements device} {
     set found {}
@@ -135,8 +149,7 @@ proc splice::find_device {elements device} {
         set index 0
         foreach element $elements {
             set nodes [lindex $element 1]
-            if {[model_of $element] eq [string tolower $model]
-                && [lrange $nodes 0 [expr {[llength $nets] - 1}]] eq $nets} {
+            if {[model_of $element] eq [string tolower $model] && [nodes_match $nodes $nets]} {
                 lappend found $index
             }
             incr index

@@ -56,6 +56,14 @@ set second [element $text X2]
 report splice_mirror_images [expr {[lindex $first 1] eq "base_a_p" && [lindex $second 1] eq "base_a_n"}] \
     "[lrange $first 0 2], [lrange $second 0 2]"
 
+# A net that Magic names by its place is passed over by *
+set text [splice::apply [file join $cases splice_wildcard.table] [file join $cases splice_wildcard.spice]]
+set damping [element $text X7]
+set bias [element $text X8]
+report splice_wildcard_net [expr {[lrange $damping 1 2] eq {net_n32_1_n22_15 base_b_p} && [lindex $bias 1] eq "base_b"}] \
+    "[lrange $damping 0 2], [lrange $bias 0 2]"
+report splice_wildcard_needs_node [expr {![splice::nodes_match {a} {* b}] && [splice::nodes_match {a b c} {* b}]}] "node counts"
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
