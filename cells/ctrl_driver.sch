@@ -200,32 +200,21 @@ MEA, MEB: four sink units each, 1 mA on NB_EF.
 MEAS, MEBS: four replica switches each, on PDB.
 RBA, RBB: 15 kohm bleeds, on with PDB ahead of NB_EF, so
 each follower carries about 0.1 mA before the tail conducts.} 560 380 0 0 0.2 0.2 {}
-T {estimated wire loads} 1180 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWLA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l105 lab=load_a}
+T {divider dummies} 1180 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDW0 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l105 lab=GND}
 C {lab_pin.sym} 1200 30 0 1 {name=l106 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CWLB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l107 lab=load_b}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RDW1 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -30 0 1 {name=l107 lab=GND}
 C {lab_pin.sym} 1300 30 0 1 {name=l108 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CWRX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l109 lab=ctrl_n}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RDR0 w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -30 0 1 {name=l109 lab=GND}
 C {lab_pin.sym} 1400 30 0 1 {name=l110 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWW model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l111 lab=window}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RDR1 w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 1 {name=l111 lab=GND}
 C {lab_pin.sym} 1500 30 0 1 {name=l112 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CWR model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=l113 lab=reference}
-C {lab_pin.sym} 1600 30 0 1 {name=l114 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CWTL model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l115 lab=tail}
-C {lab_pin.sym} 1700 30 0 1 {name=l116 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWSA model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l117 lab=SEL_A}
-C {lab_pin.sym} 1800 30 0 1 {name=l118 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CWSB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 1 {name=l119 lab=SEL_B}
-C {lab_pin.sym} 1900 30 0 1 {name=l120 lab=GND}
-T {SEL_A, SEL_B: the route to the quad bases.} 1160 80 0 0 0.2 0.2 {}
+T {RDW0, RDW1 and RDR0, RDR1: end dummies of the window and
+reference rows, sized as their units, shorted to GND.} 1160 80 0 0 0.2 0.2 {}
 
 T {mode logic} -40 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 950 0 0 {name=MPPD w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
