@@ -200,7 +200,7 @@ MEA, MEB: four sink units each, 1 mA on NB_EF.
 MEAS, MEBS: four replica switches each, on PDB.
 RBA, RBB: 15 kohm bleeds, on with PDB ahead of NB_EF, so
 each follower carries about 0.1 mA before the tail conducts.} 560 380 0 0 0.2 0.2 {}
-T {divider dummies} 1180 -120 0 0 0.3 0.3 {}
+T {resistor dummies} 1180 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDW0 w=2u l=1.8u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l105 lab=GND}
 C {lab_pin.sym} 1200 30 0 1 {name=l106 lab=GND}
@@ -213,8 +213,14 @@ C {lab_pin.sym} 1400 30 0 1 {name=l110 lab=GND}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RDR1 w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l111 lab=GND}
 C {lab_pin.sym} 1500 30 0 1 {name=l112 lab=GND}
-T {RDW0, RDW1 and RDR0, RDR1: end dummies of the window and
-reference rows, sized as their units, shorted to GND.} 1160 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RDL0 w=4u l=3.9u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 1 {name=l113 lab=GND}
+C {lab_pin.sym} 1600 30 0 1 {name=l114 lab=GND}
+C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=RDL1 w=4u l=3.9u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -30 0 1 {name=l115 lab=GND}
+C {lab_pin.sym} 1700 30 0 1 {name=l116 lab=GND}
+T {RDW0, RDW1, RDR0, RDR1 and RDL0, RDL1: end dummies of the
+window, reference and load rows, sized as their units, shorted to GND.} 1160 80 0 0 0.2 0.2 {}
 
 T {mode logic} -40 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 950 0 0 {name=MPPD w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

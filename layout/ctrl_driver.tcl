@@ -275,7 +275,8 @@ set n_y        [expr {$n_base + 5.6}]
 set chn        [expr {$n_y + 6.4}]
 set chn_top    [channel chn $chn {GND CTRL PD ECO pd_n eco_n pd_i full_n stack_full EN_TAIL EN_FULL PDB ctrl_n receiver_source reference_replica reference_low VCC}]
 set rw_y       [expr {$chn_top + 2.0}]
-set rr_y       [expr {$rw_y + 7.0}]
+set rl_y       [expr {$rw_y + 5.2}]
+set rr_y       [expr {$rl_y + 7.5}]
 set chr        [expr {$rr_y + 4.7}]
 set chr_top    [channel chr $chr {GND VCC reference window cascode_gate load_a load_b}]
 set q_y        [expr {$chr_top + 3.6}]
@@ -401,15 +402,25 @@ foreach {x y l down} [list -10.5 $rw_y $rw_l 1 10.5 $rw_y $rw_l 1 -13.0 $rr_y $r
     }
 }
 
-# Loads RLA and RLB, VCC above and the load node below
+# Loads RLA and RLB side by side on the axis between two dummies, VCC
+# above and the load node below
 set rl_l 3.9
-foreach {x net} {-20.0 load_a 20.0 load_b} {
-    resistor RL[string index $net end] 4 $rl_l $x $rr_y
-    via2 VCC $x [head $x $rr_y $rl_l 1]
-    stub VCC $x [head $x $rr_y $rl_l 1] chr 0.45
-    set bx [expr {$x < 0 ? $x + 1.2 : $x - 1.2}]
-    via2 $net $bx [head $x $rr_y $rl_l -1]
-    stub $net $bx [head $x $rr_y $rl_l -1] chr 0.45
+foreach {x name} {-7.5 RDL0 -2.5 RLA 2.5 RLB 7.5 RDL1} {
+    resistor $name 4 $rl_l $x $rl_y
+}
+foreach {x net supply_x load_x} {-2.5 load_a -1.1 -3.9 2.5 load_b 1.1 3.9} {
+    via2 VCC $supply_x [head $x $rl_y $rl_l 1]
+    stub VCC $supply_x [head $x $rl_y $rl_l 1] chr 0.45
+    via2 $net $load_x [head $x $rl_y $rl_l -1]
+    stub $net $load_x [head $x $rl_y $rl_l -1] chr 0.45
+}
+foreach {x sx} {-7.5 -8.7 7.5 8.7} {
+    set up [head $x $rl_y $rl_l 1]
+    set low [head $x $rl_y $rl_l -1]
+    box values [expr {$x - 0.18}]um [expr {$low}]um [expr {$x + 0.18}]um [expr {$up}]um
+    paint m2
+    via2 GND $sx $up
+    stub GND $sx $up chr 0.45
 }
 
 # ----------------------------------------------------------------------------
