@@ -74,10 +74,11 @@ The replicas follow the receiver's low level, which is 0.25 to 0.54 V
 because ctrl_n sinks the window current through MN0 and MN0S. Their scale of
 1/15 is the ratio of the two unit resistors (2 kohm against 267 ohm) times
 two for the half swing. Reference then sits within 3 mV (1 percent of the
-window) of the window's midpoint at tt, slow_cold and fast_hot. Wire loads
-are estimated with cparasitic: 10 fF on each load node, 5 fF on ctrl_n,
-window, reference and tail, and 20 fF on SEL_A and SEL_B for the route to
-the quad.
+window) of the window's midpoint at tt, slow_cold and fast_hot. The block
+is drawn (drawn core notes, section 5), so its schematic carries no
+estimated wire loads, and the benches of the switch run its extraction. The
+first cut estimated 10 fF on each load node, 5 fF on ctrl_n, window,
+reference and tail, and 20 fF on SEL_A and SEL_B.
 
 3. Simulated figures
 --------------------

@@ -143,3 +143,185 @@ both. The circuit fault of the switch's own configuration,
 tests/faults/follower_base_copied.patch, gives the follower of SEL_B the base
 of SEL_A in ctrl_driver, and the isolation row catches it (3.0 dB at tt in a
 scratch run).
+
+5. Control driver
+-----------------
+
+5.1 Drawing
+~~~~~~~~~~~
+
+layout/ctrl_driver.tcl draws ctrl_driver in Magic, 76 um wide (x from -38
+to 38 about the differential axis) and 109.8 um high, with y = 0 at its
+bottom edge. The devices sit in rows, and every terminal leaves its device
+on a Metal4 stub to a Metal3 track of its net in the channel above or below
+its row. Nets that join distant channels run on Metal4 trunks in the 4 um
+strips at either side. The script keeps every routing shape with its net and
+stops before writing the GDS when two shapes of different nets on Metal3,
+Metal4 or Metal5 come closer than 0.215 um.
+
+From the bottom, the rows are the VCC rail, the PMOS row (MP0 and the PMOS
+of the mode logic, each in its own guard ring tied to its source), the NMOS
+row (MN0, MN0S, the replicas MRN and MRS, and the NMOS of the mode logic,
+each under its PMOS partner so that their gate and drain stubs share a
+column), the logic channel, the window divider, the loads, the reference
+divider, the HBT row, the sink row (MEA, MLS, MEB), the switch row (MEAS,
+MLSS, MLC, MEBS) and the GND rail.
+
+The A half lies at x < 0 and the B half is its mirror image at x > 0: QA
+and QB side by side on the axis, QFA and QFB (two kit devices each) outside
+them, MEA and MEB, MEAS and MEBS, and the 27 um bleeds RBA and RBB at
+x = -24.5 and 24.5. The mirrored MOS devices take their drain, gate and
+source stubs on mirrored columns. RLA and RLB sit side by side on the axis
+between two dummies of their own size. The window divider is one row of its
+six units between two dummies, and the reference divider one row of its
+twelve units between two dummies, both centred on the axis and chained by
+alternate heads. The six dummies are in the schematic with every terminal on
+GND, so LVS drops them.
+
+The ports are labelled on metal in the top cell, as the following table
+lists (centre of each label, in um).
+
+==========  =======  ===============  ================================
+Port        Layer    Label centre     Edge
+==========  =======  ===============  ================================
+SEL_A       Metal5   (-3.0, 109.5)    top, 1 um stub to the edge
+SEL_B       Metal5   (3.0, 109.5)     top, 1 um stub to the edge
+EN_TAIL     Metal3   (-12.0, 109.3)   top, above the GND rail
+EN_FULL     Metal3   (-10.0, 109.3)   top, above the GND rail
+GND         Metal3   (0.0, 106.85)    rail y 105.6 to 108.1, full width
+CTRL        Metal3   (-37.675, 27.6)  left
+PD          Metal3   (-37.675, 28.6)  left
+ECO         Metal3   (-37.675, 29.6)  left
+VCC         Metal3   (0.0, 2.45)      rail y 1.2 to 3.7, full width
+PDB         Metal3   (-35.5, 0.4)     bottom, below the VCC rail
+NB_EF       Metal3   (-34.5, 0.4)     bottom, below the VCC rail
+NB_LS       Metal3   (35.5, 0.4)      bottom, below the VCC rail
+==========  =======  ===============  ================================
+
+The Metal3 pins of the top and bottom edges cross the rails on Metal4, so
+each rail lies 1.2 um (VCC) and 1.7 um (GND) inside its edge.
+
+5.2 Figures
+~~~~~~~~~~~
+
+The following table gives the figures of the drawing from
+``signoff run build/driver/ctrl_driver.toml --only drc,lvs,pex`` (a private
+configuration of this cell alone with the corners of kisteer_core.toml) and
+from ``signoff extract`` of the same, capacitance only. A wiring figure is
+the sum of every extracted capacitor on the net.
+
+==============================  ==========
+Figure                          ctrl_driver
+==============================  ==========
+Area (ctrl_driver.area_um2)     8345 um2
+DRC errors in the kit's deck    0
+LVS                             match
+Wiring, whole cell              457.6 fF
+Wiring on SEL_A                 27.4 fF
+Wiring on SEL_B                 26.8 fF
+Wiring on load_a                7.8 fF
+Wiring on load_b                7.1 fF
+Wiring on tail                  10.3 fF
+Wiring on ctrl_n                14.4 fF
+Wiring on window                7.3 fF
+Wiring on reference             5.0 fF
+==============================  ==========
+
+SEL_A and SEL_B differ by 0.6 fF and couple to each other by 0.32 fF.
+Their tracks in the channel above the HBT row are not mirror images, because
+SEL_A has the lowest track of that channel and SEL_B the highest, with tail
+between them.
+
+5.3 Rows on the driver alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/ctrl_driver_alone.sp loads SEL_A and SEL_B with the quad's bases,
+four kit npn13G2 of one emitter in each of the four quad positions as
+steer_quad draws them, their collectors held at 0.85 VCC less 0.9 V and
+each side's tail drawn by a bench source of 2 mA (fast mode) or 1 mA
+(economy mode). CTRL is driven from the corner's vctl through 50 ohm with a
+30 ps edge, and each gate line comes from one diode unit over its replica
+switch. The bench prints the settled swing in each mode and the skew of the
+two crossings at each CTRL edge in both modes. A meas that fails leaves a
+value that fails its row.
+
+The following table gives the rows of signoff/kisteer_core.toml from
+``signoff sim signoff/kisteer_core.toml ctrl_driver_alone`` at each corner
+on the extracted driver, and at tt on the schematic, which has no wire
+loads. The skew is the worse of the two modes.
+
+==============================  ======  =========  ========  =========  ========  ===========
+Row (limit)                     tt      slow_cold  slow_hot  fast_cold  fast_hot  tt, schem.
+==============================  ======  =========  ========  =========  ========  ===========
+Swing, fast (0.2 to 0.3 V)      0.249   0.262      0.237     0.235      0.229     0.249
+Swing, economy (0.2 to 0.3 V)   0.249   0.262      0.238     0.235      0.229     0.249
+Skew, CTRL rising (10 ps)       5.11    5.07       6.10      4.52       5.18      3.34
+Skew, CTRL falling (10 ps)      1.71    2.54       2.51      0.89       0.96      0.63
+==============================  ======  =========  ========  =========  ========  ===========
+
+The drawing adds 1.8 ps of skew on CTRL rising and 1.1 ps on CTRL falling at
+tt against the schematic.
+
+5.4 Design failures of the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+5.4.1 Vias without a cut
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. The GDS held no Via2 or Via3 where the script had drawn a via as a
+0.2 um square, at the emitters of the HBT row for one.
+
+Fix. Vias are drawn as 0.3 um squares, and Via2 on a 0.2 um device column
+as 0.2 by 0.4 um. A via3 that starts a stub on a via2 is moved 0.45 um
+towards the track, so that no two vias share a place.
+
+5.4.2 Tracks reduced to their last pad
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. LVS found 97 nets in the layout against 31 in the schematic, and
+no gate on CTRL, ECO or PD.
+
+Cause. The script kept the points that reach each track under one key per
+channel, so each net's points were taken pairwise as other nets, and each
+track was drawn only as its last stub's pad.
+
+Fix. The points are kept under the channel and the net together.
+
+5.4.3 Gate ends of the PMOS
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. DRC found 13 of pSD.i and pSD.i1 at the lower gate end of every
+PMOS.
+
+Cause. The PMOS were generated with a gate contact on the upper end only.
+
+Fix. The PMOS are generated with gate contacts on both ends, which clears
+the rule, and the guard ring is tied to the source stub below the device.
+
+5.4.4 Small Metal2 at gate contacts and bleed heads
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. DRC found 100 of M2.d (area under 0.144 um2) at the gate contacts
+and at the heads of RBA and RBB.
+
+Fix. A Metal2 bar 0.3 um high joins the gate contacts of each end of a
+device, and the bleed heads get a 0.6 by 0.4 um Metal2 pad.
+
+5.4.5 Logic row far from a substrate tie
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. DRC found 12 of LU.b in the NMOS row, more than 20 um from any
+substrate tie.
+
+Fix. The GND track is the lowest of the logic channel, and four substrate
+ties lie under it.
+
+5.5 Planted fault
+~~~~~~~~~~~~~~~~~
+
+tests/faults/follower_base_copied.patch gives QFB the base of QFA (load_a)
+in the schematic and in the drawing alike, so LVS matches and the benches
+run the slip. With the patch applied to a copy of the tree and built by
+``make netlist layout``, ``signoff sim signoff/kisteer.toml isolation
+--corner tt`` on the drawn driver gave 2.96 dB against the row's 25 dB, and
+2.06 dB with mismatch.
