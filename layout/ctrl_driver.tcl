@@ -74,12 +74,16 @@ proc check {} {
 
 set track_pitch 1.0
 
-# A channel starts at y and holds one metal3 track per net, lowest first
+# A channel starts at y and holds one metal3 track per entry, lowest first.
+# An entry of two nets (A half, B half) gives both one track, split at the
+# axis, so that the halves are wired as mirror images.
 proc channel {name y nets} {
     global track_pitch
     set k 0
-    foreach net $nets {
-        dict set ::track $name $net [expr {$y + 0.6 + $k * $track_pitch}]
+    foreach entry $nets {
+        foreach net $entry {
+            dict set ::track $name $net [expr {$y + 0.6 + $k * $track_pitch}]
+        }
         incr k
     }
     return [expr {$y + 0.6 + ($k - 1) * $track_pitch + 0.6}]
@@ -278,13 +282,13 @@ set rw_y       [expr {$chn_top + 2.0}]
 set rl_y       [expr {$rw_y + 5.2}]
 set rr_y       [expr {$rl_y + 7.5}]
 set chr        [expr {$rr_y + 4.7}]
-set chr_top    [channel chr $chr {GND VCC reference window cascode_gate load_a load_b}]
+set chr_top    [channel chr $chr {GND VCC reference window cascode_gate {load_a load_b}}]
 set q_y        [expr {$chr_top + 3.6}]
 set chq        [expr {$q_y + 3.6}]
-set chq_top    [channel chq $chq {SEL_A tail SEL_B}]
+set chq_top    [channel chq $chq {tail {SEL_A SEL_B}}]
 set s_y        [expr {$chq_top + 3.6}]
 set chs        [expr {$s_y + 4.2}]
-set chs_top    [channel chs $chs {ef_source_a ls_drain ls_source NB_EF NB_LS ef_source_b}]
+set chs_top    [channel chs $chs {{ef_source_a ef_source_b} ls_drain ls_source NB_EF NB_LS}]
 set w_y        [expr {$chs_top + 3.6}]
 set chw        [expr {$w_y + 4.2}]
 set chw_top    [channel chw $chw {PDB EN_TAIL EN_FULL}]
