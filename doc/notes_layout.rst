@@ -151,11 +151,11 @@ scratch run).
 ~~~~~~~~~~~
 
 layout/ctrl_driver.tcl draws ctrl_driver in Magic, 76 um wide (x from -38
-to 38 about the differential axis) and 109.8 um high, with y = 0 at its
+to 38 about the differential axis) and 107.8 um high, with y = 0 at its
 bottom edge. The devices sit in rows, and every terminal leaves its device
 on a Metal4 stub to a Metal3 track of its net in the channel above or below
-its row. Nets that join distant channels run on Metal4 trunks in the 4 um
-strips at either side. The script keeps every routing shape with its net and
+its row. Nets that join distant channels run on Metal4 trunks between the
+rows and the side edges. The script keeps every routing shape with its net and
 stops before writing the GDS when two shapes of different nets on Metal3,
 Metal4 or Metal5 come closer than 0.215 um.
 
@@ -184,11 +184,11 @@ lists (centre of each label, in um).
 ==========  =======  ===============  ================================
 Port        Layer    Label centre     Edge
 ==========  =======  ===============  ================================
-SEL_A       Metal5   (-3.0, 109.5)    top, 1 um stub to the edge
-SEL_B       Metal5   (3.0, 109.5)     top, 1 um stub to the edge
-EN_TAIL     Metal3   (-12.0, 109.3)   top, above the GND rail
-EN_FULL     Metal3   (-10.0, 109.3)   top, above the GND rail
-GND         Metal3   (0.0, 106.85)    rail y 105.6 to 108.1, full width
+SEL_A       Metal5   (-3.0, 107.5)    top, 1 um stub to the edge
+SEL_B       Metal5   (3.0, 107.5)     top, 1 um stub to the edge
+EN_TAIL     Metal3   (-12.0, 107.3)   top, above the GND rail
+EN_FULL     Metal3   (-10.0, 107.3)   top, above the GND rail
+GND         Metal3   (0.0, 104.85)    rail y 103.6 to 106.1, full width
 CTRL        Metal3   (-37.675, 27.6)  left
 PD          Metal3   (-37.675, 28.6)  left
 ECO         Metal3   (-37.675, 29.6)  left
@@ -210,27 +210,30 @@ configuration of this cell alone with the corners of kisteer_core.toml) and
 from ``signoff extract`` of the same, capacitance only. A wiring figure is
 the sum of every extracted capacitor on the net.
 
-==============================  ==========
+==============================  ===========
 Figure                          ctrl_driver
-==============================  ==========
-Area (ctrl_driver.area_um2)     8345 um2
+==============================  ===========
+Area (ctrl_driver.area_um2)     8193 um2
 DRC errors in the kit's deck    0
 LVS                             match
-Wiring, whole cell              457.6 fF
-Wiring on SEL_A                 27.4 fF
-Wiring on SEL_B                 26.8 fF
+Wiring, whole cell              455.6 fF
+Wiring on SEL_A                 27.2 fF
+Wiring on SEL_B                 26.7 fF
 Wiring on load_a                7.8 fF
 Wiring on load_b                7.1 fF
-Wiring on tail                  10.3 fF
+Wiring on tail                  10.0 fF
 Wiring on ctrl_n                14.4 fF
 Wiring on window                7.3 fF
 Wiring on reference             5.0 fF
-==============================  ==========
+==============================  ===========
 
-SEL_A and SEL_B differ by 0.6 fF and couple to each other by 0.32 fF.
-Their tracks in the channel above the HBT row are not mirror images, because
-SEL_A has the lowest track of that channel and SEL_B the highest, with tail
-between them.
+SEL_A and SEL_B differ by 0.5 fF and couple to each other by 0.31 fF. The
+A and B halves share one track in the channel above the HBT row (SEL_A left
+of the axis, SEL_B right of it) and one in the channel above the sinks
+(ef_source_a and ef_source_b). MLSS and MLC are single devices in the
+switch row, and their stubs lie off the axis, so the halves are not exact
+mirror images. load_a and load_b keep separate tracks, so that the planted
+fault of section 5.5 can be drawn.
 
 5.3 Rows on the driver alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -255,12 +258,31 @@ Row (limit)                     tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==============================  ======  =========  ========  =========  ========  ===========
 Swing, fast (0.2 to 0.3 V)      0.249   0.262      0.237     0.235      0.229     0.249
 Swing, economy (0.2 to 0.3 V)   0.249   0.262      0.238     0.235      0.229     0.249
-Skew, CTRL rising (10 ps)       5.11    5.07       6.10      4.52       5.18      3.34
-Skew, CTRL falling (10 ps)      1.71    2.54       2.51      0.89       0.96      0.63
+Skew, CTRL rising (10 ps)       5.03    4.97       6.01      4.44       5.11      3.34
+Skew, CTRL falling (10 ps)      1.70    2.52       2.49      0.88       0.94      0.63
 ==============================  ======  =========  ========  =========  ========  ===========
 
-The drawing adds 1.8 ps of skew on CTRL rising and 1.1 ps on CTRL falling at
+The drawing adds 1.7 ps of skew on CTRL rising and 1.1 ps on CTRL falling at
 tt against the schematic.
+
+The macro's rise_fast bench at tt (``signoff sim signoff/kisteer.toml
+rise_fast --corner tt``) gives the following figures with the drawn driver
+and with the first cut's schematic of the driver, which carried the
+estimated wire loads. Every other cell is the same in both runs (cb_pairs
+spliced, steer_quad drawn, base_bias and bias_gen as schematics).
+
+==================================  ==============  ====================
+Figure, every edge (rise_fast)      Drawn driver    Estimated wire loads
+==================================  ==============  ====================
+Envelope rise (ps)                  39.1 to 44.9    38.7 to 44.2
+Envelope fall (ps)                  40.4 to 43.4    38.3 to 44.4
+Delay from CTRL (ps)                78.7 to 93.2    71.7 to 87.2
+Steering skew (ps)                  1.9 to 4.9      0.3 to 4.9
+Isolation 500 ps into a train (dB)  34.4            34.5
+==================================  ==============  ====================
+
+The drawn driver adds 6 to 7 ps of delay. Its ctrl_n carries 14.4 fF of
+wiring against the 5 fF estimated.
 
 5.4 Design failures of the drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,4 +346,4 @@ in the schematic and in the drawing alike, so LVS matches and the benches
 run the slip. With the patch applied to a copy of the tree and built by
 ``make netlist layout``, ``signoff sim signoff/kisteer.toml isolation
 --corner tt`` on the drawn driver gave 2.96 dB against the row's 25 dB, and
-2.06 dB with mismatch.
+2.05 dB with mismatch.

@@ -274,8 +274,7 @@ proc bridge {x1 x2 y} {
 set vcc_low    1.2
 set vcc_high   3.7
 set p_y        9.0
-set n_base     14.0
-set n_y        [expr {$n_base + 5.6}]
+set n_y        19.6
 set chn        [expr {$n_y + 6.4}]
 set chn_top    [channel chn $chn {GND CTRL PD ECO pd_n eco_n pd_i full_n stack_full EN_TAIL EN_FULL PDB ctrl_n receiver_source reference_replica reference_low VCC}]
 set rw_y       [expr {$chn_top + 2.0}]
@@ -535,7 +534,6 @@ foreach x {-30.0 -20.0 0.0 20.0 30.0} {
     tie $x [track_y rail GND]
 }
 
-wire m3 VCC $left $vcc_low $right $vcc_high
 pin VCC     m3 -1.0 $vcc_low 1.0 $vcc_high
 pin GND     m3 -1.0 $gnd_low 1.0 $gnd_high
 pin SEL_A   m5 -3.5 [expr {$top - 0.6}] -2.5 $top
