@@ -162,7 +162,7 @@ The matched devices are drawn as units of one finger (two for the line
 diodes), so that units of different devices can alternate. The following
 table gives each matched row from left to right.
 
-=====================  =============================================  ========
+=====================  =============================================  =
 Row                    Units                                          Dummies
 =====================  =============================================  ========
 Reference mirror       D M4 M3 M4 D, w = 4.8 um, l = 1 um             MD1, MD2
@@ -274,3 +274,207 @@ still passes LVS. On a patched copy, bias_gen_alone reads 151.0 to
 158.2 uA on the tail line over the five corners, and the bias bench of the
 switch reads 1.223 mA of fast-mode tail current at tt against the 1.7 mA of
 bias_tail_fast.
+=======
+6. Control driver
+-----------------
+
+6.1 Drawing
+~~~~~~~~~~~
+
+layout/ctrl_driver.tcl draws ctrl_driver in Magic, 76 um wide (x from -38
+to 38 about the differential axis) and 107.8 um high, with y = 0 at its
+bottom edge. The devices sit in rows, and every terminal leaves its device
+on a Metal4 stub to a Metal3 track of its net in the channel above or below
+its row. Nets that join distant channels run on Metal4 trunks between the
+rows and the side edges. The script keeps every routing shape with its net and
+stops before writing the GDS when two shapes of different nets on Metal3,
+Metal4 or Metal5 come closer than 0.215 um.
+
+From the bottom, the rows are the VCC rail, the PMOS row (MP0 and the PMOS
+of the mode logic, each in its own guard ring tied to its source), the NMOS
+row (MN0, MN0S, the replicas MRN and MRS, and the NMOS of the mode logic,
+each under its PMOS partner so that their gate and drain stubs share a
+column), the logic channel, the window divider, the loads, the reference
+divider, the HBT row, the sink row (MEA, MLS, MEB), the switch row (MEAS,
+MLSS, MLC, MEBS) and the GND rail.
+
+The A half lies at x < 0 and the B half is its mirror image at x > 0: QA
+and QB side by side on the axis, QFA and QFB (two kit devices each) outside
+them, MEA and MEB, MEAS and MEBS, and the 27 um bleeds RBA and RBB at
+x = -24.5 and 24.5. The mirrored MOS devices take their drain, gate and
+source stubs on mirrored columns. RLA and RLB sit side by side on the axis
+between two dummies of their own size. The window divider is one row of its
+six units between two dummies, and the reference divider one row of its
+twelve units between two dummies, both centred on the axis and chained by
+alternate heads. The six dummies are in the schematic with every terminal on
+GND, so LVS drops them.
+
+The ports are labelled on metal in the top cell, as the following table
+lists (centre of each label, in um).
+
+==========  =======  ===============  ================================
+Port        Layer    Label centre     Edge
+==========  =======  ===============  ================================
+SEL_A       Metal5   (-3.0, 107.5)    top, 1 um stub to the edge
+SEL_B       Metal5   (3.0, 107.5)     top, 1 um stub to the edge
+EN_TAIL     Metal3   (-12.0, 107.3)   top, above the GND rail
+EN_FULL     Metal3   (-10.0, 107.3)   top, above the GND rail
+GND         Metal3   (0.0, 104.85)    rail y 103.6 to 106.1, full width
+CTRL        Metal3   (-37.675, 27.6)  left
+PD          Metal3   (-37.675, 28.6)  left
+ECO         Metal3   (-37.675, 29.6)  left
+VCC         Metal3   (0.0, 2.45)      rail y 1.2 to 3.7, full width
+PDB         Metal3   (-35.5, 0.4)     bottom, below the VCC rail
+NB_EF       Metal3   (-34.5, 0.4)     bottom, below the VCC rail
+NB_LS       Metal3   (35.5, 0.4)      bottom, below the VCC rail
+==========  =======  ===============  ================================
+
+The Metal3 pins of the top and bottom edges cross the rails on Metal4, so
+each rail lies 1.2 um (VCC) and 1.7 um (GND) inside its edge.
+
+6.2 Figures
+~~~~~~~~~~~
+
+The following table gives the figures of the drawing from
+``signoff run build/driver/ctrl_driver.toml --only drc,lvs,pex`` (a private
+configuration of this cell alone with the corners of kisteer_core.toml) and
+from ``signoff extract`` of the same, capacitance only. A wiring figure is
+the sum of every extracted capacitor on the net.
+
+==============================  ===========
+Figure                          ctrl_driver
+==============================  ===========
+Area (ctrl_driver.area_um2)     8193 um2
+DRC errors in the kit's deck    0
+LVS                             match
+Wiring, whole cell              455.6 fF
+Wiring on SEL_A                 27.2 fF
+Wiring on SEL_B                 26.7 fF
+Wiring on load_a                7.8 fF
+Wiring on load_b                7.1 fF
+Wiring on tail                  10.0 fF
+Wiring on ctrl_n                14.4 fF
+Wiring on window                7.3 fF
+Wiring on reference             5.0 fF
+==============================  ===========
+
+SEL_A and SEL_B differ by 0.5 fF and couple to each other by 0.31 fF. The
+A and B halves share one track in the channel above the HBT row (SEL_A left
+of the axis, SEL_B right of it) and one in the channel above the sinks
+(ef_source_a and ef_source_b). MLSS and MLC are single devices in the
+switch row, and their stubs lie off the axis, so the halves are not exact
+mirror images. load_a and load_b keep separate tracks, so that the planted
+fault of section 6.5 can be drawn.
+
+6.3 Rows on the driver alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/ctrl_driver_alone.sp loads SEL_A and SEL_B with the quad's bases,
+four kit npn13G2 of one emitter in each of the four quad positions as
+steer_quad draws them, their collectors held at 0.85 VCC less 0.9 V and
+each side's tail drawn by a bench source of 2 mA (fast mode) or 1 mA
+(economy mode). CTRL is driven from the corner's vctl through 50 ohm with a
+30 ps edge, and each gate line comes from one diode unit over its replica
+switch. The bench prints the settled swing in each mode and the skew of the
+two crossings at each CTRL edge in both modes. A meas that fails leaves a
+value that fails its row.
+
+The following table gives the rows of signoff/kisteer_core.toml from
+``signoff sim signoff/kisteer_core.toml ctrl_driver_alone`` at each corner
+on the extracted driver, and at tt on the schematic, which has no wire
+loads. The skew is the worse of the two modes.
+
+==============================  ======  =========  ========  =========  ========  ===========
+Row (limit)                     tt      slow_cold  slow_hot  fast_cold  fast_hot  tt, schem.
+==============================  ======  =========  ========  =========  ========  ===========
+Swing, fast (0.2 to 0.3 V)      0.249   0.262      0.237     0.235      0.229     0.249
+Swing, economy (0.2 to 0.3 V)   0.249   0.262      0.238     0.235      0.229     0.249
+Skew, CTRL rising (10 ps)       5.03    4.97       6.01      4.44       5.11      3.34
+Skew, CTRL falling (10 ps)      1.70    2.52       2.49      0.88       0.94      0.63
+==============================  ======  =========  ========  =========  ========  ===========
+
+The drawing adds 1.7 ps of skew on CTRL rising and 1.1 ps on CTRL falling at
+tt against the schematic.
+
+The macro's rise_fast bench at tt (``signoff sim signoff/kisteer.toml
+rise_fast --corner tt``) gives the following figures with the drawn driver
+and with the first cut's schematic of the driver, which carried the
+estimated wire loads. Every other cell is the same in both runs (cb_pairs
+spliced, steer_quad drawn, base_bias and bias_gen as schematics).
+
+==================================  ==============  ====================
+Figure, every edge (rise_fast)      Drawn driver    Estimated wire loads
+==================================  ==============  ====================
+Envelope rise (ps)                  39.1 to 44.9    38.7 to 44.2
+Envelope fall (ps)                  40.4 to 43.4    38.3 to 44.4
+Delay from CTRL (ps)                78.7 to 93.2    71.7 to 87.2
+Steering skew (ps)                  1.9 to 4.9      0.3 to 4.9
+Isolation 500 ps into a train (dB)  34.4            34.5
+==================================  ==============  ====================
+
+The drawn driver adds 6 to 7 ps of delay. Its ctrl_n carries 14.4 fF of
+wiring against the 5 fF estimated.
+
+6.4 Design failures of the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+6.4.1 Vias without a cut
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. The GDS held no Via2 or Via3 where the script had drawn a via as a
+0.2 um square, at the emitters of the HBT row for one.
+
+Fix. Vias are drawn as 0.3 um squares, and Via2 on a 0.2 um device column
+as 0.2 by 0.4 um. A via3 that starts a stub on a via2 is moved 0.45 um
+towards the track, so that no two vias share a place.
+
+6.4.2 Tracks reduced to their last pad
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. LVS found 97 nets in the layout against 31 in the schematic, and
+no gate on CTRL, ECO or PD.
+
+Cause. The script kept the points that reach each track under one key per
+channel, so each net's points were taken pairwise as other nets, and each
+track was drawn only as its last stub's pad.
+
+Fix. The points are kept under the channel and the net together.
+
+6.4.3 Gate ends of the PMOS
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. DRC found 13 of pSD.i and pSD.i1 at the lower gate end of every
+PMOS.
+
+Cause. The PMOS were generated with a gate contact on the upper end only.
+
+Fix. The PMOS are generated with gate contacts on both ends, which clears
+the rule, and the guard ring is tied to the source stub below the device.
+
+6.4.4 Small Metal2 at gate contacts and bleed heads
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. DRC found 100 of M2.d (area under 0.144 um2) at the gate contacts
+and at the heads of RBA and RBB.
+
+Fix. A Metal2 bar 0.3 um high joins the gate contacts of each end of a
+device, and the bleed heads get a 0.6 by 0.4 um Metal2 pad.
+
+6.4.5 Logic row far from a substrate tie
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom. DRC found 12 of LU.b in the NMOS row, more than 20 um from any
+substrate tie.
+
+Fix. The GND track is the lowest of the logic channel, and four substrate
+ties lie under it.
+
+6.5 Planted fault
+~~~~~~~~~~~~~~~~~
+
+tests/faults/follower_base_copied.patch gives QFB the base of QFA (load_a)
+in the schematic and in the drawing alike, so LVS matches and the benches
+run the slip. With the patch applied to a copy of the tree and built by
+``make netlist layout``, ``signoff sim signoff/kisteer.toml isolation
+--corner tt`` on the drawn driver gave 2.96 dB against the row's 25 dB, and
+2.05 dB with mismatch.
