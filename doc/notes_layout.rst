@@ -274,6 +274,7 @@ still passes LVS. On a patched copy, bias_gen_alone reads 151.0 to
 158.2 uA on the tail line over the five corners, and the bias bench of the
 switch reads 1.223 mA of fast-mode tail current at tt against the 1.7 mA of
 bias_tail_fast.
+
 6. Control driver
 -----------------
 
