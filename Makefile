@@ -6,7 +6,7 @@ SHELL     := /bin/bash
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := cb_pairs steer_quad ctrl_driver base_bias bias_gen
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-DRAWN     := cb_pairs steer_quad
+DRAWN     := cb_pairs steer_quad base_bias
 LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG    := signoff/kisteer.toml

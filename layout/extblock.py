@@ -1,5 +1,5 @@
 # ============================================================================
-# extblock.py              EXTBlock over each polysilicon resistor
+# extblock.py              EXTBlock over polysilicon resistors, nSD on rhigh
 # ============================================================================
 
 # Magic's GDS output leaves out the EXTBlock layer (111/0) that the kit's
@@ -23,4 +23,10 @@ for body in drawn(128).each():
     block.insert(extent.enlarged(20, 20))
 
 top.shapes(layout.layer(111, 0)).insert(block.merged())
+
+# nSD over each rhigh, equal to its pSD, which Magic also leaves out
+for cell in layout.each_cell():
+    if cell.name.startswith("rhigh"):
+        cell.shapes(layout.layer(7, 0)).insert(db.Region(cell.shapes(layout.layer(14, 0))).merged())
+
 layout.write(gds)
