@@ -143,3 +143,145 @@ both. The circuit fault of the switch's own configuration,
 tests/faults/follower_base_copied.patch, gives the follower of SEL_B the base
 of SEL_A in ctrl_driver, and the isolation row catches it (3.0 dB at tt in a
 scratch run).
+
+5. base_bias
+------------
+
+layout/base_bias.tcl draws base_bias on the same helpers, 76 um wide and
+115.2 um tall, centred on the axis with its bottom edge at y = 0, so that it
+sits on the VCC strap at the top edge of cb_pairs. The four cap_cmim of
+1.84 pF form a 2 by 2 array at the bottom, next to the VB pin. Their top
+plates are joined along their inner edges to a TopMetal1 strap in the 3 um
+gap on the axis, which is stacked down to Metal5 and to the Metal4 spine of
+VB every 4 um. The spine runs up the axis to the keeper and the main
+divider, and ends at the bottom edge as the VB pin, where it meets the VB
+line of cb_pairs. The bottom plates are one Metal5 piece on each side,
+joined above the array and taken to the GND rail by a Metal4 strap at the
+right edge.
+
+Above the capacitors the keeper lies across the cell as 22 rhigh segments of
+65 um (w = 0.5 um) at a 0.86 um pitch, each a separate device of the
+generator turned by 90 degrees, so the serpentine is a series chain of
+straight segments and not a bent resistor. The upper leg R3 takes three
+segments and the lower leg R4 seventeen, so the ratio of 3 to 17 is a count
+of equal units, and the head resistance and width bias of each unit cancel.
+R3's segments are the 4th, 11th and 17th of the twenty, spread through the
+array (their centroid is 0.17 pitch off the array's), and each array end
+holds a dummy shorted along its length on Metal1 and tied to GND. Adjacent
+R4 segments join at their heads on Metal1, R4 steps over an R3 segment on
+Metal2, and R3's own links run on Metal3 outside the heads.
+
+The main divider is one row of nine rppd units (w = 2 um, l = 8.2 um) on the
+axis at the top, in the order dummy, R2, R2, R2, R1, R2, R2, R2, dummy, so R1
+is at the centre of R2's six units. R2 was one resistor of 50.1 um before
+and is now six units of R1's size (49.2 um in all). The switches and the
+inverter stand beside it: M1, M2 and M3 on the left, next to the VCC strap
+and the PDB pin, and M4 on the right. Each MOS device has the generator's
+guard ring, tied to its source.
+
+Magic writes rhigh without nSD, so layout/extblock.py now also copies the
+pSD of every rhigh cell onto nSD (7/0), as the kit's own rhigh PCell draws
+it. The schematic holds the units and the dummies as separate devices (the
+dummies with every terminal on GND), so LVS merges the series units and drops
+the dummies.
+
+5.1 Ports
+~~~~~~~~~
+
+Every port is labelled on metal in the top cell, at the positions below, in
+the cell's own coordinates.
+
+=====  ========  ==============  =============================================
+Port   Layer     Label centre    Shape
+=====  ========  ==============  =============================================
+VB     Metal4    (0, 0.25)       1 um wide spine on the axis from y = 0
+VCC    Metal3    (0, 1.2)        Rail across the cell, y = 0 to 2.4
+GND    Metal3    (0, 114.0)      Rail across the cell, y = 112.8 to 115.2
+PDB    Metal3    (-37.6, 3.5)    Strip at the left edge from y = 3.0 upward
+=====  ========  ==============  =============================================
+
+5.2 Figures
+~~~~~~~~~~~
+
+The following table gives the figures of the drawn cell, from ``signoff run
+signoff/kisteer_core.toml --only drc,lvs`` and ``signoff extract
+signoff/kisteer_core.toml base_bias`` (capacitance only).
+
+================================  =====================================
+Figure                            base_bias
+================================  =====================================
+Area                              8755 um2
+DRC errors in the kit's deck      0
+LVS                               match
+Wiring on VB                      57.1 fF, of which 52.8 fF to GND
+Wiring on PDB                     28.0 fF
+Wiring on pd (gate of M3)         19.3 fF
+Wiring on main_top                17.6 fF
+================================  =====================================
+
+The cell alone is judged by two rows in the analog configuration. The bench
+base_bias_alone feeds the cell from vdd with PDB high and then low, and sinks
+the pairs' base current from VB: 16.2 uA awake, the largest that the VB route
+carries in the macro's operating point (fast mode, CTRL low, 1.7 uA at
+fast_cold to 16.2 uA at slow_hot), and 10 nA in power-down. The table gives
+its figures on the extracted cell at each corner.
+
+==================  =======  =========  ========  =========  ========
+Figure              tt       slow_cold  slow_hot  fast_cold  fast_hot
+==================  =======  =========  ========  =========  ========
+VB / VCC, awake     0.8448   0.8429     0.8419    0.8470     0.8462
+VB / VCC, held      0.8479   0.8467     0.8479    0.8482     0.8494
+Supply, awake (mA)  0.330    0.291      0.280     0.387      0.373
+Supply, held (uA)   0.60     0.40       0.58      0.72       1.05
+==================  =======  =========  ========  =========  ========
+
+The schematic gives the same figures, because the drawn resistors are the
+schematic's units. rise_fast at tt on the macro with base_bias drawn gave the
+same rise, fall, delay, skew and train isolation as with its schematic, to
+within 1 fs and 0.001 dB.
+
+5.3 Design failures
+~~~~~~~~~~~~~~~~~~~
+
+5.3.1 Two R2 units shorted to VB
+""""""""""""""""""""""""""""""""
+
+Symptom. LVS found R2 as 32.8 um of rppd against 49.2 um in the schematic.
+
+Cause. The generator puts Via1 and a Metal2 pad on each resistor head by
+default. The VB bus on Metal2 crossed the lower heads of two R2 units at the
+height of their pads and joined both to VB.
+
+Fix. Both resistor kinds are generated with ``vias 0``, and Via1 is placed
+only on the heads that are meant to connect.
+
+5.3.2 Small metal at the heads and gate contacts
+""""""""""""""""""""""""""""""""""""""""""""""""
+
+Symptom. DRC found 64 Metal2 pieces under 0.144 um2, at every rhigh head and
+at the gate contacts of the MOS devices, and then 12 Metal1 gate contacts
+under 0.09 um2.
+
+Cause. The generators' Metal2 pads on rhigh heads and gates are 0.13 and
+0.07 um2. Without them, the unused lower gate contacts are bare Metal1 of
+0.09 um2. Generating the MOS devices without lower contacts (``botc 0``)
+broke the generator's own pSD rules next to its guard ring.
+
+Fix. The MOS devices are generated with ``viagate 0``, their upper and lower
+gate contacts are joined by Metal1 straps, and each gate leaves on Metal2
+through a Via1 of its own.
+
+5.3.3 TopMetal1 notches at the capacitors
+"""""""""""""""""""""""""""""""""""""""""
+
+Symptom. DRC found TopMetal1 notches under 1.64 um beside short arms from
+the VB strap to each top plate, 1.6 um of TopMetal1 space between the rows of
+capacitors, and the VB Metal5 strip 0.3 um from the bottom plates.
+
+Cause. The top plates sit 0.8 um inside the Metal5 plate, so abutted rows
+leave 1.6 um of TopMetal1 between them, and a Metal5 line next to a plate
+wider than 5 um needs 0.6 um.
+
+Fix. TopMetal1 joins each top plate along its whole inner edge, the rows are
+0.6 um apart with the bottom plates bridged on Metal5, and the VB Metal5
+strip is 1.8 um wide.
