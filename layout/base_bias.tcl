@@ -134,12 +134,11 @@ proc chain {slots x layer} {
             rect m2 [expr {$x * ($::jump_u - 0.15)}] [slot_v $a] [expr {$x * ($::jump_u + 0.15)}] [slot_v $b]
         }
     }
-    return [expr {-$x}]
 }
 
 # upper leg from VCC on the left, lower leg from VB on the right
-set upper_end [chain $upper -1 m3]
-set lower_end [chain $lower 1 m1]
+chain $upper -1 m3
+chain $lower 1 m1
 
 # VCC end to the supply strap
 stub 4 -1 $track_u
