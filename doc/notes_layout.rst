@@ -221,9 +221,12 @@ Wiring on main_top                17.6 fF
 
 The cell alone is judged by two rows in the analog configuration. The bench
 base_bias_alone feeds the cell from vdd with PDB high and then low, and sinks
-the pairs' base current from VB: 16.2 uA awake, the largest that the VB route
-carries in the macro's operating point (fast mode, CTRL low, 1.7 uA at
-fast_cold to 16.2 uA at slow_hot), and 10 nA in power-down. The table gives
+the pairs' base current from VB: 16.2 uA awake and 10 nA in power-down. A
+scratch operating point of the macro at each corner (fast mode, CTRL low,
+base_bias on its schematic, not a project testbench) gave 1.7 uA in the VB
+route at fast_cold to 16.2 uA at slow_hot awake, and 3 to 8.5 nA in
+power-down at tt, slow_hot and fast_hot, so the bench takes the largest of
+each. Economy mode and CTRL high were not probed. The table gives
 its figures on the extracted cell at each corner.
 
 ==================  =======  =========  ========  =========  ========
