@@ -241,7 +241,8 @@ Supply, held (uA)   0.60     0.40       0.58      0.72       1.05
 The schematic gives the same figures, because the drawn resistors are the
 schematic's units. rise_fast at tt on the macro with base_bias drawn gave the
 same rise, fall, delay, skew and train isolation as with its schematic, to
-within 1 fs and 0.001 dB.
+within 1 fs and 0.001 dB. wakeup at tt gave 5.140 ns against 5.126 ns, and
+NB_TAIL reached 90 percent 4.534 ns after PD against 4.520 ns.
 
 5.3 Design failures
 ~~~~~~~~~~~~~~~~~~~
