@@ -20,11 +20,11 @@ load kisteer_active -silent
 # and the supply straps run beside the leaves.
 set edge       50.0
 set top        158.0
-set bottom     -276.0
 set base_y     39.4
 set quad_y     -69.05
-set driver_y   -199.88
-set bias_y     -271.88
+set driver_y   -197.88
+set bias_y     [expr {$driver_y - 72.0}]
+set bottom     [expr {$bias_y - 4.12}]
 
 proc leaf {cell y} {
     getcell $cell child 0 0 parent 0um ${y}um
@@ -38,7 +38,7 @@ leaf bias_gen   $bias_y
 
 # leaf edges and rails in the top's coordinates
 set quad_low     [expr {$quad_y - 17.03}]
-set driver_high  [expr {$driver_y + 109.8}]
+set driver_high  [expr {$driver_y + 107.8}]
 set bias_high    [expr {$bias_y + 64.0}]
 
 # ----------------------------------------------------------------------------
@@ -103,7 +103,8 @@ foreach {from to level} {-10.0 -3.445 -88.8 -12.0 3.3 -87.3} {
 # In the gap between ctrl_driver and bias_gen each line drops on metal3
 # from its pins to a metal4 track of its own. NB_TAIL climbs the outer
 # left channel to the quad, PDB the inner one to base_bias.
-set track {PDB -201.0 NB_EF -202.5 NB_LS -204.0 NB_TAIL -206.5}
+set track [dict create PDB [expr {$driver_y - 1.12}] NB_EF [expr {$driver_y - 2.62}] \
+    NB_LS [expr {$driver_y - 4.12}] NB_TAIL [expr {$driver_y - 6.62}]]
 set outer_channel -44.5
 set inner_channel -43.0
 set right_channel 43.5
@@ -170,7 +171,7 @@ rect m7 -2.5 [expr {$top - 3.0}] $edge $top
 foreach {v low high} [list \
         38.4 37.4 39.4 \
         -38.4 -39.4 -37.4 \
-        [expr {$driver_y + 2.1}] [expr {$driver_y + 1.2}] [expr {$driver_y + 3.0}] \
+        [expr {$driver_y + 2.45}] [expr {$driver_y + 1.2}] [expr {$driver_y + 3.7}] \
         [expr {$bias_y + 62.0}] [expr {$bias_y + 61.0}] [expr {$bias_y + 63.0}]] {
     rect m3 -$strap $low -35.0 $high
     via_stack -$strap $v 3 7
@@ -178,7 +179,7 @@ foreach {v low high} [list \
 foreach {v low high} [list \
         [expr {$base_y + 113.7}] [expr {$base_y + 112.6}] [expr {$base_y + 114.8}] \
         [expr {$quad_y - 16.5}] [expr {$quad_y - 17.0}] [expr {$quad_y - 16.0}] \
-        [expr {$driver_y + 107.45}] [expr {$driver_y + 106.8}] [expr {$driver_y + 108.1}] \
+        [expr {$driver_y + 104.85}] [expr {$driver_y + 103.6}] [expr {$driver_y + 106.1}] \
         [expr {$bias_y + 1.9}] [expr {$bias_y + 0.9}] [expr {$bias_y + 2.9}]] {
     rect m3 35.0 $low $strap $high
     via_stack $strap $v 3 7
