@@ -39,14 +39,16 @@ kit:
 
 netlist: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol and only marks it in the netlist, and
-# exits 1 with an empty log when the kit is absent, so both are checked here.
+# xschem may exit 0 on a missing symbol and only mark it in the netlist, or
+# fail on the nets that the missing device leaves undriven, and exits 1 with
+# an empty log when the kit is absent, so the mark is checked first.
 build/netlist/%.spice: cells/%.sch | kit
 	@test -r $(XSCHEMRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(XSCHEMRC) is missing"; exit 1; }
 	@mkdir -p $(HOME)/.xschem build/netlist
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
-	@! grep -i 'IS MISSING' $@ || { echo "netlist of $* refers to a missing symbol"; exit 1; }
+	@status=0; xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || status=$$?; \
+	! grep -i 'IS MISSING' $@ || { echo "netlist of $* refers to a missing symbol"; exit 1; }; \
+	test $$status -eq 0 || { echo "xschem failed on $* with status $$status"; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 	@! grep -i 'not found\|error' build/netlist/$*.log || { echo "xschem reported a problem with $*"; exit 1; }
 

@@ -583,7 +583,7 @@ NB_TAIL reached 90 percent 4.534 ns after PD against 4.520 ns.
 7.3 Design failures
 ~~~~~~~~~~~~~~~~~~~
 
-5.3.1 Two R2 units shorted to VB
+7.3.1 Two R2 units shorted to VB
 """"""""""""""""""""""""""""""""
 
 Symptom. LVS found R2 as 32.8 um of rppd against 49.2 um in the schematic.
@@ -595,7 +595,7 @@ height of their pads and joined both to VB.
 Fix. Both resistor kinds are generated with ``vias 0``, and Via1 is placed
 only on the heads that are meant to connect.
 
-5.3.2 Small metal at the heads and gate contacts
+7.3.2 Small metal at the heads and gate contacts
 """"""""""""""""""""""""""""""""""""""""""""""""
 
 Symptom. DRC found 64 Metal2 pieces under 0.144 um2, at every rhigh head and
@@ -611,7 +611,7 @@ Fix. The MOS devices are generated with ``viagate 0``, their upper and lower
 gate contacts are joined by Metal1 straps, and each gate leaves on Metal2
 through a Via1 of its own.
 
-5.3.3 TopMetal1 notches at the capacitors
+7.3.3 TopMetal1 notches at the capacitors
 """""""""""""""""""""""""""""""""""""""""
 
 Symptom. DRC found TopMetal1 notches under 1.64 um beside short arms from
