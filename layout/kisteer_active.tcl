@@ -65,8 +65,8 @@ foreach x {-1 1} {
     set bar_a [expr {$quad_y + 15.6}]
     set bar_b [expr {$quad_y + 24.6}]
     via_stack 25.4 3.5 6 7
-    rect m7 24.4 2.5 30.0 4.5
-    rect m7 28.0 [expr {$bar_a - 1.0}] 30.0 4.5
+    rect m7 24.4 2.5 32.5 4.5
+    rect m7 30.5 [expr {$bar_a - 1.0}] 32.5 4.5
     via_stack 20.15 -28.0 6 7
     rect m7 19.15 [expr {$bar_b - 1.0}] 21.15 -27.0
 

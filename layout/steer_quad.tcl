@@ -99,7 +99,7 @@ foreach x {-1 1} {
 
         # collector up to the TopMetal2 stub from the pair's emitter; row A's
         # bar runs on past the rows to meet its stub outside them
-        set stub [dict get {A 29.0 B 20.15} $row]
+        set stub [dict get {A 31.5 B 20.15} $row]
         if {$row eq "A"} {
             rect m2 [expr {$row_end + 0.9}] [expr {$v + 1.01}] [expr {$stub + 0.5}] [expr {$v + 2.2}]
         }
