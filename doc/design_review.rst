@@ -16,8 +16,7 @@ own design notes alone, for cases D1 to D5. The built switch was then read
 and run as at a design review, with its figures read again by independent
 measurements, for cases B1 to B7, and the plan's answer to them was worked
 through by hand for cases A1 to A10, of which A2, A3, A4, A8 and A10 concern
-the drawing of the whole macro and are listed when it is drawn. The
-following table gives each failing case, its severity, its fix and the test
+the drawing of the whole macro. The following table gives each failing case, its severity, its fix and the test
 or run that now covers it.
 
 .. list-table::
@@ -409,17 +408,44 @@ or run that now covers it.
        parameter-set tests in tests/model_test.tcl.
    * - A2
      - An inductance inside a drawn cell fails LVS and Magic extracts none,
-       so the base straps and the bypass return of cb_pairs had no place in
-       any netlist.
+       so the base straps, the bypass returns and the VB route between
+       base_bias and the pairs had no place in any netlist once both were
+       inside kisteer_active.
      - Serious
      - ``make splice`` (tcl/splice.tcl) moves named device terminals of
-       sign-off's extraction to new nets and joins them with the estimated
-       inductances of layout/cb_pairs.splice, failing on a missing net or
-       device. kisteer.toml gives cb_pairs to every bench through its
-       netlist key; kisteer_core.toml keeps DRC and LVS on the drawing. The
-       VB route is spliced when the macro is drawn.
-     - tests/splice_test.tcl; the closing line of every bench, which no
-       longer names cb_pairs among the schematic cells.
+       sign-off's flat extraction of kisteer_active to new nets and joins
+       them with the estimated inductances of layout/kisteer_active.splice,
+       failing on a missing net or device. The VB route is spliced as
+       21 pH from base_bias's decoupling to its pin, then 5 pH to pair A's
+       damping resistor and 73 pH to pair B's (1 nH/mm). kisteer.toml gives
+       the spliced netlist to every bench through its netlist key, and
+       kisteer_drawn.toml keeps DRC and LVS on the drawing.
+     - tests/splice_test.tcl; routes bench of the drawn configuration
+       (route_vb_*_ph and route_vb_*_um).
+   * - A3
+     - Every 10 pH of RFIN route adds j1.5 ohm to the input, and the return
+       loss in fast mode at fast_cold reaches -8 dB at 40 to 60 pH.
+     - Serious
+     - The Cp input plates lie at cb_pairs's sides, and the RFIN_P and
+       RFIN_N pins sit straight out from them at the macro's left and right
+       edges, 22.8 um of 6 um Metal5, estimated at 11.3 pH and spliced into
+       the extraction. The route from each pin to its shunt spiral, outside
+       the cell, is 10 pH in the input match's netlist.
+     - rfin_route row of the drawn configuration (11.3 pH, at most 15); the
+       return-loss rows of the switch on the spliced macro.
+   * - A4
+     - Once the benches run the drawing, a fault that patches only a
+       schematic changes no bench, and the layout fault patched a script
+       that is now replaced.
+     - Serious
+     - follower_base_copied patches cells/ctrl_driver.sch and
+       layout/ctrl_driver.tcl alike, and tail_source_short patches
+       cells/bias_gen.sch and layout/bias_gen.tcl alike; both are built by
+       ``make netlist layout splice``. tail_source_short also moves the
+       gain and time constants that the model takes from its block runs.
+       base_strap_missing now patches layout/cb_pairs.tcl.
+     - The faults of kisteer.toml (isolation, bias_tail_fast) and of
+       kisteer_drawn.toml (lvs).
    * - A6
      - Gear integration at a 0.5 ps step damps a 300 GHz mode by a damping
        ratio of about 0.06, so a slowly growing mode would read as decaying.
@@ -433,8 +459,19 @@ or run that now covers it.
      - A 40 to 100 um VB route puts the bypass resonance at 18 to 28 GHz,
        against the rule of 12 GHz or below.
      - Minor
-     - The rule is a damping rule. The VB resistor of each pair is 61 ohm
-       and each bypass returns through 10 ohm, which puts the loop's Q at
-       0.46 for the present 0.3 nH estimate (hand calculation, whole-switch
-       notes, section 10).
-     - stability_step bench, kick on VB. No simulation reads the Q itself.
+     - The rule is a damping rule. With the drawn route, 26 pH to pair A's
+       bypass and 94 pH to pair B's, each 0.66 pF bypass resonates at 38 and
+       20 GHz behind 61 ohm and its 10 ohm return, a Q of 0.09 and 0.17
+       (hand calculation from the splice table).
+     - stability and stability_step benches on the spliced macro, kick on VB.
+       No simulation reads the Q itself.
+   * - A10
+     - The model's core run included kisteer_core.spice with a 0.3 nH route
+       of its own, apart from what the benches ran.
+     - Minor
+     - benches/core_rig.sp, which the model's block runs include, places
+       kisteer_active behind the input match as spice/kisteer.spice does, so
+       sign-off gives it the same spliced extraction as every bench, and
+       kisteer_core.spice is gone.
+     - model bench at every corner; its command lists kisteer_active as its
+       only cell.
