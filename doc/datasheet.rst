@@ -27,14 +27,15 @@ mode. CTRL passes through one sg13_hv receiver into a current-mode pair of
 npn13G2, whose followers give the complementary steering levels SEL_A and
 SEL_B. bias_gen derives every gate line from the 50 uA reference, and
 base_bias holds the common-base bias VB at 0.85 VCC, also in power-down.
-The lumped matching networks, with inductors of Q 12 at 24.125 GHz, lie
-outside the drawn core. The block diagram is shown below.
+The five leaves are drawn and placed in one cell, kisteer_active, and the
+lumped matching networks, with inductors of Q 12 at 24.125 GHz, lie outside
+it. The block diagram is shown below.
 
 ::
 
     RFIN_P/N --[shunt L]--+--Cp--> pair A --> RL to VCC --[C, series L, DC block]--> RFA_P/N
                           +--Cp--> pair B --> RL to VCC --[C, series L, DC block]--> RFB_P/N
-                                     ^   ^        bases on a local 0.8 pF bypass, 40 ohm from VB
+                                     ^   ^        bases on a local 0.66 pF bypass, 61 ohm from VB
                   steering quad -----+---+  <---- SEL_A, SEL_B
                   switched tail mirror, 2 x 1 mA a side  <---- EN_TAIL, EN_FULL
 
@@ -43,16 +44,16 @@ outside the drawn core. The block diagram is shown below.
     IREF --> bias_gen --> NB_TAIL, NB_EF, NB_LS, 1 uA trickle sinks
     PDB --> base_bias --> VB = 0.85 VCC
 
-The five leaf cells are listed below.
+The five leaf cells are listed below, each drawn by its own script.
 
 ===========  ====================================================================  =========
 Cell         Contents                                                              View
 ===========  ====================================================================  =========
 cb_pairs     Two npn13G2 common-base pairs, RL, Cp, base bypass and damping        drawn
 steer_quad   Steering quad, sg13_hv tail mirror in switched halves, trickle sinks  drawn
-ctrl_driver  Receiver, window dividers, current-mode pair, followers, mode logic   schematic
-base_bias    Switched VB divider, rhigh keeper, 7.4 pF decoupling                  schematic
-bias_gen     IREF diode, first mirror, three 250 uA gate-line diodes               schematic
+ctrl_driver  Receiver, window dividers, current-mode pair, followers, mode logic   drawn
+base_bias    Switched VB divider, rhigh keeper, 7.4 pF decoupling                  drawn
+bias_gen     IREF diode, first mirror, three 250 uA gate-line diodes               drawn
 ===========  ====================================================================  =========
 
 2. Pins
@@ -330,10 +331,11 @@ economy  1000 ps  50 MHz  50.0000 MHz   2.089 GHz  -13.57 dB       24.87 dB
 The main lobe is wider than 2/T of the CTRL pulse, because the core
 shortens every wavelet (section 4.3).
 
-.. figure:: kisteer_core_layout.png
+.. figure:: kisteer_active_layout.png
 
-   The drawn core, cb_pairs on the left and steer_quad on the right, written
-   by ``make views`` from the GDS of ``make layout``.
+   kisteer_active, the top edge on the left: base_bias, cb_pairs,
+   steer_quad, ctrl_driver and bias_gen, written by ``make views`` from the
+   GDS of ``make layout``.
 
 7. Verilog-A model
 ------------------
@@ -385,57 +387,52 @@ pulse-train spectra report by ``make spectra`` (section 6).
 8. Layout and area
 ------------------
 
-The core, cb_pairs and steer_quad, is drawn in Magic by
-layout/kisteer_core.tcl. cb_pairs is symmetric about the differential axis,
-with its P and N halves mirror images and each pair's bypass, return and
-damping resistors on the axis. In steer_quad the tail mirror halves are
-interleaved in one row of four-finger units with a dummy at each end, but
-its tail and source buses are stacked Metal3 runs, so TAIL_P carries 72.8 fF
-of wiring against 73.7 fF on TAIL_N (``signoff extract
-signoff/kisteer_core.toml steer_quad``). Every bench runs the extracted
-netlists with capacitance, with the estimated strap and return inductances
-of cb_pairs spliced in by ``make splice``. ctrl_driver, base_bias and
-bias_gen are not drawn.
+Every cell is drawn in Magic by its own script in layout/, and
+layout/kisteer_active.tcl places the five leaves in the top cell
+kisteer_active and draws the routes between them (layout notes, sections 1
+and 5 to 8). The leaves are stacked on the differential axis: base_bias on
+cb_pairs's VB line, cb_pairs with the RF pins straight out of its sides,
+steer_quad under pair B, ctrl_driver and bias_gen. Every bench runs the flat
+extraction of kisteer_active with capacitance, with the estimated route,
+strap and return inductances spliced in by ``make splice``. The following
+table gives the drawn areas from the sign-off of the drawn cells
+(``signoff run signoff/kisteer_drawn.toml``, lvs).
 
-The areas of the drawn cells below are those of the sign-off of the drawn
-cells (``signoff run signoff/kisteer_core.toml``, lvs), whose drawn area
-the base damping left unchanged.
+==============  =========  ==========  =====
+Cell            Area       DRC errors  LVS
+==============  =========  ==========  =====
+cb_pairs        5516 um2   0           match
+steer_quad      3773 um2   0           match
+ctrl_driver     8193 um2   0           match
+base_bias       8755 um2   0           match
+bias_gen        4864 um2   0           match
+kisteer_active  43200 um2  0           match
+==============  =========  ==========  =====
 
-==========  ========  ==========  =====
-Cell        Area      DRC errors  LVS
-==========  ========  ==========  =====
-cb_pairs    5516 um2  0           match
-steer_quad  3773 um2  0           match
-Core        9289 um2
-==========  ========  ==========  =====
+kisteer_active is 100 um by 432 um. Its pins are on the cell edges, the P
+side's RF pins on the left and the N side's on the right, and its LEF
+abstract is written with its GDS. The matching networks lie outside it and
+are not drawn. Each matching inductor is the kit's inductor2 spiral, two
+turns of 5 um TopMetal2 at 2.1 um spacing, sized by the current-sheet
+expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral
+Inductances, IEEE Journal of Solid-State Circuits, 1999), and its keep-out
+square is the outer diameter plus 30 um on each side (spiral bench,
+whole-switch notes, section 7). The following table gives the area of the
+whole switch, drawn and estimated.
 
-The area of the whole macro is an estimate, because the other three cells
-and the matching networks are not drawn. Each matching inductor is the
-kit's inductor2 spiral, two turns of 5 um TopMetal2 at 2.1 um spacing,
-sized by the current-sheet expression of Mohan et al. (Simple Accurate
-Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State
-Circuits, 1999), and its keep-out square is the outer diameter plus 30 um
-on each side (spiral bench, whole-switch notes, section 7). The undrawn
-cells are estimated from their device area, scaled by the ratio of drawn
-to device area of the drawn core (1.9 for base_bias and the capacitors,
-2.3 for ctrl_driver and bias_gen).
+==========================  ===============  ==============
+Part                        Basis            Area
+==========================  ===============  ==============
+kisteer_active              drawn            43200 um2
+Matching capacitors, 8      2500 um2 device  about 4800 um2
+Shunt inductors, 2          56.3 um outer    about 27000 um2
+Series inductors, 4         91.6 um outer    about 92000 um2
+Total                                        about 0.17 mm2
+==========================  ===============  ==============
 
-=========================  ===============  ==============
-Part                       Basis            Estimate
-=========================  ===============  ==============
-Drawn core                 drawn            9289 um2
-ctrl_driver                1670 um2 device  3800 um2
-base_bias                  7590 um2 device  14700 um2
-bias_gen                   1370 um2 device  3100 um2
-Matching capacitors, 8     2500 um2 device  4800 um2
-Shunt inductors, 2         56.3 um outer    27000 um2
-Series inductors, 4        91.6 um outer    92000 um2
-Total                                       about 0.15 mm2
-=========================  ===============  ==============
-
-The inductors take about three quarters of the estimate, so the floor plan of
-the macro is set by their placement and by the RF ports on its edges.
-Routing between the parts, pads and any shielding are not included.
+The six inductors take about 70 percent of the total, so the floor plan of
+the switch is set by their placement beside the macro's left and right
+edges. Routing between the parts, pads and any shielding are not included.
 
 9. Unmet rows and open items
 ----------------------------
@@ -449,19 +446,22 @@ wavelet_width_difference        at most 10 ps        11.36 ps     Unmet at slow_
 stability_differential_inside   1.01 to 449 GHz      450 GHz      Least mu at the top of the sweep, out of reach
 stability_common_mode_inside    1.01 to 449 GHz      450 GHz      Least mu at the top of the sweep, out of reach
 return_loss_stretch             at most -12 dB       -10.81 dB    Missed at slow_hot and fast_hot, stretch
+emitter_route_ab                within 1 fF          0.3 fF       3.55 fF as drawn, out of reach
 ==============================  ===================  ===========  ==============================================
 
 Each out-of-reach row has three recorded attempts (the attempt notes on the
-width difference and on the least mu inside the sweep). mu itself stays at
+width difference, on the least mu inside the sweep and on the emitter route
+balance). emitter_route_ab is a row of the drawn cells' configuration, read
+from the extracted top; its best figure came only with both emitter routes
+over their 5 fF row (layout notes, section 8). mu itself stays at
 least 1 from 1 to 450 GHz in both modes. The following items are open as
 well:
 
 - Every run prints once that the temperature limiting function of the
   npn13G2 received NaN, at the first operating point (whole-switch notes,
   sections 5 and 12), out of reach after three recorded attempts.
-- ctrl_driver, base_bias and bias_gen are not drawn, so every figure holds
-  the drawn core with these three cells as schematics, and the macro area of
-  section 8 is an estimate.
+- The matching networks are not drawn, so the area of the whole switch in
+  section 8 is an estimate beyond kisteer_active.
 - The curves of section 6, the spectra and the report of figures over the
   corners were made on earlier revisions, and the corner crossings were not
   run again.

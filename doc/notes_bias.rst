@@ -102,6 +102,9 @@ entry of 45, 22 and 9 mV above the power-down level. The dip at wake-up is now
 
 The awake current of bias_gen is 0.87 mA against the 0.4 mA in the current
 budget of the kisteer architecture (section 5), because three lines of 250 uA
-take 0.75 mA alone. No layout is drawn, no mismatch run was made, and
-slow_hot and fast_cold were not simulated. The NB_LS order rests on the bench
+take 0.75 mA alone. Both cells are now drawn (layout notes, sections 5 and
+7), and the figures of section 2 come from the schematics before that, with
+R2 as one resistor of 50.1 um where the drawing has six units of 8.2 um. No
+mismatch run was made, and slow_hot and fast_cold were not simulated in
+those runs. The NB_LS order rests on the bench
 loads plus at most 100 fF of extra route on NB_TAIL.

@@ -75,7 +75,7 @@ because ctrl_n sinks the window current through MN0 and MN0S. Their scale of
 1/15 is the ratio of the two unit resistors (2 kohm against 267 ohm) times
 two for the half swing. Reference then sits within 3 mV (1 percent of the
 window) of the window's midpoint at tt, slow_cold and fast_hot. The block
-is drawn (drawn core notes, section 5), so its schematic carries no
+is drawn (layout notes, section 6), so its schematic carries no
 estimated wire loads, and the benches of the switch run its extraction. The
 first cut estimated 10 fF on each load node, 5 fF on ctrl_n, window,
 reference and tail, and 20 fF on SEL_A and SEL_B.
@@ -83,7 +83,9 @@ reference and tail, and 20 fF on SEL_A and SEL_B.
 3. Simulated figures
 --------------------
 
-The figures below come from `signoff sim` on the schematic netlist. The
+The figures below come from `signoff sim` on the schematic netlist with the
+first cut's estimated wire loads, before the block was drawn; the driver's
+own rows on its extraction are in the layout notes, section 6.3. The
 skew bench loads the driver with the steer_quad schematic, holds its emitter
 nodes at 0.85 VCC minus 0.9 V, and feeds each gate line from one diode unit
 over its replica switch at 250 uA. The delays of the skew bench run from

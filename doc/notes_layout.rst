@@ -1,16 +1,19 @@
 .. ===========================================================================
-.. notes_layout.rst         Drawn core and its design failures
+.. notes_layout.rst         Drawn cells and their design failures
 .. ===========================================================================
 
-Drawn core notes
-================
+Layout notes
+============
 
 1. Layout
 ---------
 
-layout/kisteer_core.tcl draws the two leaves of kisteer_core, cb_pairs and
-steer_quad, in Magic, and ``make layout`` writes their GDS to build/layout.
-Both cells are drawn about the differential axis. Each is built from one
+Each cell is drawn in Magic by its own script, layout/cb_pairs.tcl,
+layout/steer_quad.tcl and so on, on the setup and helpers of
+layout/common.tcl, and ``make layout`` writes their GDS to build/layout.
+This section describes cb_pairs and steer_quad, and the later sections the
+other leaves and the top cell. Both cells are drawn about the differential
+axis. Each is built from one
 quadrant in local coordinates and mirrored into the others, so the P and N
 halves are mirror images by construction. Every npn13G2 is the kit's cell
 from sg13g2_pr.gds, read with ``gds readonly true``, and an Nx = 4 device is
@@ -29,8 +32,9 @@ pair lies on the axis above its row, with VB running between the two on
 Metal4. RL sits over the middle of its row, and the collector bar is lifted
 1.3 um off the emitters on Metal1 risers (section 3.2).
 
-steer_quad has the quad in two rows (QSA above QSB), both emitters of a side
-joined on Metal3 columns and dropped to their tail bus at the outer end. The
+steer_quad has the quad in two rows (QSB above QSA, so that row B faces
+pair B in the macro), both emitters of a side joined on Metal3 columns and
+dropped to their tail bus at the outer end. The
 tail mirror is one row of sixteen units of four fingers (w = 6 um) with a
 dummy at each end. From the axis outward the left half is NF PF NB PB NF PF
 NB PB and the right half the same with P and N exchanged, so each half is the
@@ -38,12 +42,21 @@ mirror image of the other and the two halves of each side interleave along
 the row. Drains and sources are strapped on Metal3 within each unit and
 reach their buses on Metal4. The source switches sit below, F next to the
 axis and B outside it. The trickle sinks of TAIL_P and TAIL_N lie in a band
-under the quad, and those of SEL_B and SEL_A on the axis below and above the
-quad rows.
+under the quad, and those of SEL_A and SEL_B on the axis below and above the
+quad rows. The tail buses and the source buses run as mirrored pairs: on
+each half the net of that half's polarity takes the inner level, and each
+pair crosses over at the axis, the P net under it on Metal2 and the N net
+across it on Metal3. TAIL_P and TAIL_N then carry 73.32 and 73.30 fF of
+wiring (``signoff extract`` of steer_quad), against 72.8 and 73.7 fF when
+the buses were stacked runs. The ports that the top cell reaches are brought
+to steer_quad's edges: the collectors to TopMetal2 pads for the emitter
+stubs, SEL_A and SEL_B on TopMetal1, the enables on Metal2 down through the
+gaps of the switch straps, and NB_TAIL and NB_REF on Metal5.
 
 The following table gives the figures that the sign-off of the drawn cells
-reports, from ``signoff run signoff/kisteer_core.toml`` and ``signoff
-extract signoff/kisteer.toml`` on the extracted layout (capacitance only).
+reported before the macro was drawn, from ``signoff run`` and ``signoff
+extract`` of the drawn cells' configuration on the extracted layout
+(capacitance only).
 
 ================================  ==========  ===========
 Figure                            cb_pairs    steer_quad
@@ -62,8 +75,7 @@ The schematic had estimated 20 fF on each emitter node (both cells), 15 fF
 on each collector and 20 fF on each tail. The drawn emitter node carries
 15.9 fF, and the tail more than estimated, because its buses span the
 interleaved mirror row. Once drawn, both cells lost their estimated wire
-loads, and every bench of signoff/kisteer.toml runs their extracted
-netlists.
+loads.
 
 2. Rows on the cells alone
 --------------------------
@@ -198,8 +210,8 @@ VCC        top rail     (0.0, 62.0)
 =========  ===========  ================================
 
 The figures below come from ``signoff run`` of a configuration that holds
-bias_gen alone with the corners of signoff/kisteer_core.toml (DRC, LVS, pex
-and its rows), and from ``signoff extract signoff/kisteer_core.toml
+bias_gen alone with the corners of signoff/kisteer_drawn.toml (DRC, LVS, pex
+and its rows), and from ``signoff extract signoff/kisteer_drawn.toml
 bias_gen`` on the extracted layout (capacitance only).
 
 ================================  ==========
@@ -338,7 +350,7 @@ each rail lies 1.2 um (VCC) and 1.7 um (GND) inside its edge.
 
 The following table gives the figures of the drawing from
 ``signoff run build/driver/ctrl_driver.toml --only drc,lvs,pex`` (a private
-configuration of this cell alone with the corners of kisteer_core.toml) and
+configuration of this cell alone with the corners of kisteer_drawn.toml) and
 from ``signoff extract`` of the same, capacitance only. A wiring figure is
 the sum of every extracted capacitor on the net.
 
@@ -380,8 +392,8 @@ switch. The bench prints the settled swing in each mode and the skew of the
 two crossings at each CTRL edge in both modes. A meas that fails leaves a
 value that fails its row.
 
-The following table gives the rows of signoff/kisteer_core.toml from
-``signoff sim signoff/kisteer_core.toml ctrl_driver_alone`` at each corner
+The following table gives the rows of signoff/kisteer_drawn.toml from
+``signoff sim signoff/kisteer_drawn.toml ctrl_driver_alone`` at each corner
 on the extracted driver, and at tt on the schematic, which has no wire
 loads. The skew is the worse of the two modes.
 
@@ -540,8 +552,8 @@ PDB    Metal3    (-37.6, 3.5)    Strip at the left edge from y = 3.0 upward
 ~~~~~~~~~~~
 
 The following table gives the figures of the drawn cell, from ``signoff run
-signoff/kisteer_core.toml --only drc,lvs`` and ``signoff extract
-signoff/kisteer_core.toml base_bias`` (capacitance only).
+signoff/kisteer_drawn.toml --only drc,lvs`` and ``signoff extract
+signoff/kisteer_drawn.toml base_bias`` (capacitance only).
 
 ================================  =====================================
 Figure                            base_bias
@@ -625,3 +637,113 @@ wider than 5 um needs 0.6 um.
 Fix. TopMetal1 joins each top plate along its whole inner edge, the rows are
 0.6 um apart with the bottom plates bridged on Metal5, and the VB Metal5
 strip is 1.8 um wide.
+
+8. Top cell
+-----------
+
+layout/kisteer_active.tcl reads the five leaves' GDS and places them in
+kisteer_active, stacked on the differential axis, and draws every route
+between them by hand. The matching networks stay outside the cell. The
+following table gives the floorplan, from the top edge down, in the top
+cell's coordinates (cb_pairs centred on the origin).
+
+===========  ===================  ============================================
+Cell         Rows of y            Reason
+===========  ===================  ============================================
+base_bias    39.4 to 154.6 um     VB pin on cb_pairs's VB line, VCC rails abut
+cb_pairs     -39.4 to 39.4 um     RF pins straight out of its sides
+steer_quad   -86.1 to -40.4 um    Row B faces pair B, 1 um below cb_pairs
+ctrl_driver  -197.9 to -90.1 um   SEL_A and SEL_B straight up into the quad
+bias_gen     -269.9 to -205.9 um  CMOS side, IREF at the bottom edge
+===========  ===================  ============================================
+
+The macro is 100 um wide and 432 um tall, 43200 um2 from the sign-off of the
+drawn cells (lvs). The RF pins lie on the left (P) and right (N) edges beside
+cb_pairs: RFIN on Metal5 6 um wide, straight out from the Cp input plates
+over 22.8 um, and CA and CB on Metal2, straight on from the collector bars
+over 23.5 um. CTRL, ECO and PD leave the driver's left edge on Metal3, more
+than 140 um below the RF pins, and IREF leaves at the bottom edge. VCC runs
+down the left edge and GND down the right edge on 4 um of TopMetal2, each
+leaf's Metal3 rails carried out to its strap, and GND also along the top edge
+and down the axis to cb_pairs's ground bridge. Each supply has its pins at
+the top and bottom edges.
+
+The emitter stubs run on TopMetal2, the only layer free over cb_pairs. Pair
+B's stub comes straight down from its own emitter strap to row B of the quad.
+Pair A's stub runs just outside pair B's plate and the quad's rows, 30.5 to
+32.5 um from the axis, and meets row A's collector bar, which runs on past
+the rows. SEL_A and SEL_B rise from the driver on Metal5 and TopMetal1 as a
+mirrored pair 3 um each side of the axis. The enables jog on Metal3 in the
+4 um gap between the driver and the quad. NB_EF, NB_LS and PDB drop on Metal3
+in the 8 um gap between the driver and bias_gen to Metal4 tracks of their
+own. NB_TAIL and PDB climb Metal4 channels on the left, to the quad and to
+base_bias, and IREF climbs the right channel to the quad's trickle sinks.
+
+The following table gives the route budgets that the routes bench of the
+drawn configuration reads from the extracted top at tt (tcl/routes.tcl, the
+top's net less what each leaf carries alone), and the inductances of
+layout/kisteer_active.splice.
+
+================================  ===============  ============  ======
+Route                             Figure           Budget        Status
+================================  ===============  ============  ======
+EA_P, EA_N emitter route          4.945, 4.940 fF  at most 5 fF  met
+EB_P, EB_N emitter route          1.392, 1.392 fF  at most 5 fF  met
+P against N                       0.005 fF         within 1 fF   met
+A against B                       3.553 fF         within 1 fF   unmet
+SEL_A against SEL_B, whole net    0.879 fF         within 2 fF   met
+RFIN pin to the Cp plates         11.3 pH          at most 15    met
+CA and CB pins to the collectors  17 pH            stated
+VB, decoupling to pin             21 um, 21 pH     stated
+VB, pin to pair A's resistor      5 um, 5 pH       stated
+VB, pin to pair B's resistor      73 um, 73 pH     stated
+================================  ===============  ============  ======
+
+Pair A's route is about 55 um longer than pair B's, because pair A's
+emitter lies a pair height farther from the quad. Three layouts of the stubs
+were run, and none met both the 5 fF and the 1 fF rows without running one
+emitter's stub over the other's (attempt notes on the emitter route
+balance). The drawn one keeps the emitters apart, 0.72 fF between EA and EB
+in the whole top against 3.8 fF with the stubs side by side.
+
+The script writes the LEF abstract with the GDS (``lef write -hide``), each
+pin with its direction and use on its own metal at the edge, and the rest of
+the metal as obstructions. ``make views`` also draws
+doc/kisteer_active_layout.png (layout/picture.py).
+
+8.1 Design failures
+~~~~~~~~~~~~~~~~~~~
+
+8.1.1 Via stacks without a TopVia2
+""""""""""""""""""""""""""""""""""
+
+Symptom. LVS of steer_quad found each collector port one device short, and
+the port on a floating TopMetal2 pad.
+
+Cause. The via helper drew TopVia2 as a 1 um square. Magic places a 0.9 um
+TopVia2 cut only where the via area leaves 0.5 um of border, so a square
+under 1.9 um has no cut.
+
+Fix. TopVia2 areas are 2 um squares in layout/common.tcl's via stack.
+
+8.1.2 Enable pad beside the switch columns
+""""""""""""""""""""""""""""""""""""""""""
+
+Symptom. DRC of steer_quad found Metal1 and Metal2 spacing errors at the
+EN_FULL via.
+
+Cause. The via's pads were 0.5 um wide, between source and drain columns
+0.83 um apart.
+
+Fix. The pads are 0.2 um wide, the width of the line they join.
+
+8.1.3 Via3 end caps in the bias line drops
+""""""""""""""""""""""""""""""""""""""""""
+
+Symptom. DRC of kisteer_active found Via3 end-cap enclosure errors where the
+lines from bias_gen meet their tracks.
+
+Cause. The Metal3 drop stopped at the track's centre line, flush with the
+via's far edge, whenever the drop ran upwards.
+
+Fix. Each drop runs 0.3 um past its via at both ends.

@@ -337,21 +337,26 @@ mos n MRS   2.7  1  33.40 $n_y {reference_replica chn} {PDB chn}  {GND chn}
 # Resistor rows: window and reference dividers, loads
 # ----------------------------------------------------------------------------
 
-# Window divider, six units in a row between two dummies, chained by
-# alternate heads from RW0 at VCC to RW5 at ctrl_n
-set rw_l 1.8
-for {set k -1} {$k <= 6} {incr k} {
-    set x [expr {($k - 2.5) * 3.0}]
-    if {$k < 0 || $k > 5} {
-        resistor RDW[expr {$k < 0 ? 0 : 1}] 2 $rw_l $x $rw_y
-        continue
-    }
-    resistor RW$k 2 $rw_l $x $rw_y
-    if {$k < 5} {
-        set end [expr {$k % 2 ? 1 : -1}]
-        bridge $x [expr {$x + 3.0}] [head $x $rw_y $rw_l $end]
+# Divider row: units of one size between two dummies, chained by
+# alternate heads from the first unit to the last
+proc divider {name dummy count width length pitch y} {
+    for {set k -1} {$k <= $count} {incr k} {
+        set x [expr {($k - ($count - 1) / 2.0) * $pitch}]
+        if {$k < 0 || $k == $count} {
+            resistor $dummy[expr {$k < 0 ? 0 : 1}] $width $length $x $y
+            continue
+        }
+        resistor $name$k $width $length $x $y
+        if {$k < $count - 1} {
+            set end [expr {$k % 2 ? 1 : -1}]
+            bridge $x [expr {$x + $pitch}] [head $x $y $length $end]
+        }
     }
 }
+
+# Window divider, RW0 at VCC to RW5 at ctrl_n
+set rw_l 1.8
+divider RW RDW 6 2 $rw_l 3.0 $rw_y
 set rw_top [head 0 $rw_y $rw_l 1]
 set rw_bottom [head 0 $rw_y $rw_l -1]
 via2 VCC -7.5 $rw_top
@@ -361,20 +366,9 @@ stub window -6.6 $rw_bottom chr 0.45
 via2 ctrl_n 7.5 $rw_top
 stub ctrl_n 7.5 $rw_top chn 0.45
 
-# Reference divider, twelve units between two dummies, RR0 at VCC to RR11
+# Reference divider, RR0 at VCC to RR11
 set rr_l 7.5
-for {set k -1} {$k <= 12} {incr k} {
-    set x [expr {($k - 5.5) * 2.0}]
-    if {$k < 0 || $k > 11} {
-        resistor RDR[expr {$k < 0 ? 0 : 1}] 1 $rr_l $x $rr_y
-        continue
-    }
-    resistor RR$k 1 $rr_l $x $rr_y
-    if {$k < 11} {
-        set end [expr {$k % 2 ? 1 : -1}]
-        bridge $x [expr {$x + 2.0}] [head $x $rr_y $rr_l $end]
-    }
-}
+divider RR RDR 12 1 $rr_l 2.0 $rr_y
 set rr_top [head 0 $rr_y $rr_l 1]
 set rr_bottom [head 0 $rr_y $rr_l -1]
 via2 VCC -11.3 $rr_top

@@ -9,6 +9,8 @@
 # coupling that placing the leaves side by side adds. The inductances are
 # the estimates of the splice table.
 
+source [file join [file dirname [info script]] splice.tcl]
+
 namespace eval routes {}
 
 # Nets of the top cell and the leaf ports they join
@@ -24,16 +26,6 @@ set routes::joins {
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-
-proc routes::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc routes::farads {text} {
     set scale {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18}
@@ -153,8 +145,8 @@ if {[info exists argv0] && [file tail $argv0] eq "routes.tcl"} {
         exit 2
     }
     if {[catch {
-        set cells [routes::net_capacitance [routes::read_file [lindex $argv 0]]]
-        set lines [routes::report $cells [routes::read_file [lindex $argv 1]]]
+        set cells [routes::net_capacitance [splice::read_file [lindex $argv 0]]]
+        set lines [routes::report $cells [splice::read_file [lindex $argv 1]]]
     } message]} {
         puts stderr "routes: $message"
         exit 1

@@ -19,8 +19,8 @@ proc figure {lines name} {
 # Known netlist
 # ----------------------------------------------------------------------------
 
-set cells [routes::net_capacitance [routes::read_file [file join $cases routes_cells.spice]]]
-set lines [routes::report $cells [routes::read_file [file join $cases routes.splice]]]
+set cells [routes::net_capacitance [splice::read_file [file join $cases routes_cells.spice]]]
+set lines [routes::report $cells [splice::read_file [file join $cases routes.splice]]]
 
 # ea_p: 10 + 1 (coupling) less 6 and 1 in the leaves
 report routes_emitter_less_leaves [expr {[figure $lines emitter_route_ea_p_ff] == 4.0}] [figure $lines emitter_route_ea_p_ff]
@@ -43,7 +43,7 @@ report routes_vb_length [expr {[figure $lines route_vb_a_um] == 12.0 && [figure 
 # Bad input
 # ----------------------------------------------------------------------------
 
-expect_error routes_missing_file {routes::read_file [file join $cases no_such_netlist.spice]} "*cannot read*"
+expect_error routes_missing_file {splice::read_file [file join $cases no_such_netlist.spice]} "*cannot read*"
 set partial [dict remove $cells ctrl_driver]
 expect_error routes_missing_leaf {routes::report $partial ""} "*no subcircuit ctrl_driver*"
 expect_error routes_missing_net {routes::net $cells cb_pairs SEL_A} "*no capacitance on net SEL_A*"

@@ -16,24 +16,25 @@ Two differential common-base pairs share the input through coupling capacitors C
       --> followers --> SEL_A, SEL_B
  ECO, PD --> mode logic --> EN_TAIL, EN_FULL, PDB
  IREF (50 uA) --> bias_gen --> NB_TAIL, NB_EF, NB_LS; 1 uA trickle sinks on SEL_A, SEL_B, TAIL_P, TAIL_N
- PDB --> base_bias --> VB = 0.85 VCC, through an estimated 0.3 nH route to the core
+ PDB --> base_bias --> VB = 0.85 VCC, through the drawn VB route (26 and 94 pH estimated) to each pair's bypass
 ```
 
 The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the fast-mode CTRL-to-envelope delay is about 100 ps at worst, well inside the project's 250 ps. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. The bypass returns to ground through 10 ohm and the base bar carries 100 ohm between its P and N ends, which damp the loops that the straps' inductance would otherwise leave with a negative real part. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device. At wake-up a bleed on each follower conducts with PDB, ahead of the tail current, so the quad is never forward-biased past its budget, and the level-shift current comes up after the tail current.
 
-The five leaf cells are xschem schematics in cells/. spice/kisteer_core.spice joins cb_pairs and steer_quad, and spice/kisteer.spice is the macro with the lumped matching networks of spice/rf_match.spice. Each matching inductor is modelled as the kit's inductor2 spiral (two turns of 5 um TopMetal2), sized by the current-sheet expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State Circuits, 1999), with skin-effect loss, turn and substrate capacitance and a self-resonance, and a Q of 12 at 24.125 GHz. cb_pairs and steer_quad are drawn by layout/kisteer_core.tcl in Magic, and every bench runs their extracted netlists. Magic extracts no inductance, so `make splice` adds the estimated inductance of cb_pairs's base straps and bypass return to its extraction (tcl/splice.tcl, layout/cb_pairs.splice). The following table lists the cells.
+The five leaf cells are xschem schematics in cells/, each drawn in Magic by its own script in layout/ (layout/cb_pairs.tcl and so on, on the helpers of layout/common.tcl). layout/kisteer_active.tcl places them in the top cell kisteer_active and draws the routes between them by hand, and spice/kisteer_active.spice joins them as the drawing does. spice/kisteer.spice is the macro: kisteer_active with the lumped matching networks of spice/rf_match.spice outside it. Each matching inductor is modelled as the kit's inductor2 spiral (two turns of 5 um TopMetal2), sized by the current-sheet expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State Circuits, 1999), with skin-effect loss, turn and substrate capacitance and a self-resonance, and a Q of 12 at 24.125 GHz. Every bench runs the flat extraction of kisteer_active, leaves and routes with their capacitance. Magic extracts no inductance, so `make splice` adds the estimated inductance of the RF routes, the VB route, and cb_pairs's base straps and bypass returns (tcl/splice.tcl, layout/kisteer_active.splice). The following table lists the cells, with the drawn areas of the sign-off of the drawn cells.
 
-| Cell | Contents |
-|---|---|
-| cb_pairs | Two npn13G2 common-base pairs (Nx = 4), rppd loads of 200 ohm, cap_cmim Cp of 0.25 pF, and for each pair a 0.66 pF base bypass returned through 10 ohm, 61 ohm from VB and 100 ohm across the base bar; drawn, 5516 um2 |
-| steer_quad | Four npn13G2 steering devices, sg13_hv tail mirror of four 1 mA halves with source switches, four 1 uA trickle sinks; drawn, 3773 um2 |
-| ctrl_driver | sg13_hv receiver, rppd window and reference dividers, npn13G2 current-mode pair with a cascoded 1 mA sink, npn13G2 followers with 1 mA sinks and 15 kohm bleeds switched with PDB, mode logic |
-| base_bias | rppd divider of 1 kohm Thevenin with switches in both legs, rhigh keeper, 7.4 pF of cap_cmim on VB |
-| bias_gen | IREF diode, first mirror to 100 uA, three 250 uA gate-line diodes, power-down pull-downs |
+| Cell | Contents | Drawn area |
+|---|---|---|
+| cb_pairs | Two npn13G2 common-base pairs (Nx = 4), rppd loads of 200 ohm, cap_cmim Cp of 0.25 pF, and for each pair a 0.66 pF base bypass returned through 10 ohm, 61 ohm from VB and 100 ohm across the base bar | 5516 um2 |
+| steer_quad | Four npn13G2 steering devices, sg13_hv tail mirror of four 1 mA halves with source switches, four 1 uA trickle sinks | 3773 um2 |
+| ctrl_driver | sg13_hv receiver, rppd window and reference dividers, npn13G2 current-mode pair with a cascoded 1 mA sink, npn13G2 followers with 1 mA sinks and 15 kohm bleeds switched with PDB, mode logic | 8193 um2 |
+| base_bias | rppd divider of 1 kohm Thevenin with switches in both legs, rhigh keeper, 7.4 pF of cap_cmim on VB | 8755 um2 |
+| bias_gen | IREF diode, first mirror to 100 uA, three 250 uA gate-line diodes, power-down pull-downs | 4864 um2 |
+| kisteer_active | The five leaves and their routes, 100 um by 432 um | 43200 um2 |
 
-The drawn core is symmetric about the differential axis in cb_pairs, whose P and N halves are mirror images, with each pair's bypass and damping resistor on the axis. In steer_quad the tail mirror halves are interleaved in one row of four-finger units with a dummy at each end, but its tail and source buses are stacked Metal3 runs rather than mirror images, so TAIL_P carries 72.8 fF of wiring against 73.7 fF on TAIL_N (`signoff extract signoff/kisteer_core.toml steer_quad`). The drawn core notes describe it, and the picture below is written by `make views` (layout/picture.py).
+The leaves are stacked on the differential axis, from the top: base_bias on cb_pairs's VB line, cb_pairs with the RF pins straight out of its sides (RFIN, CA and CB of the P side on the left edge, of the N side on the right edge), steer_quad under pair B, ctrl_driver with SEL_A and SEL_B rising into the quad as a mirrored pair, and bias_gen at the bottom, where IREF leaves the macro. CTRL, ECO and PD leave the left edge more than 140 um below the RF pins. VCC runs down the left edge and GND down the right edge on TopMetal2, each with pins at the top and bottom edges. The RFIN route inside the cell is estimated at 11.3 pH, and each emitter route adds at most 4.95 fF, but pair A's is 3.55 fF more than pair B's (section 3). The layout notes describe every cell and the top, and the picture below, the top edge on the left, is written by `make views` (layout/picture.py). The matching networks and their six spirals, about 0.12 mm2, lie outside it.
 
-![Drawn core: cb_pairs on the left, steer_quad on the right](doc/kisteer_core_layout.png)
+![kisteer_active, the drawn macro without its matching networks](doc/kisteer_active_layout.png)
 
 ## 2. Ports
 
@@ -137,9 +138,9 @@ and the tests of the envelope measurement, the splice step, the model's paramete
 make test
 ```
 
-`make layout` draws the core into build/layout, `make splice` writes the extraction of cb_pairs with its strap inductances into build/spliced, `make model` compiles the Verilog-A model into build/model, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, `make views` rewrites the picture of the core, `make spectra` runs the long pulse trains on the model and rewrites doc/spectra.rst, `make plots` (which installs gnuplot from Debian's packages when it is missing) redraws the datasheet's curves in doc/plots, and `make figures` runs every bench at every corner and rewrites the datasheet's figure tables in doc/figures.rst.
+`make layout` draws every cell and the top cell kisteer_active into build/layout, with the LEF abstract of kisteer_active, `make splice` writes the flat extraction of kisteer_active with its route and strap inductances into build/spliced, `make model` compiles the Verilog-A model into build/model, `make views` writes the GDS and LEF of kisteer_active into build/layout and its picture into doc/, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, `make spectra` runs the long pulse trains on the model and rewrites doc/spectra.rst, `make plots` (which installs gnuplot from Debian's packages when it is missing) redraws the datasheet's curves in doc/plots, and `make figures` runs every bench at every corner and rewrites the datasheet's figure tables in doc/figures.rst.
 
-A parent deck takes the macro as transistors with `.include spice/kisteer.spice` and the kit's models, or as its Verilog-A model at one corner as follows, after `make model` has built build/model/kisteer.osdi (loaded with `pre_osdi` in the deck's .control section). tests/cases/model_parent.sp is such a deck. `make model-params` rewrites the parameter sets of every corner from the model bench in about 4 minutes, outside CI.
+A chip places the macro from build/layout/kisteer_active.gds and build/layout/kisteer_active.lef, with the matching networks of spice/rf_match.spice drawn beside it, and a parent sheet in xschem places cells/kisteer.sym once cells/ is on XSCHEM_LIBRARY_PATH; the symbol's pins are those of section 2, and its netlist includes spice/kisteer.spice (tests/cases/symbol_parent.sch is such a sheet). A parent deck takes the macro as transistors with `.include spice/kisteer.spice`, the leaves' netlists of `make netlist` and the kit's models. The drawn macro as extracted is build/spliced/kisteer_active.spice, a flat subcircuit with the ports of kisteer_active, which a deck can take in place of spice/kisteer_active.spice and the leaves, as every bench does. A parent deck can also take the macro as its Verilog-A model at one corner as follows, after `make model` has built build/model/kisteer.osdi (loaded with `pre_osdi` in the deck's .control section). tests/cases/model_parent.sp is such a deck. `make model-params` rewrites the parameter sets of every corner from the model bench in about 4 minutes, outside CI.
 
 ```
 .lib model/kisteer_params.lib tt
@@ -153,17 +154,17 @@ The project is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| cells/ | Leaf cells, xschem schematics |
-| spice/ | kisteer_core, the macro and its matching networks |
+| cells/ | Leaf cells, xschem schematics, and the macro's symbol (kisteer.sym) |
+| spice/ | kisteer_active, the macro and its matching networks |
 | model/ | Verilog-A model of the macro, its drop-in subcircuit and its parameter sets at each corner (kisteer_params.lib, generated by `make model-params`) |
-| layout/ | Magic Tcl script of the drawn core, the EXTBlock step, the picture script and the table of inductances spliced into cb_pairs |
+| layout/ | Magic Tcl scripts of each cell and of the top cell (common.tcl holds their helpers), the EXTBlock step, the picture script and the table of inductances spliced into kisteer_active |
 | benches/ | ngspice testbenches, one a bench, around benches/fixture.sp (transistors) or benches/model_fixture.sp (model) |
 | tcl/envelope.tcl | Envelope measurement: rise, fall, delay, skew, common-mode step, isolated width, contrast, ECO dip and wake-up |
 | tcl/model.tcl, tcl/model_params.tcl | The model bench (parameters from block runs, the model against the transistors) and `make model-params` |
-| tcl/splice.tcl | Splices estimated inductances into an extracted netlist |
+| tcl/splice.tcl, tcl/routes.tcl | Splices estimated inductances into an extracted netlist; reads the route budgets of the extracted top |
 | tcl/config.tcl | Reads the sign-off configuration through Python's TOML reader and tcllib's json |
 | tcl/crossings.tcl | The runs of `make crossings` |
 | tcl/spectra.tcl, tcl/plots.tcl, tcl/figures.tcl | The runs and reports of `make spectra`, `make plots` and `make figures` |
-| tests/ | Tests of the measurement, the splice step, the model's rules and the netlist rule, their cases, listed misses and planted faults |
-| signoff/ | Sign-off configurations of the switch (kisteer.toml) and of the drawn cells (kisteer_core.toml), the specification's locked rows, the open items, and the crossings' configuration |
-| doc/ | Datasheet (datasheet.rst) with its generated figure tables, spectra and plots, the design review, the notes on each block and design failure, the crossings and the picture of the core |
+| tests/ | Tests of the measurement, the splice step, the route budgets, the model's rules, the netlist rule and the symbol, their cases, listed misses and planted faults |
+| signoff/ | Sign-off configurations of the switch (kisteer.toml) and of the drawn cells and top (kisteer_drawn.toml), the specification's locked rows, the open items, and the crossings' configuration |
+| doc/ | Datasheet (datasheet.rst) with its generated figure tables, spectra and plots, the design review, the notes on each block and design failure, the attempt notes, the crossings and the picture of the macro |
