@@ -79,12 +79,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py | kit
 splice: build/spliced/kisteer_active.spice
 
 # Magic extracts no inductance, so the estimates of layout/kisteer_active.splice
-# are added to sign-off's flat extraction of the macro for every bench.
+# are added to sign-off's flat extraction of the macro for every bench. Magic
+# also writes each MOS finger as a device, and PSP costs the same for one
+# finger as for sixteen, so the fingers of each device are joined again.
 build/extracted/kisteer_active.spice: $(LAYOUTS) $(NETLISTS) spice/kisteer_active.spice
 	signoff extract $(DRAWN_CONFIG) kisteer_active
 
-build/spliced/kisteer_active.spice: build/extracted/kisteer_active.spice layout/kisteer_active.splice tcl/splice.tcl
-	tclsh tcl/splice.tcl layout/kisteer_active.splice $< $@
+build/spliced/kisteer_active.spice: build/extracted/kisteer_active.spice layout/kisteer_active.splice tcl/splice.tcl tcl/fingers.tcl
+	tclsh tcl/splice.tcl layout/kisteer_active.splice $< $@.fingers
+	tclsh tcl/fingers.tcl $@.fingers $@
+	rm -f $@.fingers
 
 # ----------------------------------------------------------------------------
 # Verilog-A model

@@ -30,7 +30,7 @@ wrdata wake_reference.dat pd out
 alterparam sleep = 1
 reset
 save v(pd) v(rfa_p) v(rfa_n) v(xdut.xactive.nb_tail)
-tran 0.25p 23n 0 0.5p
+tran 0.25p 13n 0 0.5p
 let pd = v(pd)
 let out = v(rfa_p) - v(rfa_n)
 wrdata wake.dat pd out

@@ -563,7 +563,7 @@ each post command, as listed in the following table.
    * - wakeup
      - wake.dat (PD)
      - 1
-     - 23 ns
+     - 13 ns
 
 Run. tests/run.tcl writes a five-edge train like the rise benches', cuts
 it to 4500 and 5500 lines and checks that the edges, train, contrast and

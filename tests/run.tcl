@@ -43,7 +43,7 @@ proc expect_error {name script pattern} {
 }
 
 # A test file that stops is counted as one failure
-foreach file {envelope_test.tcl netlist_test.tcl model_test.tcl spectra_test.tcl splice_test.tcl routes_test.tcl symbol_test.tcl} {
+foreach file {envelope_test.tcl netlist_test.tcl model_test.tcl spectra_test.tcl splice_test.tcl routes_test.tcl symbol_test.tcl fingers_test.tcl} {
     if {[catch {source [file join $here $file]} message]} {
         report $file 0 "stopped: $message"
     }
