@@ -498,3 +498,36 @@ the transients cut to 20 ps, found all 40 operating points by gmin stepping
 with gmin=1e-11 and noopiter, and also with gmin of 3e-11 or 1e-10 with or
 without noopiter. The NaN message of section 5 is still printed once, so
 that item stays open.
+
+13. The whole macro in the benches
+----------------------------------
+
+Every bench now runs kisteer_active flat as extracted, five leaves and their
+routes with capacitance, with the inductances of layout/kisteer_active.splice
+(layout notes, section 8). Against the switch with only cb_pairs and
+steer_quad extracted, the drawn driver adds about 7 ps of CTRL-to-envelope
+delay at tt, because its inner nodes carry more wiring than the first cut
+estimated (14.4 fF on ctrl_n against 5 fF), and the envelope edges are
+unchanged to within about 1 ps (rise_fast at tt, ctrl_driver drawn against
+its schematic with estimated loads).
+
+Magic writes each finger of a MOS device as a device of its own, so the
+macro's extraction held 330 MOS instances, 80 of them the fingers of the
+NB_LS gate capacitor in bias_gen, and 67 once the fingers of each device are
+joined. PSP
+costs the same for one finger as for sixteen, so the spliced netlist joins
+the fingers of each device again (tcl/fingers.tcl), one instance of ng
+fingers with the summed width and junction areas, as LVS joins them.
+Every node and capacitor of the extraction stays. rise_fast at tt took 85 s
+a run with the fingers apart and 53 s joined, and its figures moved by at
+most 1.1 ps (delay 79.3 to 93.9 ps apart against 80.4 to 94.8 ps joined,
+rise 39.0 to 45.8 ps against 39.0 to 45.5 ps). A first whole CI run with the
+fingers apart had not finished its transient benches after 28 minutes, and
+was stopped.
+
+The wake-up record now ends 12 ns after PD is released, where it ended 30 ns
+after. A wake-up later than about 11.5 ns then reads as no wake-up at all and
+fails the 20 ns row, so the shorter record can only fail a switch that the
+row would pass, never the reverse. The drawn macro wakes in 4.1 to 6.0 ns
+(wakeup bench, every corner, fingers apart) and in 4.84 ns at tt with the
+fingers joined and the short record.
