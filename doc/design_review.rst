@@ -114,7 +114,7 @@ or run that now covers it.
      - A whole CI run is 100 to 140 CPU-minutes, most of it in vce.
      - Minor
      - Planted faults aim at short benches, never at vce or wakeup.
-     - The fault entries in signoff/kisteer.toml and signoff/kisteer_core.toml.
+     - The fault entries in signoff/kisteer.toml and signoff/kisteer_drawn.toml.
    * - S1
      - No RF input level is agreed. With 2 mA per side the emitter current
        reaches zero on peaks near -9 dBm (fast) and -13 dBm (economy), and

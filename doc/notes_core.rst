@@ -8,7 +8,7 @@ Core design notes
 1. Design
 ---------
 
-The core is kisteer_core, made of cb_pairs and steer_quad. Each common-base
+The core is cb_pairs and steer_quad, placed side by side in kisteer_active. Each common-base
 pair has its own base node, strapped to a local cap_cmim bypass and fed from
 VB through a short rppd. The bypass is inside cb_pairs, so it is drawn and
 extracted with the pairs. The route from the 7.4 pF decoupling in base_bias

@@ -395,7 +395,7 @@ Fix. Each pair's bypass returns to ground through 10 ohm (rppd 20 by
 the common-mode loop, and 50 ohm at the outer end of each half of the base
 bar, joined at the axis, spans the bar with 100 ohm differentially. The
 bypass is 21 um square (0.66 pF) to make room for the return resistor. Both
-are in cells/cb_pairs.sch and layout/kisteer_core.tcl, and the drawn cells
+are in cells/cb_pairs.sch and its layout script, and the drawn cells
 pass DRC and LVS. Three earlier attempts on a scratch copy of the netlist
 are in the attempt notes on the core nodes' real part. The following table
 gives the least figures of ``signoff sim stability`` over the four states
@@ -450,9 +450,11 @@ and the stability bench about 70 s.
 
 Magic extracts no inductance, so ``make splice`` adds the straps and the
 bypass return of the drawing to sign-off's extraction of cb_pairs
-(tcl/splice.tcl, table in layout/cb_pairs.splice), and kisteer.toml gives
-cb_pairs to every bench through its netlist key. kisteer_core.toml keeps
-DRC and LVS on the drawing. Each inductance is that of a straight bar of the
+(tcl/splice.tcl, then a table of cb_pairs alone), and kisteer.toml gave
+cb_pairs to every bench through its netlist key, while the drawn cells'
+configuration kept DRC and LVS on the drawing. The same inductances now
+stand in layout/kisteer_active.splice, spliced into the whole macro
+(section 13). Each inductance is that of a straight bar of the
 drawn length, width and thickness (Grover's expression), as the following
 table gives for each pair.
 

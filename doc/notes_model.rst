@@ -77,10 +77,9 @@ corners. Each generated deck states the corner's vdd and vctl and the
 model's parameters after the bench file, because the bench files set
 defaults and the last .param of a name wins. The block runs include
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST as every other bench does, and
-benches/core_rig.sp joins the cells through spice/kisteer_core.spice, the
-level that spice/kisteer.spice includes. The rig repeats the macro's wiring
-of ctrl_driver, base_bias, bias_gen and the 0.3 nH VB route, so a change
-there must be made in both.
+benches/core_rig.sp places kisteer_active behind the input match as
+spice/kisteer.spice does, so sign-off gives the block runs the same spliced
+extraction of the drawn macro as every bench.
 
 =====================  ==================================================
 Parameter              Block run and rule
