@@ -23,7 +23,7 @@ C {iopin.sym} -520 -490 0 0 {name=p10 lab=PDB}
 C {iopin.sym} -520 -460 0 0 {name=p11 lab=VCC}
 C {iopin.sym} -520 -430 0 0 {name=p12 lab=GND}
 T {receiver} -40 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MP0 w=5.2u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MP0 w=7.5u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=CTRL}
 C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=ctrl_n}
@@ -38,9 +38,10 @@ C {lab_pin.sym} 20 -430 0 1 {name=l9 lab=receiver_source}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=PDB}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 lab=GND}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 lab=GND}
-T {MP0 5.2u, MN0 10.5u: 21 to 40 fF at CTRL. The ratio
+T {MP0 7.5u, MN0 10.5u: the ratio
 centres the A and B widths between the corners where the
-control level sits above and below VCC.
+control level sits above and below VCC, with the drawn
+wiring on ctrl_n.
 MN0S 40u on PDB: cuts the window current in power-down
 at a fixed, low resistance, so window stays linear in ctrl_n.} -40 -330 0 0 0.2 0.2 {}
 T {window divider, six units} 360 -800 0 0 0.3 0.3 {}

@@ -77,26 +77,30 @@ VCC             supply     Main supply
 GND             supply     Ground
 ==============  =========  ===============================================================
 
-The pins bench gives the following DC and small-signal figures at tt, and
-the range over tt, slow_cold, slow_hot and fast_cold (``signoff sim
-signoff/kisteer.toml pins``, extracted core). At fast_hot its operating
-point was not found, so that corner is missing. Each threshold is the
-input level at which the steering levels cross (CTRL) or the internal
-enable passes VCC/2 (ECO, PD), and each capacitance is read at 100 MHz with
-the input low and high.
+The pins bench gives the following DC and small-signal figures. The tt
+column comes from the drawn macro as extracted (``signoff sim
+signoff/kisteer.toml pins --corner tt``). The range over tt, slow_cold,
+slow_hot and fast_cold comes from an earlier revision, on which only
+cb_pairs and steer_quad were drawn, and was not run again, and at fast_hot
+that revision's operating point was not found. Each threshold is the input
+level at which the steering levels cross (CTRL) or the internal enable
+passes VCC/2 (ECO, PD), and each capacitance is read at 100 MHz with the
+input low and high. The drawn wiring raises the input capacitances above
+the earlier range.
 
-===================================  =========  ==============  ====
-Figure                               tt         Range           Unit
-===================================  =========  ==============  ====
-CTRL switching threshold             1.364      1.309 to 1.442  V
-ECO switching threshold              1.173      1.093 to 1.193  V
-PD switching threshold               1.168      1.093 to 1.188  V
-CTRL input capacitance               22.8, 32.9 22.0 to 33.8    fF
-ECO and PD input capacitance         4.50, 5.31 4.48 to 5.47    fF
-IREF pin voltage at 50 uA            1.063      1.002 to 1.127  V
-RFIN_P to GND, DC (shunt inductor)   0.604      0.604           ohm
-RFA_P DC current at 10 mV            below 1 pA                 
-===================================  =========  ==============  ====
+===================================  ============  ===============  ====
+Figure                               tt, drawn     Earlier range    Unit
+===================================  ============  ===============  ====
+CTRL switching threshold             1.378         1.309 to 1.442   V
+ECO switching threshold              1.173         1.093 to 1.193   V
+PD switching threshold               1.168         1.093 to 1.188   V
+CTRL input capacitance               28.6, 38.3    22.0 to 33.8     fF
+ECO input capacitance                12.1, 12.4    4.48 to 5.47     fF
+PD input capacitance                 12.6, 12.8    4.48 to 5.47     fF
+IREF pin voltage at 50 uA            1.063         1.002 to 1.127   V
+RFIN_P to GND, DC (shunt inductor)   0.604         0.604            ohm
+RFA_P DC current at 10 mV            below 1 pA                     
+===================================  ============  ===============  ====
 
 RFIN_P and RFIN_N return to ground through the shunt inductors of the input
 match, so they must not carry a DC level from the source. The outputs are

@@ -335,11 +335,41 @@ devices over power-down exit, the train and both mode changes, on each
 pair's common mode (vbc_quad_v, vbc_cb_v), beside the peaks with the
 carrier (vbc_quad_peak_v, vbc_cb_peak_v), which add its differential swing.
 
+4.8 A and B widths parted by the drawn receiver load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom. With the whole macro drawn and extracted, the isolated bench gave
+port B's fast wavelet 8.2 ps longer than port A's at tt, 18.7 ps at
+slow_cold, and port A's 6.7 ps longer at fast_hot. wavelet_offset_fast read
+-35.14 ps for port A at slow_cold, outside its -35 to -5 ps band (sign-off
+run of .ci/run on a clean clone).
+
+Cause. The drawn ctrl_n carries 14.4 fF of wiring, where the first cut
+estimated 5 fF, and MP0 pulls it up alone, so the CTRL falling edge, which
+deselects port B, came 4 ps later than the rising edge at tt. Section 4.6
+had centred the corners' spread on the estimated load.
+
+Fix. MP0 is 7.5 um (two fingers of 3.75 um) where it was 5.2 um, which
+centres the spread again. On scratch copies of the spliced macro with MP0
+changed alone, the isolated bench gave the following widths of B less A,
+fast mode.
+
+======  =========  =========
+MP0     tt         slow_cold
+======  =========  =========
+5.2 um  8.23 ps    18.71 ps
+6.5 um  4.55 ps    15.17 ps
+7.5 um  2.10 ps    12.81 ps
+======  =========  =========
+
+At 7.5 um port A's offset at slow_cold is -32.06 ps. The width difference
+stays out of reach for the reason of section 4.6.
+
 5. Open items
 -------------
 
-Isolated wavelets of A and B differ by up to 11.0 ps at slow_cold and
-fast_hot (section 4.6).
+Isolated wavelets of A and B differ by up to 12.9 ps at slow_cold and
+fast_hot on the drawn macro (sections 4.6 and 4.8).
 
 In power-down the followers keep SEL_A and SEL_B one leakage VBE below VCC,
 held there by the trickle sinks in steer_quad.

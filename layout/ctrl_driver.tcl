@@ -306,7 +306,7 @@ wire m3 GND $left $gnd_low $right $gnd_high
 
 set vcc_rail [expr {($vcc_low + $vcc_high) / 2.0}]
 set supply [list VCC rail $vcc_rail]
-mos p MP0   2.6 2 -21.94 $p_y {ctrl_n chn}  {CTRL chn}   $supply
+mos p MP0   3.75 2 -21.94 $p_y {ctrl_n chn}  {CTRL chn}   $supply
 mos p MPPD  2   1 -17.01 $p_y {pd_n chn}    {PD chn}     $supply
 mos p MPECO 2   1 -12.47 $p_y {eco_n chn}   {ECO chn}    $supply
 mos p MPPI  4   1  -7.93 $p_y {pd_i chn}    {pd_n chn}   $supply
