@@ -354,31 +354,28 @@ proc divider {name dummy count width length pitch y} {
     }
 }
 
+# Taps of a divider row onto their tracks: {net x head track ...}
+proc taps {list} {
+    foreach {net x v track} $list {
+        via2 $net $x $v
+        stub $net $x $v $track 0.45
+    }
+}
+
 # Window divider, RW0 at VCC to RW5 at ctrl_n
 set rw_l 1.8
 divider RW RDW 6 2 $rw_l 3.0 $rw_y
 set rw_top [head 0 $rw_y $rw_l 1]
 set rw_bottom [head 0 $rw_y $rw_l -1]
-via2 VCC -7.5 $rw_top
-stub VCC -7.5 $rw_top chr 0.45
-via2 window -6.6 $rw_bottom
-stub window -6.6 $rw_bottom chr 0.45
-via2 ctrl_n 7.5 $rw_top
-stub ctrl_n 7.5 $rw_top chn 0.45
+taps [list VCC -7.5 $rw_top chr window -6.6 $rw_bottom chr ctrl_n 7.5 $rw_top chn]
 
 # Reference divider, RR0 at VCC to RR11
 set rr_l 7.5
 divider RR RDR 12 1 $rr_l 2.0 $rr_y
 set rr_top [head 0 $rr_y $rr_l 1]
 set rr_bottom [head 0 $rr_y $rr_l -1]
-via2 VCC -11.3 $rr_top
-stub VCC -11.3 $rr_top chr 0.45
-via2 reference -10.0 $rr_bottom
-stub reference -10.0 $rr_bottom chr 0.45
-via2 cascode_gate -5.6 $rr_bottom
-stub cascode_gate -5.6 $rr_bottom chr 0.45
-via2 reference_low 10.7 $rr_top
-stub reference_low 10.7 $rr_top chn 0.45
+taps [list VCC -11.3 $rr_top chr reference -10.0 $rr_bottom chr \
+    cascode_gate -5.6 $rr_bottom chr reference_low 10.7 $rr_top chn]
 
 # Dummies: both heads to GND, the window's below and the reference's above
 foreach {x y l down} [list -10.5 $rw_y $rw_l 1 10.5 $rw_y $rw_l 1 -13.0 $rr_y $rr_l 0 13.0 $rr_y $rr_l 0] {
