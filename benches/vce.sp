@@ -6,10 +6,6 @@
 
 .include fixture.sp
 
-* The power-down operating point of this deck is found by gmin stepping
-* from the start, without plain Newton (whole-switch notes, section 12).
-.option noopiter
-
 .param select_b=0 economy=0 edge=37.5p
 
 * ----------------------------------------------------------------------------
