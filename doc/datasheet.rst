@@ -151,85 +151,76 @@ fast_hot   ff       2.625 V  125 C        2.375 V  bcs
 4. Electrical characteristics
 -----------------------------
 
-Every figure of this section comes from transistors, with the drawn core
-(cb_pairs and steer_quad) extracted from its layout with capacitance and
-the strap inductances of ``make splice``, and ctrl_driver, base_bias and
-bias_gen as schematics. The table gives every row of the sign-off with its
-worst value over the five corners and over every state, mode, edge, seed and
-condition of its bench, from ``signoff run signoff/kisteer.toml`` in
-``.ci/run`` on a clean clone of commit fb56fe6. A limit in parentheses
-belongs to the project and not to the specification, and a stretch limit
-gates nothing. In that run the first state of the vce bench at slow_cold
-and -40 C found its operating point only through ngspice's transient
-fallback, which started the quad in a wrong state (1.69 V VCE, 0.848 V
-forward VBC). The bench now finds that point by gmin stepping (whole-switch
-notes, section 12). After that change the vce bench at slow_cold read
-1.293 V of largest VCE, 0.406 V of quad forward VBC and 0.043 V of CB
-forward VBC, and at tt 1.283 V, 0.400 V and 0.027 V, each from gmin
-stepping (``signoff sim signoff/kisteer.toml vce``); the other corners were
-not rerun. The Q rows of the spiral bench were not measured in
-that run and were run at tt alone since (11.999 and 12.000).
+Every figure of this section comes from the drawn macro: kisteer_active
+extracted flat from its layout with capacitance, with the route and strap
+inductances of ``make splice`` and the fingers of each MOS device joined,
+behind the lumped matching networks. No bench runs a schematic cell. The
+table gives every row of the sign-off with its worst value over the five
+corners and over every state, mode, edge, seed and condition of its bench,
+from ``signoff run signoff/kisteer.toml`` in ``.ci/run`` on a clean clone
+of commit 5810bec. A limit in parentheses belongs to the project and not to
+the specification, and a stretch limit gates nothing.
 
-===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
-Row                                                                                  Limit                 Worst              Unit  Corner                       Bench           Status             
-===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
-Pass gain at 24.125 GHz, fast mode, each state                                       at least -1           1.288              dB    slow_hot                     sparam          met
-Isolation to the off port, each state and mode                                       at least 25           42.61              dB    fast_hot                     isolation       met
-Isolation to the off port with mismatch, 8 seeds a corner                            at least 25           41.18              dB    slow_hot sample 6            isolation       met
-Return loss, every RF port, both states and modes, 23.5 to 24.5 GHz                  at most -8            -10.81             dB    slow_hot                     sparam          met
-Return loss goal, every RF port, both states and modes                               at most -12, stretch  -10.81             dB    slow_hot                     sparam          missed, stretch
-Edwards-Sinsky mu of the selected path, 1 to 100 GHz, both states and modes          at least 1.0          1.009                    slow_cold                    sparam          met
-Fast-mode envelope rise time, 10 to 90 percent, every edge both ways                 at most 100           50.02              ps    slow_hot                     rise_fast       met
-Economy-mode envelope rise time, 10 to 90 percent, every edge both ways              at most 250           65.05              ps    slow_hot                     rise_eco        met
-Wake-up from power-down to within 1 dB of final gain, fast mode                      at most 20            6.177              ns    slow_hot                     wakeup          met
-Fast-mode supply current                                                             at most 18            9.93               mA    tt                           supply          met
-Power-down supply current at 125 C                                                   at most 20, stretch   5.21               uA    fast_hot temp=125            supply          met
-Collector-emitter voltage of every npn13G2, transients included                      at most 1.5           1.69               V     slow_hot temp=-40 vdd=2.625  vce             MISSED
-Selected against deselected envelope at the centre of each wavelet, both modes       at least 20           30.61              dB    tt                           wavelet         met
-Selected against deselected envelope at the centre of each wavelet, both modes       at least 20           28.08              dB    slow_hot                     wavelet         met
-Model fast-mode rise time against the extracted transistors                          at most 20            15.76              %     fast_cold                    model           met
-Skew between the SEL_A and SEL_B crossings in the macro, each CTRL edge              (at most 10)          5.229              ps    slow_hot                     rise_fast       met
-Input 1 dB compression point, fast mode                                              (at least -10)        -8.988             dBm   fast_cold                    compression     met
-Input 1 dB compression point, economy mode                                           (at least -14)        -13.73             dBm   fast_cold                    compression     met
-Fast-mode envelope rise time at the rated maximum input                              (at most 100)         42.9               ps    tt rf_dbm=-10                rise_fast       met
-Economy-mode envelope rise time at the rated maximum input                           (at most 250)         50.87              ps    tt rf_dbm=-14                rise_eco        met
-Wavelet contrast at the economy mode's rated maximum input, both modes               (at least 20)         31.58              dB    tt rf_dbm=-14                wavelet         met
-Delay from CTRL to the new envelope's 50 percent point, fast mode                    (at most 250)         100.6              ps    slow_hot                     rise_fast       met
-Width of an isolated wavelet, port A against port B, both modes                      (at most 10)          11.36              ps    slow_cold                    isolated        unmet, out of reach
-Isolated fast-mode wavelet width less the CTRL pulse width, both ports               (-35 to -5)           -30.29 to -9.243   ps    slow_cold, fast_hot          isolated        met
-New port against old port 500 ps after each CTRL edge of a train, fast mode          (at least 25)         31.39              dB    slow_hot                     rise_fast       met
-New port against old port 500 ps after each CTRL edge of a train, economy mode       (at least 25)         28.55              dB    slow_hot                     rise_eco        met
-VCE of the control driver's current-mode pair, edges included                        (at most 1.5)         1.187              V     slow_hot temp=-40 vdd=2.625  skew            met
-Forward base-collector bias of every quad device, transients included                (at most 0.45)        0.8479             V     slow_hot temp=-40 vdd=2.625  vce             MISSED
-Forward base-collector bias of every common-base device, transients included         (at most 0.3)         0.04135            V     slow_hot temp=125 vdd=2.625  vce             met
-mu of the selected path, differential mode, 1 to 450 GHz, both states and modes      (at least 1.0)        1.001                    slow_hot                     stability       met
-mu of the selected path, common mode, 1 to 450 GHz, both states and modes            (at least 1.0)        1.001                    slow_hot                     stability       met
-Largest differential reflection of any port, 1 to 450 GHz, both states and modes     (at most 1.0)         0.9991                   slow_hot                     stability       met
-Largest common-mode reflection of any port, 1 to 450 GHz, both states and modes      (at most 1.0)         0.9993                   slow_cold                    stability       met
-Q of the input shunt inductor at 24.125 GHz, at its pins                             (11.5 to 12.5)        not measured                                          spiral          not measured
-Q of the output series inductor at 24.125 GHz, at its pins                           (11.5 to 12.5)        not measured                                          spiral          not measured
-Frequency of the least differential mu, strictly inside the 1 to 450 GHz sweep       (1.01 to 449)         318.4 to 450       GHz   fast_cold, tt                stability       unmet, out of reach
-Frequency of the least common-mode mu, strictly inside the 1 to 450 GHz sweep        (1.01 to 449)         450 to 450         GHz   fast_cold, tt                stability       unmet, out of reach
-Least real part into the emitters of either pair, differential, 1 to 450 GHz         (at least 0)          0.841              ohm   slow_cold                    stability       met
-Least real part into the emitters of either pair, common mode, 1 to 450 GHz          (at least 0)          0.5715             ohm   slow_cold                    stability       met
-Least real part into the collectors of either pair, differential, 1 to 450 GHz       (at least 0)          0.5471             ohm   fast_cold                    stability       met
-Least real part into the collectors of either pair, common mode, 1 to 450 GHz        (at least 0)          0.2711             ohm   slow_cold                    stability       met
-Least real part into the device bases of either pair, differential, 1 to 450 GHz     (at least 0)          4.753e-05          ohm   slow_cold                    stability       met
-Least real part into the device bases of either pair, common mode, 1 to 450 GHz      (at least 0)          5.425              ohm   fast_cold                    stability       met
-Least real part into the tail nodes, differential, 1 to 450 GHz                      (at least 0)          0.7502             ohm   fast_hot                     stability       met
-Least real part into the tail nodes, common mode, 1 to 450 GHz                       (at least 0)          0.8943             ohm   fast_hot                     stability       met
-Largest slope 90 to 130 ps after a kick on VB or RFIN_P against 2 to 30 ps after it  (at most 1)           0.002482                 slow_hot                     stability_step  met
-Tail current of each side in fast mode, from the collector currents                  (1.7 to 2.3)          1.877 to 2.128     mA    slow_cold, fast_hot          bias            met
-Tail current of each side in economy mode, from the collector currents               (0.85 to 1.15)        0.9428 to 1.068    mA    slow_cold, fast_hot          bias            met
-Collector current of the deselected pair, each side                                  (at most 20)          4.276              uA    slow_hot                     bias            met
-Common-base bias VB as a fraction of VCC                                             (0.83 to 0.87)        0.8414 to 0.8505         slow_hot, fast_cold          bias            met
-Difference between the high and low steering levels                                  (0.2 to 0.3)          0.2382 to 0.2624   V     slow_hot, slow_cold          bias            met
-Gate line of the tail mirror                                                         (0.8 to 1.15)         0.8759 to 1.085    V     fast_cold, slow_hot          bias            met
-Forward base-collector bias of the conducting quad devices                           (at most 0.45)        0.3868             V     fast_cold                    bias            met
-Base-collector bias of the conducting common-base devices                            (-0.3 to 0.3)         -0.2021 to 0.0514  V     fast_cold, slow_hot          bias            met
-Model economy-mode rise time against the extracted transistors                       (at most 20)          9.907              %     fast_cold                    model           met
-Model delay against the extracted transistors, every edge of a train, both modes     (at most 20)          4.97               ps    slow_hot                     model           met
-===================================================================================  ====================  =================  ====  ===========================  ==============  ===================
+===================================================================================  =============================  ==========  ====  ============================  ==============  ===================
+Row                                                                                  Limit                          Worst       Unit  Corner                        Bench           Status
+===================================================================================  =============================  ==========  ====  ============================  ==============  ===================
+Pass gain at 24.125 GHz, fast mode, each state                                       at least -1                    1.2738      dB    slow_hot                      sparam          met
+Isolation to the off port, each state and mode                                       at least 25                    41.898      dB    slow_hot                      isolation       met
+Isolation to the off port with mismatch, 8 seeds a corner                            at least 25                    40.889      dB    fast_hot sample 8             isolation       met
+Return loss, every RF port, both states and modes, 23.5 to 24.5 GHz                  at most -8                     -12.227     dB    slow_hot                      sparam          met
+Return loss goal, every RF port, both states and modes                               at most -12                    -12.227     dB    slow_hot                      sparam          met, stretch
+Edwards-Sinsky mu of the selected path, 1 to 100 GHz, both states and modes          at least 1                     1.0087            slow_cold                     sparam          met
+Fast-mode envelope rise time, 10 to 90 percent, every edge both ways                 at most 100                    50.638      ps    slow_hot                      rise_fast       met
+Economy-mode envelope rise time, 10 to 90 percent, every edge both ways              at most 250                    64.159      ps    slow_hot                      rise_eco        met
+Wake-up from power-down to within 1 dB of final gain, fast mode                      at most 20                     5.9877      ns    slow_hot                      wakeup          met
+Fast-mode supply current                                                             at most 18                     9.9273      mA    tt                            supply          met
+Power-down supply current at 125 C                                                   at most 20                     5.2356      uA    fast_cold temp=125            supply          met, stretch
+Collector-emitter voltage of every npn13G2, transients included                      at most 1.5                    1.2909      V     slow_cold temp=-40 vdd=2.625  vce             met
+Selected against deselected envelope at the centre of each wavelet, both modes       at least 20                    30.561      dB    tt                            wavelet         met
+Selected against deselected envelope at the centre of each wavelet, both modes       at least 20                    28.001      dB    slow_hot                      wavelet         met
+Model fast-mode rise time against the extracted transistors                          at most 20                     10.935      %     fast_cold                     model           met
+Skew between the SEL_A and SEL_B crossings in the macro, each CTRL edge              (at most 10)                   5.348       ps    slow_hot                      rise_fast       met
+Input 1 dB compression point, fast mode                                              (at least -10)                 -8.9637     dBm   fast_cold                     compression     met
+Input 1 dB compression point, economy mode                                           (at least -14)                 -13.765     dBm   fast_cold                     compression     met
+Fast-mode envelope rise time at the rated maximum input                              (at most 100)                  42.962      ps    tt rf_dbm=-10                 rise_fast       met
+Economy-mode envelope rise time at the rated maximum input                           (at most 250)                  50.811      ps    tt rf_dbm=-14                 rise_eco        met
+Wavelet contrast at the economy mode's rated maximum input, both modes               (at least 20)                  31.504      dB    tt rf_dbm=-14                 wavelet         met
+Delay from CTRL to the new envelope's 50 percent point, fast mode                    (at most 250)                  110.12      ps    slow_hot                      rise_fast       met
+Width of an isolated wavelet, port A against port B, both modes                      (at most 10)                   13.145      ps    slow_cold                     isolated        unmet, out of reach
+Isolated fast-mode wavelet width less the CTRL pulse width, both ports               (at least -35, at most -5)     -32.335     ps    slow_cold                     isolated        met
+New port against old port 500 ps after each CTRL edge of a train, fast mode          (at least 25)                  31.108      dB    slow_hot                      rise_fast       met
+New port against old port 500 ps after each CTRL edge of a train, economy mode       (at least 25)                  28.248      dB    slow_hot                      rise_eco        met
+VCE of the control driver's current-mode pair, edges included                        (at most 1.5)                  1.199       V     slow_cold temp=-40 vdd=2.625  skew            met
+Forward base-collector bias of every quad device, transients included                (at most 0.45)                 0.40461     V     slow_cold temp=125 vdd=2.625  vce             met
+Forward base-collector bias of every common-base device, transients included         (at most 0.3)                  0.045215    V     slow_cold temp=-40 vdd=2.625  vce             met
+mu of the selected path, differential mode, 1 to 450 GHz, both states and modes      (at least 1)                   1.001             slow_cold                     stability       met
+mu of the selected path, common mode, 1 to 450 GHz, both states and modes            (at least 1)                   1.0011            slow_cold                     stability       met
+Largest differential reflection of any port, 1 to 450 GHz, both states and modes     (at most 1)                    0.99902           slow_cold                     stability       met
+Largest common-mode reflection of any port, 1 to 450 GHz, both states and modes      (at most 1)                    0.99888           slow_cold                     stability       met
+Q of the input shunt inductor at 24.125 GHz, at its pins                             (at least 11.5, at most 12.5)  11.999            tt                            spiral          met
+Q of the output series inductor at 24.125 GHz, at its pins                           (at least 11.5, at most 12.5)  12                tt                            spiral          met
+Frequency of the least differential mu, strictly inside the 1 to 450 GHz sweep       (at least 1.01, at most 449)   450         GHz   tt                            stability       unmet, out of reach
+Frequency of the least common-mode mu, strictly inside the 1 to 450 GHz sweep        (at least 1.01, at most 449)   450         GHz   tt                            stability       unmet, out of reach
+Least real part into the emitters of either pair, differential, 1 to 450 GHz         (at least 0)                   0.81188     ohm   slow_cold                     stability       met
+Least real part into the emitters of either pair, common mode, 1 to 450 GHz          (at least 0)                   0.54643     ohm   fast_cold                     stability       met
+Least real part into the collectors of either pair, differential, 1 to 450 GHz       (at least 0)                   0.83313     ohm   slow_cold                     stability       met
+Least real part into the collectors of either pair, common mode, 1 to 450 GHz        (at least 0)                   0.50172     ohm   slow_cold                     stability       met
+Least real part into the device bases of either pair, differential, 1 to 450 GHz     (at least 0)                   4.7529e-05  ohm   slow_cold                     stability       met
+Least real part into the device bases of either pair, common mode, 1 to 450 GHz      (at least 0)                   3.1945      ohm   fast_cold                     stability       met
+Least real part into the tail nodes, differential, 1 to 450 GHz                      (at least 0)                   0.75664     ohm   fast_hot                      stability       met
+Least real part into the tail nodes, common mode, 1 to 450 GHz                       (at least 0)                   0.84065     ohm   fast_hot                      stability       met
+Largest slope 90 to 130 ps after a kick on VB or RFIN_P against 2 to 30 ps after it  (at most 1)                    0.19798           slow_cold                     stability_step  met
+Tail current of each side in fast mode, from the collector currents                  (at least 1.7, at most 2.3)    2.1276      mA    fast_hot                      bias            met
+Tail current of each side in economy mode, from the collector currents               (at least 0.85, at most 1.15)  1.0675      mA    fast_hot                      bias            met
+Collector current of the deselected pair, each side                                  (at most 20)                   4.2753      uA    slow_hot                      bias            met
+Common-base bias VB as a fraction of VCC                                             (at least 0.83, at most 0.87)  0.84188           slow_hot                      bias            met
+Difference between the high and low steering levels                                  (at least 0.2, at most 0.3)    0.2624      V     slow_cold                     bias            met
+Gate line of the tail mirror                                                         (at least 0.8, at most 1.15)   1.0848      V     slow_hot                      bias            met
+Forward base-collector bias of the conducting quad devices                           (at most 0.45)                 0.38373     V     fast_hot                      bias            met
+Base-collector bias of the conducting common-base devices                            (at least -0.3, at most 0.3)   -0.19748    V     fast_cold                     bias            met
+Model economy-mode rise time against the extracted transistors                       (at most 20)                   7.781       %     fast_cold                     model           met
+Model delay against the extracted transistors, every edge of a train, both modes     (at most 20)                   5.71        ps    fast_hot                      model           met
+===================================================================================  =============================  ==========  ====  ============================  ==============  ===================
 
 The report of figures over the corners, with the minimum, typical and
 maximum of every figure that the benches print, was last written by ``make
@@ -239,18 +230,18 @@ figures`` on commit 76ac026 and does not describe this revision.
 -----------------------
 
 The mode pins set the state of the macro as follows. The supply currents
-are those of the supply bench at tt (``signoff sim signoff/kisteer.toml
-supply --corner tt``, extracted core).
+are those of the supply bench at tt in the sign-off run of section 4, on
+the drawn macro.
 
 ==  ===  ====  ==============  ===========  ====================
 PD  ECO  CTRL  Selected port   Tail a side  Supply current at tt
 ==  ===  ====  ==============  ===========  ====================
-0   0    0     A               2 mA         8.562 mA
-0   0    1     B               2 mA         9.930 mA
-0   1    0     A               1 mA         6.562 mA
-0   1    1     B               1 mA         7.943 mA
-1   X    0     none            off          4.735 uA
-1   X    1     none            off          4.655 uA
+0   0    0     A               2 mA         8.560 mA
+0   0    1     B               2 mA         9.927 mA
+0   1    0     A               1 mA         6.559 mA
+0   1    1     B               1 mA         7.945 mA
+1   X    0     none            off          4.749 uA
+1   X    1     none            off          4.667 uA
 ==  ===  ====  ==============  ===========  ====================
 
 With CTRL high the window divider of the receiver draws about 1.4 mA more,
@@ -446,10 +437,9 @@ The following rows are not met at every corner in the run of section 4.
 ==============================  ===================  ===========  ==============================================
 Row                             Limit                Best figure  Status
 ==============================  ===================  ===========  ==============================================
-wavelet_width_difference        at most 10 ps        11.36 ps     Unmet at slow_cold and fast_hot, out of reach
+wavelet_width_difference        at most 10 ps        13.15 ps     Unmet at slow_cold and fast_hot, out of reach
 stability_differential_inside   1.01 to 449 GHz      450 GHz      Least mu at the top of the sweep, out of reach
 stability_common_mode_inside    1.01 to 449 GHz      450 GHz      Least mu at the top of the sweep, out of reach
-return_loss_stretch             at most -12 dB       -10.81 dB    Missed at slow_hot and fast_hot, stretch
 emitter_route_ab                within 1 fF          0.3 fF       3.55 fF as drawn, out of reach
 ==============================  ===================  ===========  ==============================================
 
