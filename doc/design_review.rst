@@ -148,8 +148,9 @@ or run that now covers it.
        near 35 GHz and the common-mode mu was -1.2.
      - Serious
      - A 0.8 pF cap_cmim bypass at each pair's bases inside cb_pairs, drawn
-       and extracted, fed from VB through 40 ohm of rppd a pair. The route's
-       estimated 0.3 nH is in the macro netlist.
+       and extracted, fed from VB through 40 ohm of rppd a pair (now
+       0.66 pF and 61 ohm). The VB route is drawn and its estimate spliced
+       into the extraction (case A2).
      - stability bench, differential and common mode of every port, 1 to
        200 GHz, four project rows at every corner; sparam and isolation.
    * - C3
@@ -241,11 +242,13 @@ or run that now covers it.
        where vctl and VCC differ by 0.25 V.
      - Moderate
      - Receiver ratio centred between the corners where vctl is above and
-       below VCC, the best of three ratios run. The difference stays at up
-       to 11.0 ps at slow_cold and fast_hot, unmet and listed, because the
-       spread between those corners is 22 ps.
+       below VCC, the best of three ratios run, and centred again for the
+       drawn load on ctrl_n. The difference stays at up to 13.15 ps at
+       slow_cold and 12.86 ps at fast_hot on the drawn macro, unmet and
+       listed, because the spread between those corners is about 26 ps.
      - wavelet_width_difference at every corner, with its three attempts in
-       the control driver notes, section 4.6.
+       the control driver notes, section 4.6, and the re-centring in
+       section 4.8.
    * - D2
      - Nothing in the driver itself orders ILS after the tail current at
        wake-up. The order rests on the gate lines' charging.
