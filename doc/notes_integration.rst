@@ -524,7 +524,7 @@ Every node and capacitor of the extraction stays. rise_fast at tt took 85 s
 a run with the fingers apart and 53 s joined, and its figures moved by at
 most 1.1 ps (delay 79.3 to 93.9 ps apart against 80.4 to 94.8 ps joined,
 rise 39.0 to 45.8 ps against 39.0 to 45.5 ps). A first whole CI run with the
-fingers apart had not finished its transient benches after 28 minutes, and
+fingers apart had not finished its transient benches after 26 minutes, and
 was stopped.
 
 The wake-up record now ends 12 ns after PD is released, where it ended 30 ns

@@ -140,7 +140,7 @@ make test
 
 `make layout` draws every cell and the top cell kisteer_active into build/layout, with the LEF abstract of kisteer_active, `make splice` writes the flat extraction of kisteer_active with its route and strap inductances into build/spliced, `make model` compiles the Verilog-A model into build/model, `make views` writes the GDS and LEF of kisteer_active into build/layout and its picture into doc/, `make signoff` runs every check of both configurations, and `.ci/run` builds from source, runs the tests and signs off every configuration in signoff/. `make sim BENCH=name CORNER=corner` runs any bench of signoff/kisteer.toml at one corner. Outside CI, `make crossings` runs the shortest bench of each block at the corner crossings and rewrites doc/crossings.rst, `make spectra` runs the long pulse trains on the model and rewrites doc/spectra.rst, `make plots` (which installs gnuplot from Debian's packages when it is missing) redraws the datasheet's curves in doc/plots, and `make figures` runs every bench at every corner and rewrites the datasheet's figure tables in doc/figures.rst.
 
-A chip places the macro from build/layout/kisteer_active.gds and build/layout/kisteer_active.lef, with the matching networks of spice/rf_match.spice drawn beside it, and a parent sheet in xschem places cells/kisteer.sym once cells/ is on XSCHEM_LIBRARY_PATH; the symbol's pins are those of section 2, and its netlist includes spice/kisteer.spice (tests/cases/symbol_parent.sch is such a sheet). A parent deck takes the macro as transistors with `.include spice/kisteer.spice`, the leaves' netlists of `make netlist` and the kit's models. The drawn macro as extracted is build/spliced/kisteer_active.spice, a flat subcircuit with the ports of kisteer_active, which a deck can take in place of spice/kisteer_active.spice and the leaves, as every bench does. A parent deck can also take the macro as its Verilog-A model at one corner as follows, after `make model` has built build/model/kisteer.osdi (loaded with `pre_osdi` in the deck's .control section). tests/cases/model_parent.sp is such a deck. `make model-params` rewrites the parameter sets of every corner from the model bench in about 4 minutes, outside CI.
+A chip places the macro from build/layout/kisteer_active.gds and build/layout/kisteer_active.lef, with the matching networks of spice/rf_match.spice drawn beside it, and a parent sheet in xschem places cells/kisteer.sym once cells/ is on XSCHEM_LIBRARY_PATH; the symbol's pins are those of section 2, and its netlist includes spice/kisteer.spice (tests/cases/symbol_parent.sch is such a sheet). A parent deck takes the macro as transistors with `.include spice/kisteer.spice`, the leaves' netlists of `make netlist` and the kit's models. The drawn macro as extracted is build/spliced/kisteer_active.spice, a flat subcircuit with the ports of kisteer_active, which a deck can take in place of spice/kisteer_active.spice and the leaves, as every bench does. A parent deck can also take the macro as its Verilog-A model at one corner as follows, after `make model` has built build/model/kisteer.osdi (loaded with `pre_osdi` in the deck's .control section). tests/cases/model_parent.sp is such a deck. `make model-params` rewrites the parameter sets of every corner from the model bench in about 3 minutes, outside CI.
 
 ```
 .lib model/kisteer_params.lib tt
