@@ -165,8 +165,16 @@ gain_eco_error_db        0.22     0.24       0.20      0.24       0.19
 params_drift_pct         0.0004   0.0002     0.0005    0.0004     0.0005
 =======================  =======  =========  ========  =========  ========
 
-The rise reads 11 to 16 percent slow in fast mode and 9 to 15 percent in
-economy mode, against rows of 20 percent on each. The worst edge of the
+On the whole drawn macro, in the sign-off run of .ci/run on a clean clone
+of commit 5810bec, the model's rise differs from the transistors' by 3.2 to
+10.9 percent in fast mode and 2.9 to 7.8 percent in economy mode, and its
+delay by 3.6 to 5.7 ps, over the five corners; the table above was not run
+again. The parameter set was then written again by ``make model-params``
+from the drawn macro, after that run, against which the run's
+params_drift_pct read 17.7 to 26.6 percent.
+
+In the table above the rise reads 11 to 16 percent slow in fast mode and 9
+to 15 percent in economy mode, against rows of 20 percent on each. The worst edge of the
 core sets tau_on, and the network is taken at its narrower half bandwidth.
 Both rules lean to the slow side, so the error has the same sign
 everywhere. The fall error reaches 24 percent at fast_cold, where the
