@@ -169,9 +169,10 @@ On the whole drawn macro, in the sign-off run of .ci/run on a clean clone
 of commit 5810bec, the model's rise differs from the transistors' by 3.2 to
 10.9 percent in fast mode and 2.9 to 7.8 percent in economy mode, and its
 delay by 3.6 to 5.7 ps, over the five corners; the table above was not run
-again. The parameter set was then written again by ``make model-params``
-from the drawn macro, after that run, against which the run's
-params_drift_pct read 17.7 to 26.6 percent.
+again. The committed parameter set, derived before the macro was drawn,
+differed from that run's derivation by 17.7 to 26.6 percent
+(params_drift_pct), so it was written again by ``make model-params`` from
+the drawn macro after that run.
 
 In the table above the rise reads 11 to 16 percent slow in fast mode and 9
 to 15 percent in economy mode, against rows of 20 percent on each. The worst edge of the
