@@ -319,7 +319,9 @@ source stubs on mirrored columns. RLA and RLB sit side by side on the axis
 between two dummies of their own size. The window divider is one row of its
 six units between two dummies, and the reference divider one row of its
 twelve units between two dummies, both centred on the axis and chained by
-alternate heads. The six dummies are in the schematic with every terminal on
+alternate heads. The two dividers are separate rows of different units, so
+their ratio is not common-centroid; only the units within each row are
+matched to one another. The six dummies are in the schematic with every terminal on
 GND, so LVS drops them.
 
 The ports are labelled on metal in the top cell, as the following table
