@@ -538,10 +538,10 @@ In the first whole CI run with the fingers joined, the second state of the
 isolated bench at slow_cold ran for more than 15 minutes, where the first
 had taken under 3. A copy of its deck spent that time in the operating
 point: plain Newton from the all-zero start ended in singular matrices at
-the keeper and divider nodes of base_bias before gmin stepping began. With
-``noopiter`` the same state's operating point and 1 ns of transient took
-4.5 s against 24 s with gmin raised to 3e-11 S, and the whole isolated
-bench at slow_cold took 116 s. The [spice] options of kisteer.toml now set
+the keeper and divider nodes of base_bias before gmin stepping began, and
+with ``noopiter`` that state's operating point came at once. The whole
+isolated bench at slow_cold then took 116 s (``signoff sim`` with
+``noopiter`` in a copy of the configuration). The [spice] options of kisteer.toml now set
 ``noopiter`` for every bench, as the vce bench set it alone before, so
 every operating point is found by gmin stepping from the start. rise_fast
 at tt then took 15 s a run against 53 s, and its figures moved by at most

@@ -705,8 +705,7 @@ Pair A's route is about 55 um longer than pair B's, because pair A's
 emitter lies a pair height farther from the quad. Three layouts of the stubs
 were run, and none met both the 5 fF and the 1 fF rows without running one
 emitter's stub over the other's (attempt notes on the emitter route
-balance). The drawn one keeps the emitters apart, 0.72 fF between EA and EB
-in the whole top against 3.8 fF with the stubs side by side.
+balance). The drawn one keeps each stub off the other emitter's metal.
 
 The script writes the LEF abstract with the GDS (``lef write -hide``), each
 pin with its direction and use on its own metal at the edge, and the rest of

@@ -10,6 +10,8 @@
 # other way round has its drain and source areas exchanged first. Every
 # other element is left as it stands, in its place.
 
+source [file join [file dirname [info script]] splice.tcl]
+
 namespace eval fingers {
     variable kinds {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
 }
@@ -134,13 +136,7 @@ if {[info exists argv0] && [file tail $argv0] eq "fingers.tcl"} {
     }
     lassign $argv input output
     if {[catch {
-        if {![file readable $input]} {
-            error "cannot read $input"
-        }
-        set handle [open $input r]
-        set text [read $handle]
-        close $handle
-        set merged [fingers::merge $text]
+        set merged [fingers::merge [splice::read_file $input]]
         set handle [open $output w]
         puts -nonewline $handle $merged
         close $handle
