@@ -21,11 +21,17 @@
 * Supplies
 * ----------------------------------------------------------------------------
 
-Vvcc     vcc       0        {vdd}
+* A bench that sets ramp raises VCC and the reference together from 0 over
+* that time. Otherwise both stand at their levels, and the corner of each
+* source lies at 1 s, beyond any record, so it adds no breakpoint.
+.param ramp=0
+.param supply_start={ramp > 0 ? 0 : 1} supply_up={ramp > 0 ? ramp : 1}
+
+Vvcc     vcc       0        pwl(0 {supply_start*vdd} {supply_up} {vdd})
 
 * The reference has its own supply, so it stays out of the supply current
-Vref_sup iref_sup  0        {vdd}
-Iref     iref_sup  iref     50u
+Vref_sup iref_sup  0        pwl(0 {supply_start*vdd} {supply_up} {vdd})
+Iref     iref_sup  iref     pwl(0 {supply_start*50u} {supply_up} 50u)
 
 * ----------------------------------------------------------------------------
 * RF ports, 50 ohm per pin
