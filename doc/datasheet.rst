@@ -134,6 +134,30 @@ pin loaded with 50 ohm and 20 fF of wiring, and CTRL driven through 50 ohm
 with a 30 ps edge (10 to 90 percent). IREF comes
 from its own bench supply, so the supply currents exclude it.
 
+VCC, IREF and the control level must rise together from 0 V, and the
+macro must be powered up as the following table gives. In power-down VB
+follows VCC only through the rhigh keeper of base_bias, 490 kohm on 7.4 pF
+(3.6 us at typical values, longer at the wcs corner and when cold), while
+the collectors follow VCC at once through their loads, so a fast ramp with
+PD high leaves VB far below its level.
+
+==================================================  =======  ====
+Power-up                                            Minimum  Unit
+==================================================  =======  ====
+VCC rise time from 0 V, PD low                      1        us
+VCC rise time from 0 V, PD high                     100      us
+PD high after VCC is up, after a ramp with PD high  50       us
+==================================================  =======  ====
+
+With this sequence the largest VCE of any npn13G2 over the whole power-up,
+ramp and release included, is 1.192 V with PD low and 1.290 V with PD high,
+both at slow_cold and -40 C at 2.625 V (vce bench, vce_ramp_pd_low_v and
+vce_ramp_pd_high_v, in the run of section 4). A faster ramp or an earlier
+release fails the sequence and can put more than 1.5 V across the
+common-base devices. A 1 us ramp with PD high, and PD released 1 us after
+VCC is up, gives 1.77 to 2.10 V over the corners at 2.625 V, 2.10 V at
+slow_cold and -40 C (vce_early_release_v).
+
 The five corners below bound the operating conditions. The control level
 is taken at the opposite end of its range from VCC, because that is where
 the receiver's threshold and the control midpoint lie furthest apart.
@@ -158,8 +182,11 @@ behind the lumped matching networks. No bench runs a schematic cell. The
 table gives every row of the sign-off with its worst value over the five
 corners and over every state, mode, edge, seed and condition of its bench,
 from ``signoff run signoff/kisteer.toml`` in ``.ci/run`` on a clean clone
-of commit 5810bec. A limit in parentheses belongs to the project and not to
-the specification, and a stretch limit gates nothing.
+of commit 5810bec. The three rows of the vce bench come from ``signoff sim
+signoff/kisteer.toml vce --at vdd=2.625 --at temp=-40,125`` at every corner
+on commit 016502a, whose bench also runs the power-up sequence of section
+3. A limit in parentheses belongs to the project and not to the
+specification, and a stretch limit gates nothing.
 
 ===================================================================================  =============================  ==========  ====  ============================  ==============  ===================
 Row                                                                                  Limit                          Worst       Unit  Corner                        Bench           Status
@@ -175,7 +202,7 @@ Economy-mode envelope rise time, 10 to 90 percent, every edge both ways         
 Wake-up from power-down to within 1 dB of final gain, fast mode                      at most 20                     5.9877      ns    slow_hot                      wakeup          met
 Fast-mode supply current                                                             at most 18                     9.9273      mA    tt                            supply          met
 Power-down supply current at 125 C                                                   at most 20                     5.2356      uA    fast_cold temp=125            supply          met, stretch
-Collector-emitter voltage of every npn13G2, transients included                      at most 1.5                    1.2909      V     slow_cold temp=-40 vdd=2.625  vce             met
+Collector-emitter voltage of every npn13G2, transients included                      at most 1.5                    1.2907      V     slow_cold temp=-40 vdd=2.625  vce             met
 Selected against deselected envelope at the centre of each wavelet, both modes       at least 20                    30.561      dB    tt                            wavelet         met
 Selected against deselected envelope at the centre of each wavelet, both modes       at least 20                    28.001      dB    slow_hot                      wavelet         met
 Model fast-mode rise time against the extracted transistors                          at most 20                     10.935      %     fast_cold                     model           met
@@ -191,8 +218,8 @@ Isolated fast-mode wavelet width less the CTRL pulse width, both ports          
 New port against old port 500 ps after each CTRL edge of a train, fast mode          (at least 25)                  31.108      dB    slow_hot                      rise_fast       met
 New port against old port 500 ps after each CTRL edge of a train, economy mode       (at least 25)                  28.248      dB    slow_hot                      rise_eco        met
 VCE of the control driver's current-mode pair, edges included                        (at most 1.5)                  1.199       V     slow_cold temp=-40 vdd=2.625  skew            met
-Forward base-collector bias of every quad device, transients included                (at most 0.45)                 0.40461     V     slow_cold temp=125 vdd=2.625  vce             met
-Forward base-collector bias of every common-base device, transients included         (at most 0.3)                  0.045215    V     slow_cold temp=-40 vdd=2.625  vce             met
+Forward base-collector bias of every quad device, transients included                (at most 0.45)                 0.40451     V     slow_cold temp=125 vdd=2.625  vce             met
+Forward base-collector bias of every common-base device, transients included         (at most 0.3)                  0.04513     V     slow_cold temp=-40 vdd=2.625  vce             met
 mu of the selected path, differential mode, 1 to 450 GHz, both states and modes      (at least 1)                   1.001             slow_cold                     stability       met
 mu of the selected path, common mode, 1 to 450 GHz, both states and modes            (at least 1)                   1.0011            slow_cold                     stability       met
 Largest differential reflection of any port, 1 to 450 GHz, both states and modes     (at most 1)                    0.99902           slow_cold                     stability       met
@@ -251,7 +278,9 @@ disturbed and the selected port keeps its carrier through the change
 (section 4.2).
 
 In power-down the tail mirror, the follower sinks, the level-shift current
-and the main VB divider are cut. The rhigh keeper holds VB at 0.85 VCC, and
+and the main VB divider are cut. The rhigh keeper holds VB at 0.85 VCC once
+it has settled, tens of microseconds after VCC is up, which sets the slow
+ramp and the hold of the power-up sequence with PD high (section 3), and
 four trickle sinks of about 1 uA mirrored from IREF hold SEL_A, SEL_B and
 both tail nodes, so every node is set by a device and no emitter node is left
 near VCC at wake-up. IREF must therefore flow whenever VCC is up. When PD

@@ -79,6 +79,12 @@ or run that now covers it.
      - vce bench from the power-down operating point, PD released with CTRL
        at 0 and at 1, the first opposite edge 25 ns later, both modes, at
        2.625 V, -40 C and 125 C at every corner.
+   * - U1
+     - A 1 us ramp with PD high, released 1 us after VCC is up, gives
+       2.10 V of VCE (slow_cold, -40 C).
+     - Serious
+     - Power-up sequence stated in datasheet section 3.
+     - vce bench power-up runs, every corner.
    * - R6
      - Grounding the gates of the switched tail half pulls NB_TAIL below
        threshold, so both ports go dark for about 7.5 ns on a mode change.

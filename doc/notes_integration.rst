@@ -547,3 +547,43 @@ every operating point is found by gmin stepping from the start. rise_fast
 at tt then took 15 s a run against 53 s, and its figures moved by at most
 1.3 ps (delay 80.7 to 96.0 ps, rise 39.1 to 45.2 ps). The NaN message of
 section 5 is still printed.
+
+14. Power-up sequence not stated
+--------------------------------
+
+Symptom. The README and the datasheet stated no supply ramp and no power-up
+sequence, and every bench started from a DC operating point, the vce bench
+from the power-down point, so no run powered the macro up. With VCC, IREF
+and the control level rising together in 1 us with PD high, and PD released
+1 us after VCC is up, the largest VCE reaches 2.10 V at slow_cold and
+-40 C.
+
+Cause. The collectors follow VCC at once through their 200 ohm loads. VB
+follows through the main divider (1 kohm on 7.4 pF) when the macro is awake,
+but only through the 490 kohm rhigh keeper in power-down, which takes tens
+of microseconds. Until VB is up the emitter nodes sit low, so an off device
+sees nearly VCC less its emitter. When PD falls before VB has settled, the
+tail current is on within nanoseconds, long before the main divider lifts
+VB, and the selected pair conducts with its emitter far below its level and
+its collector near VCC.
+
+Fix. The circuit is unchanged, and the power-up sequence is stated in
+datasheet section 3: VCC rises in 1 us or more with PD low, or in 100 us or
+more with PD high, after which PD stays high for at least 50 us. The
+fixture's supplies take a ramp, and the vce bench runs both sequences in
+fast mode without the carrier, with CTRL at 0 and 1, to 20 ns after the
+release. vce_max_v, the specification's row, covers each record whole, ramp
+included. The release 1 us after a 1 us ramp is printed apart as
+vce_early_release_v. The bias rows hold the budget of the running switch,
+so they are read from 1 ns before the release, and the quad's forward bias
+during the ramp and hold is printed as vbc_quad_ramp_v.
+
+Run. ``signoff sim signoff/kisteer.toml vce --at vdd=2.625 --at
+temp=-40,125`` at every corner on commit 016502a gives a largest VCE of
+1.192 V with PD low and 1.290 V with PD high, both at slow_cold and -40 C,
+and 1.77 to 2.10 V for the early release. vce_limit is met at 1.2907 V,
+from the release out of the power-down point. With PD high the quad's
+base-collector junctions are forward-biased by up to 0.538 V during the
+ramp and hold (slow_cold, -40 C), against 0.405 V at most from 1 ns before
+the release on. The bench at slow_cold and -40 C took 3 minutes 12 s
+against 2 minutes 7 s before.

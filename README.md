@@ -19,7 +19,7 @@ Two differential common-base pairs share the input through coupling capacitors C
  PDB --> base_bias --> VB = 0.85 VCC, through the drawn VB route (26 and 94 pH estimated) to each pair's bypass
 ```
 
-The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the fast-mode CTRL-to-envelope delay is about 100 ps at worst, well inside the project's 250 ps. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. The bypass returns to ground through 10 ohm and the base bar carries 100 ohm between its P and N ends, which damp the loops that the straps' inductance would otherwise leave with a negative real part. In power-down a keeper divider holds VB at 0.85 VCC, trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device. At wake-up a bleed on each follower conducts with PDB, ahead of the tail current, so the quad is never forward-biased past its budget, and the level-shift current comes up after the tail current.
+The tail current is 2 mA a side in fast mode and 1 mA in economy mode. The economy half is cut by its source switch, so a mode change never disturbs NB_TAIL. The control path is one sg13_hv receiver whose output is scaled into a window just below VCC, so that a current-mode pair of npn13G2 compares it with a matched reference and steers 1 mA between two load resistors. The two steering levels are complementary by construction, and the fast-mode CTRL-to-envelope delay is about 100 ps at worst, well inside the project's 250 ps. Each pair's bases are strapped to a local bypass inside the drawn core, so neither pair sees the VB route's inductance. The bypass returns to ground through 10 ohm and the base bar carries 100 ohm between its P and N ends, which damp the loops that the straps' inductance would otherwise leave with a negative real part. In power-down a keeper divider holds VB at 0.85 VCC once it has settled, tens of microseconds after VCC is up, and trickle sinks of about 1 uA from the reference hold the steering levels and tails, so every node is set by a device. At wake-up a bleed on each follower conducts with PDB, ahead of the tail current, so the quad is never forward-biased past its budget, and the level-shift current comes up after the tail current.
 
 The five leaf cells are xschem schematics in cells/, each drawn in Magic by its own script in layout/ (layout/cb_pairs.tcl and so on, on the helpers of layout/common.tcl). layout/kisteer_active.tcl places them in the top cell kisteer_active and draws the routes between them by hand, and spice/kisteer_active.spice joins them as the drawing does. spice/kisteer.spice is the macro: kisteer_active with the lumped matching networks of spice/rf_match.spice outside it. Each matching inductor is modelled as the kit's inductor2 spiral (two turns of 5 um TopMetal2), sized by the current-sheet expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State Circuits, 1999), with skin-effect loss, turn and substrate capacitance and a self-resonance, and a Q of 12 at 24.125 GHz. Every bench runs the flat extraction of kisteer_active, leaves and routes with their capacitance. Magic extracts no inductance, so `make splice` adds the estimated inductance of the RF routes, the VB route, and cb_pairs's base straps and bypass returns (tcl/splice.tcl, layout/kisteer_active.splice). The following table lists the cells, with the drawn areas of the sign-off of the drawn cells.
 
@@ -47,13 +47,13 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 | RFB_P, RFB_N | output | Port B, 100 ohm differential |
 | CTRL | input | 0 selects port A, 1 selects port B |
 | ECO | input | 1 selects economy mode (half the tail current), 0 fast mode |
-| PD | input | 1 powers the macro down |
+| PD | input | 1 powers the macro down. The macro must be powered up by the sequence of datasheet section 3, which asks for a slower VCC ramp with PD high than with PD low and a hold before PD falls, or the common-base devices see more than 1.5 V |
 | IREF | input | 50 uA reference current, sunk by the macro, also in power-down |
 | VCC, GND | supply | 2.375 to 2.625 V, -40 to 125 C |
 
 ## 3. Results
 
-The datasheet, doc/datasheet.rst, gives every figure of the switch. The table below gives every row of the sign-off with its worst value over the five corners and over every state, mode, edge, seed and condition of its bench, from `signoff run signoff/kisteer.toml` in `.ci/run` on a clean clone of commit 5810bec, which took 11 minutes 28 seconds on 8 cores. Every figure comes from the drawn macro: kisteer_active extracted flat with its capacitance, the route and strap inductances of `make splice` and the fingers of each MOS device joined, behind the lumped matching networks. No bench runs a schematic cell. A limit in parentheses is the project's own.
+The datasheet, doc/datasheet.rst, gives every figure of the switch. The table below gives every row of the sign-off with its worst value over the five corners and over every state, mode, edge, seed and condition of its bench, from `signoff run signoff/kisteer.toml` in `.ci/run` on a clean clone of commit 5810bec, which took 11 minutes 28 seconds on 8 cores. The three rows of the vce bench, which also runs the power-up sequence of datasheet section 3, come from `signoff sim signoff/kisteer.toml vce --at vdd=2.625 --at temp=-40,125` at every corner on commit 016502a. Every figure comes from the drawn macro: kisteer_active extracted flat with its capacitance, the route and strap inductances of `make splice` and the fingers of each MOS device joined, behind the lumped matching networks. No bench runs a schematic cell. A limit in parentheses is the project's own.
 
 | Row | Limit | Worst | Unit | Corner | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The datasheet, doc/datasheet.rst, gives every figure of the switch. The table be
 | Wake-up from power-down to within 1 dB of final gain, fast mode | at most 20 | 5.9877 | ns | slow_hot | wakeup | met |
 | Fast-mode supply current | at most 18 | 9.9273 | mA | tt | supply | met |
 | Power-down supply current at 125 C | at most 20 | 5.2356 | uA | fast_cold temp=125 | supply | met, stretch |
-| Collector-emitter voltage of every npn13G2, transients included | at most 1.5 | 1.2909 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
+| Collector-emitter voltage of every npn13G2, transients included | at most 1.5 | 1.2907 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
 | Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 30.561 | dB | tt | wavelet | met |
 | Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 28.001 | dB | slow_hot | wavelet | met |
 | Model fast-mode rise time against the extracted transistors | at most 20 | 10.935 | % | fast_cold | model | met |
@@ -84,8 +84,8 @@ The datasheet, doc/datasheet.rst, gives every figure of the switch. The table be
 | New port against old port 500 ps after each CTRL edge of a train, fast mode | (at least 25) | 31.108 | dB | slow_hot | rise_fast | met |
 | New port against old port 500 ps after each CTRL edge of a train, economy mode | (at least 25) | 28.248 | dB | slow_hot | rise_eco | met |
 | VCE of the control driver's current-mode pair, edges included | (at most 1.5) | 1.199 | V | slow_cold temp=-40 vdd=2.625 | skew | met |
-| Forward base-collector bias of every quad device, transients included | (at most 0.45) | 0.40461 | V | slow_cold temp=125 vdd=2.625 | vce | met |
-| Forward base-collector bias of every common-base device, transients included | (at most 0.3) | 0.045215 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
+| Forward base-collector bias of every quad device, transients included | (at most 0.45) | 0.40451 | V | slow_cold temp=125 vdd=2.625 | vce | met |
+| Forward base-collector bias of every common-base device, transients included | (at most 0.3) | 0.04513 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
 | mu of the selected path, differential mode, 1 to 450 GHz, both states and modes | (at least 1) | 1.001 |  | slow_cold | stability | met |
 | mu of the selected path, common mode, 1 to 450 GHz, both states and modes | (at least 1) | 1.0011 |  | slow_cold | stability | met |
 | Largest differential reflection of any port, 1 to 450 GHz, both states and modes | (at most 1) | 0.99902 |  | slow_cold | stability | met |
