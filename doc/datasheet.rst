@@ -201,7 +201,7 @@ Fast-mode envelope rise time, 10 to 90 percent, every edge both ways            
 Economy-mode envelope rise time, 10 to 90 percent, every edge both ways              at most 250                    64.159      ps    slow_hot                      rise_eco        met
 Wake-up from power-down to within 1 dB of final gain, fast mode                      at most 20                     5.9877      ns    slow_hot                      wakeup          met
 Fast-mode supply current                                                             at most 18                     9.9273      mA    tt                            supply          met
-Power-down supply current at 125 C                                                   at most 20                     5.2356      uA    fast_cold temp=125            supply          met, stretch
+Power-down supply current at 125 C                                                   at most 20                     5.2356      uA    fast_cold temp=125            supply          met on VCC alone, stretch; not met with IREF (section 5)
 Collector-emitter voltage of every npn13G2, transients included                      at most 1.5                    1.2907      V     slow_cold temp=-40 vdd=2.625  vce             met
 Selected against deselected envelope at the centre of each wavelet, both modes       at least 20                    30.561      dB    tt                            wavelet         met
 Selected against deselected envelope at the centre of each wavelet, both modes       at least 20                    28.001      dB    slow_hot                      wavelet         met
@@ -287,7 +287,12 @@ near VCC at wake-up. IREF must therefore flow whenever VCC is up. When PD
 falls, the gate lines charge from 250 uA diodes, and the level-shift current
 comes up after the tail current, so both steering levels stay high until
 both pairs have pulled their emitter nodes down. The gain is within 1 dB of
-its final value after the wake-up time of section 4.4.
+its final value after the wake-up time of section 4.4. The power-down
+current of section 4 counts VCC alone. IREF's 50 uA must flow in power-down
+as well, so the macro draws about 55 uA in all and does not meet the 20 uA
+goal. In power-down neither pair conducts, so RFIN is not matched and an
+oscillator that runs through a power-down frame sees a reflection there,
+while RFA and RFB stay terminated by their collector resistors.
 
 6. Typical curves
 -----------------

@@ -1,6 +1,6 @@
 # kisteer
 
-kisteer is a differential absorptive single-pole double-throw switch at 24.125 GHz, a hard macro on IHP SG13G2 for an automotive short-range pulsed radar. It cuts the oscillator's carrier into sub-nanosecond wavelets with envelope edges under 100 ps, and keeps every port matched in each state and mode, so the oscillator is never load-pulled.
+kisteer is a differential absorptive single-pole double-throw switch at 24.125 GHz, a hard macro on IHP SG13G2 for an automotive short-range pulsed radar. It cuts the oscillator's carrier into sub-nanosecond wavelets with envelope edges under 100 ps, and keeps every port matched in each state and mode while powered up, so the oscillator is not load-pulled when the switch changes state.
 
 ## 1. Design
 
@@ -67,7 +67,7 @@ The datasheet, doc/datasheet.rst, gives every figure of the switch. The table be
 | Economy-mode envelope rise time, 10 to 90 percent, every edge both ways | at most 250 | 64.159 | ps | slow_hot | rise_eco | met |
 | Wake-up from power-down to within 1 dB of final gain, fast mode | at most 20 | 5.9877 | ns | slow_hot | wakeup | met |
 | Fast-mode supply current | at most 18 | 9.9273 | mA | tt | supply | met |
-| Power-down supply current at 125 C | at most 20 | 5.2356 | uA | fast_cold temp=125 | supply | met, stretch |
+| Power-down supply current at 125 C | at most 20 | 5.2356 | uA | fast_cold temp=125 | supply | met on VCC alone, stretch; not met with IREF (datasheet section 5) |
 | Collector-emitter voltage of every npn13G2, transients included | at most 1.5 | 1.2907 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
 | Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 30.561 | dB | tt | wavelet | met |
 | Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 28.001 | dB | slow_hot | wavelet | met |
