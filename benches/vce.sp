@@ -12,11 +12,12 @@
 * Power-up and release
 * ----------------------------------------------------------------------------
 
-* With ramp set, the control domain rises with VCC and the reference, PD
-* follows it when powered is 1, and release is the time PD falls. Without
-* a ramp the run starts from the power-down operating point.
+* With ramp set, the control domain rises with VCC and the reference from
+* the fixture's supply_start, PD follows it when powered is 1, and release
+* is the time PD falls. Without a ramp the run starts from the power-down
+* operating point.
 .param powered=1 release=3n
-.param domain_start={ramp > 0 ? 0 : 1} domain_up={ramp > 0 ? ramp : 0.5n}
+.param domain_up={ramp > 0 ? ramp : 0.5n}
 .param pd_level={powered*vctl}
 
 * ----------------------------------------------------------------------------
@@ -45,15 +46,15 @@ Bcar_n   0         rfin_n   i=-v(gate)*carrier_amp/50*sin(6.283185307*carrier*ti
 * start. Economy runs change to fast mode 27.5 ns after the release and back
 * at 29 ns, where the economy rating applies to both modes. PD is asserted
 * again 30.5 ns after the release.
-Vctrl    ctrl_src  0        pwl(0 {domain_start*select_b*vctl} {domain_up} {select_b*vctl}
+Vctrl    ctrl_src  0        pwl(0 {supply_start*select_b*vctl} {domain_up} {select_b*vctl}
 +                               {release+25n} {select_b*vctl}      {release+25n+edge} {(1-select_b)*vctl}
 +                               {release+25.5n} {(1-select_b)*vctl} {release+25.5n+edge} {select_b*vctl}
 +                               {release+26n} {select_b*vctl}      {release+26n+edge} {(1-select_b)*vctl}
 +                               {release+26.5n} {(1-select_b)*vctl} {release+26.5n+edge} {select_b*vctl})
-Veco     eco_src   0        pwl(0 {domain_start*economy*vctl} {domain_up} {economy*vctl}
+Veco     eco_src   0        pwl(0 {supply_start*economy*vctl} {domain_up} {economy*vctl}
 +                               {release+27.5n} {economy*vctl} {release+27.5n+edge} 0
 +                               {release+29n} 0 {release+29n+edge} {economy*vctl})
-Vpd      pd_src    0        pwl(0 {domain_start*pd_level} {domain_up} {pd_level}
+Vpd      pd_src    0        pwl(0 {supply_start*pd_level} {domain_up} {pd_level}
 +                               {release} {pd_level} {release+edge} 0
 +                               {release+30.5n} 0 {release+30.5n+edge} {vctl})
 
@@ -83,6 +84,7 @@ foreach sequence 0 1 2 3
   set max_step = 20n
   if $sequence = 0
     set modes = ( 0 1 )
+    set hold_time = 3n
     set carrier_level = 1
     set max_step = 10p
   end
@@ -101,9 +103,6 @@ foreach sequence 0 1 2 3
     set hold_time = 1u
   end
   let release_time = $ramp_time + $hold_time
-  if $sequence = 0
-    let release_time = 3n
-  end
   set release_at = "$&release_time"
 
   foreach economy $modes
@@ -210,12 +209,10 @@ foreach sequence 0 1 2 3
 
         * the quad's forward bias before that, through the ramp and hold
         if $sequence > 0
-          let ramp_sel_a = vecmax((1 - running)*(v(xdut.xactive.sel_a) - ea_cm) - 10*running)
-          let ramp_sel_b = vecmax((1 - running)*(v(xdut.xactive.sel_b) - eb_cm) - 10*running)
-          let vbc_quad_ramp_v = ramp_sel_a
-          if ramp_sel_b > vbc_quad_ramp_v
-            let vbc_quad_ramp_v = ramp_sel_b
-          end
+          let ramp_bias = vector(2)
+          let ramp_bias[0] = vecmax((1 - running)*(v(xdut.xactive.sel_a) - ea_cm) - 10*running)
+          let ramp_bias[1] = vecmax((1 - running)*(v(xdut.xactive.sel_b) - eb_cm) - 10*running)
+          let vbc_quad_ramp_v = vecmax(ramp_bias)
           print vbc_quad_ramp_v
         end
       end
