@@ -22,6 +22,16 @@ from the kit's Magic generators, the resistors with ``bar 0``. Magic leaves
 EXTBlock out of its GDS, so layout/extblock.py adds it over each resistor's
 body, heads and implant, as the kit's own PCell draws it.
 
+Under every npn13G2, in cb_pairs, steer_quad and ctrl_driver, the base via
+and the Metal2 base bar stop 1.025 um below the device's origin
+(npn_base_top in layout/common.tcl), 0.24 um from its 1.85 um Metal2
+emitter pad. That is the spacing that rule M2.e of the kit's design rules
+asks beside a line wider than 0.39 um over a run of more than 1.0 um. The
+via, 0.235 um tall over the device's 0.24 um Metal1 base strip, still holds
+one row of Via1 cuts. The kit's KLayout deck (run_drc.py with its full rule
+set) passes these cells with the bar 0.235 um from the pad, so the
+sign-off's DRC does not guard this spacing.
+
 cb_pairs has pair A above its centre line and pair B below it. Each row of
 four kit devices sits over its Cp, whose top plate is the emitter node, and
 the emitters are joined on TopMetal1 through a stack on each device. The

@@ -50,7 +50,7 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
         npn $u $row_v
         rect m1 [expr {$u - 0.3}] [expr {$row_v + 1.01}] [expr {$u + 0.3}] [expr {$row_v + 3.3}]
         rect via1 [expr {$u - 0.2}] [expr {$row_v + 2.6}] [expr {$u + 0.2}] [expr {$row_v + 3.2}]
-        rect via1 [expr {$u - 0.8}] [expr {$row_v - 1.26}] [expr {$u + 0.8}] [expr {$row_v - 1.02}]
+        rect via1 [expr {$u - 0.8}] [expr {$row_v - 1.26}] [expr {$u + 0.8}] [expr {$row_v + $npn_base_top}]
         stack $u $row_v
     }
 
@@ -58,7 +58,7 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
     # collector bar is lifted 1.3 um off the emitters on metal1 risers,
     # because its coupling to the emitter feeds the input past the idle pair.
     rect m2 [expr {$row_start - 0.925}] [expr {$row_v + 2.5}] [expr {$row_end + 0.925}] [expr {$row_v + 3.3}]
-    rect m2 0 [expr {$row_v - 2.2}] [expr {$row_end + 0.975}] [expr {$row_v - 1.02}]
+    rect m2 0 [expr {$row_v - 2.2}] [expr {$row_end + 0.975}] [expr {$row_v + $npn_base_top}]
 
     # emitter strap on TopMetal1, from Cp up over the row, kept narrow
     # where it crosses the base and collector bars
@@ -89,7 +89,7 @@ foreach {x y pair} {1 1 A -1 1 A 1 -1 B -1 -1 B} {
     set damp_u [expr {$row_end + 4.0}]
     set damp_mid [expr {$row_v - 5.5}]
     device rppd RD$pair$polarity 5.0 1.56 $damp_u $damp_mid w 5 l 0.7 bar 0 guard 0
-    rect m2 [expr {$row_end + 0.5}] [expr {$row_v - 2.2}] [expr {$row_end + 2.5}] [expr {$row_v - 1.02}]
+    rect m2 [expr {$row_end + 0.5}] [expr {$row_v - 2.2}] [expr {$row_end + 2.5}] [expr {$row_v + $npn_base_top}]
     rect m2 [expr {$row_end + 1.5}] [expr {$damp_mid + 0.5}] [expr {$row_end + 2.5}] [expr {$row_v - 1.5}]
     rect m2 [expr {$damp_u - 0.4}] [expr {$damp_mid - 0.9}] [expr {$damp_u + 0.4}] [expr {$damp_mid - 0.5}]
     rect via2 [expr {$damp_u - 0.3}] [expr {$damp_mid - 0.8}] [expr {$damp_u + 0.3}] [expr {$damp_mid - 0.6}]

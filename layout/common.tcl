@@ -53,6 +53,11 @@ proc pin {name layer u1 v1 u2 v2 {class ""} {use ""}} {
     }
 }
 
+# Top of the base via and bar under a kit npn13G2, from its origin: 0.24 um
+# below its metal2 emitter pad, as M2.e asks of a 1.85 um pad beside a bar
+# wider than 0.39 um, and still over its base strip of metal1 (-1.26 um)
+set npn_base_top -1.025
+
 # Kit npn13G2 (one emitter) with its origin at (u, v)
 proc npn {u v} {
     global side half

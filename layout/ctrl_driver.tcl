@@ -231,15 +231,16 @@ proc mos {kind name w nf x y drain gate source {flip 0}} {
 
 # Kit npn13G2 of one emitter at (x, y), collector up, each terminal {net channel}
 proc hbt {x y collector base emitter {flip 0}} {
+    global npn_base_top
     getcell npn13G2 0 child 0 0 parent ${x}um ${y}um
     set side [expr {$flip ? -1 : 1}]
     box values [expr {$x - 0.8}]um [expr {$y + 1.01}]um [expr {$x + 0.8}]um [expr {$y + 1.25}]um
     paint via1
     box values [expr {$x - 0.925}]um [expr {$y + 1.01}]um [expr {$x + 0.925}]um [expr {$y + 2.2}]um
     paint m2
-    box values [expr {$x - 0.8}]um [expr {$y - 1.26}]um [expr {$x + 0.8}]um [expr {$y - 1.02}]um
+    box values [expr {$x - 0.8}]um [expr {$y - 1.26}]um [expr {$x + 0.8}]um [expr {$y + $npn_base_top}]um
     paint via1
-    box values [expr {$x - 0.975}]um [expr {$y - 2.2}]um [expr {$x + 0.975}]um [expr {$y - 1.02}]um
+    box values [expr {$x - 0.975}]um [expr {$y - 2.2}]um [expr {$x + 0.975}]um [expr {$y + $npn_base_top}]um
     paint m2
     set cx [expr {$x - $side * 0.6}]
     set bx [expr {$x + $side * 0.6}]

@@ -91,11 +91,11 @@ foreach x {-1 1} {
             set u [expr {$row_start + $k * $pitch}]
             npn $u $v
             rect via1 [expr {$u - 0.8}] [expr {$v + 1.01}] [expr {$u + 0.8}] [expr {$v + 1.25}]
-            rect via1 [expr {$u - 0.8}] [expr {$v - 1.26}] [expr {$u + 0.8}] [expr {$v - 1.02}]
+            rect via1 [expr {$u - 0.8}] [expr {$v - 1.26}] [expr {$u + 0.8}] [expr {$v + $npn_base_top}]
             rect via2 [expr {$u - 0.5}] [expr {$v - 0.5}] [expr {$u + 0.5}] [expr {$v + 0.5}]
         }
         rect m2 [expr {$row_start - 0.925}] [expr {$v + 1.01}] [expr {$row_end + 0.925}] [expr {$v + 2.2}]
-        rect m2 0 [expr {$v - 2.2}] [expr {$row_end + 0.975}] [expr {$v - 1.02}]
+        rect m2 0 [expr {$v - 2.2}] [expr {$row_end + 0.975}] [expr {$v + $npn_base_top}]
 
         # collector up to the TopMetal2 stub from the pair's emitter; row A's
         # bar runs on past the rows to meet its stub outside them
