@@ -249,7 +249,7 @@ or run that now covers it.
      - Moderate
      - Receiver ratio centred between the corners where vctl is above and
        below VCC, the best of three ratios run, and centred again for the
-       drawn load on ctrl_n. The difference stays at up to 13.15 ps at
+       drawn load on ctrl_n. The difference stays at up to 13.16 ps at
        slow_cold and 12.86 ps at fast_hot on the drawn macro, unmet and
        listed, because the spread between those corners is about 26 ps.
      - wavelet_width_difference at every corner, with its three attempts in

@@ -364,13 +364,13 @@ MP0     tt         slow_cold
 
 At 7.5 um port A's offset at slow_cold is -32.06 ps in the scratch run and
 -32.34 ps in the sign-off run of the drawn macro, whose width differences
-are 13.15 ps at slow_cold and 12.86 ps at fast_hot. The width difference
+are 13.16 ps at slow_cold and 12.86 ps at fast_hot. The width difference
 stays out of reach for the reason of section 4.6.
 
 5. Open items
 -------------
 
-Isolated wavelets of A and B differ by up to 13.15 ps at slow_cold and
+Isolated wavelets of A and B differ by up to 13.16 ps at slow_cold and
 12.86 ps at fast_hot on the drawn macro (sections 4.6 and 4.8; sign-off
 run of .ci/run on a clean clone).
 

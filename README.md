@@ -53,39 +53,39 @@ The macro has the following pins. CMOS inputs swing from 0 to the control domain
 
 ## 3. Results
 
-The datasheet, doc/datasheet.rst, gives every figure of the switch. The table below gives every row of the sign-off with its worst value over the five corners and over every state, mode, edge, seed and condition of its bench, from `signoff run signoff/kisteer.toml` in `.ci/run` on a clean clone of commit 5810bec, which took 11 minutes 28 seconds on 8 cores. The three rows of the vce bench, which also runs the power-up sequence of datasheet section 3, come from `signoff sim signoff/kisteer.toml vce --at vdd=2.625 --at temp=-40,125` at every corner on commit 016502a. Every figure comes from the drawn macro: kisteer_active extracted flat with its capacitance, the route and strap inductances of `make splice` and the fingers of each MOS device joined, behind the lumped matching networks. No bench runs a schematic cell. A limit in parentheses is the project's own.
+The datasheet, doc/datasheet.rst, gives every figure of the switch. The table below gives every row of the sign-off with its worst value over the five corners and over every state, mode, edge, seed and condition of its bench, from `signoff run signoff/kisteer.toml` in `.ci/run` on a clean clone of commit f9758ae, whose whole run took 13 minutes 48 seconds on 8 cores. The vce bench of that run also runs the power-up sequence of datasheet section 3. Every figure comes from the drawn macro: kisteer_active extracted flat with its capacitance, the route and strap inductances of `make splice` and the fingers of each MOS device joined, behind the lumped matching networks. No bench runs a schematic cell. A limit in parentheses is the project's own.
 
 | Row | Limit | Worst | Unit | Corner | Bench | Status |
 |---|---|---|---|---|---|---|
-| Pass gain at 24.125 GHz, fast mode, each state | at least -1 | 1.2738 | dB | slow_hot | sparam | met |
+| Pass gain at 24.125 GHz, fast mode, each state | at least -1 | 1.2737 | dB | slow_hot | sparam | met |
 | Isolation to the off port, each state and mode | at least 25 | 41.898 | dB | slow_hot | isolation | met |
-| Isolation to the off port with mismatch, 8 seeds a corner | at least 25 | 40.889 | dB | fast_hot sample 8 | isolation | met |
-| Return loss, every RF port, both states and modes, 23.5 to 24.5 GHz | at most -8 | -12.227 | dB | slow_hot | sparam | met |
-| Return loss goal, every RF port, both states and modes | at most -12 | -12.227 | dB | slow_hot | sparam | met, stretch |
+| Isolation to the off port with mismatch, 8 seeds a corner | at least 25 | 40.888 | dB | fast_hot sample 8 | isolation | met |
+| Return loss, every RF port, both states and modes, 23.5 to 24.5 GHz | at most -8 | -12.222 | dB | slow_hot | sparam | met |
+| Return loss goal, every RF port, both states and modes | at most -12 | -12.222 | dB | slow_hot | sparam | met, stretch |
 | Edwards-Sinsky mu of the selected path, 1 to 100 GHz, both states and modes | at least 1 | 1.0087 |  | slow_cold | sparam | met |
 | Fast-mode envelope rise time, 10 to 90 percent, every edge both ways | at most 100 | 50.638 | ps | slow_hot | rise_fast | met |
 | Economy-mode envelope rise time, 10 to 90 percent, every edge both ways | at most 250 | 64.159 | ps | slow_hot | rise_eco | met |
 | Wake-up from power-down to within 1 dB of final gain, fast mode | at most 20 | 5.9877 | ns | slow_hot | wakeup | met |
 | Fast-mode supply current | at most 18 | 9.9273 | mA | tt | supply | met |
-| Power-down supply current at 125 C | at most 20 | 5.2356 | uA | fast_cold temp=125 | supply | met on VCC alone, stretch; not met with IREF (datasheet section 5) |
-| Collector-emitter voltage of every npn13G2, transients included | at most 1.5 | 1.2907 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
-| Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 30.561 | dB | tt | wavelet | met |
-| Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 28.001 | dB | slow_hot | wavelet | met |
-| Model fast-mode rise time against the extracted transistors | at most 20 | 10.935 | % | fast_cold | model | met |
+| Power-down supply current at 125 C | at most 20 | 5.2355 | uA | fast_cold temp=125 | supply | met on VCC alone, stretch; not met with IREF (datasheet section 5) |
+| Collector-emitter voltage of every npn13G2, transients included | at most 1.5 | 1.2906 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
+| Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 30.562 | dB | tt | wavelet | met |
+| Selected against deselected envelope at the centre of each wavelet, both modes | at least 20 | 28.002 | dB | slow_hot | wavelet | met |
+| Model fast-mode rise time against the extracted transistors | at most 20 | 10.919 | % | fast_cold | model | met |
 | Skew between the SEL_A and SEL_B crossings in the macro, each CTRL edge | (at most 10) | 5.348 | ps | slow_hot | rise_fast | met |
-| Input 1 dB compression point, fast mode | (at least -10) | -8.9637 | dBm | fast_cold | compression | met |
-| Input 1 dB compression point, economy mode | (at least -14) | -13.765 | dBm | fast_cold | compression | met |
-| Fast-mode envelope rise time at the rated maximum input | (at most 100) | 42.962 | ps | tt rf_dbm=-10 | rise_fast | met |
+| Input 1 dB compression point, fast mode | (at least -10) | -8.9643 | dBm | fast_cold | compression | met |
+| Input 1 dB compression point, economy mode | (at least -14) | -13.766 | dBm | fast_cold | compression | met |
+| Fast-mode envelope rise time at the rated maximum input | (at most 100) | 42.969 | ps | tt rf_dbm=-10 | rise_fast | met |
 | Economy-mode envelope rise time at the rated maximum input | (at most 250) | 50.811 | ps | tt rf_dbm=-14 | rise_eco | met |
-| Wavelet contrast at the economy mode's rated maximum input, both modes | (at least 20) | 31.504 | dB | tt rf_dbm=-14 | wavelet | met |
-| Delay from CTRL to the new envelope's 50 percent point, fast mode | (at most 250) | 110.12 | ps | slow_hot | rise_fast | met |
-| Width of an isolated wavelet, port A against port B, both modes | (at most 10) | 13.145 | ps | slow_cold | isolated | unmet, out of reach |
-| Isolated fast-mode wavelet width less the CTRL pulse width, both ports | (at least -35, at most -5) | -32.335 | ps | slow_cold | isolated | met |
-| New port against old port 500 ps after each CTRL edge of a train, fast mode | (at least 25) | 31.108 | dB | slow_hot | rise_fast | met |
+| Wavelet contrast at the economy mode's rated maximum input, both modes | (at least 20) | 31.505 | dB | tt rf_dbm=-14 | wavelet | met |
+| Delay from CTRL to the new envelope's 50 percent point, fast mode | (at most 250) | 110.11 | ps | slow_hot | rise_fast | met |
+| Width of an isolated wavelet, port A against port B, both modes | (at most 10) | 13.156 | ps | slow_cold | isolated | unmet, out of reach |
+| Isolated fast-mode wavelet width less the CTRL pulse width, both ports | (at least -35, at most -5) | -32.338 | ps | slow_cold | isolated | met |
+| New port against old port 500 ps after each CTRL edge of a train, fast mode | (at least 25) | 31.109 | dB | slow_hot | rise_fast | met |
 | New port against old port 500 ps after each CTRL edge of a train, economy mode | (at least 25) | 28.248 | dB | slow_hot | rise_eco | met |
-| VCE of the control driver's current-mode pair, edges included | (at most 1.5) | 1.199 | V | slow_cold temp=-40 vdd=2.625 | skew | met |
+| VCE of the control driver's current-mode pair, edges included | (at most 1.5) | 1.1989 | V | slow_cold temp=-40 vdd=2.625 | skew | met |
 | Forward base-collector bias of every quad device, transients included | (at most 0.45) | 0.40451 | V | slow_cold temp=125 vdd=2.625 | vce | met |
-| Forward base-collector bias of every common-base device, transients included | (at most 0.3) | 0.04513 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
+| Forward base-collector bias of every common-base device, transients included | (at most 0.3) | 0.045128 | V | slow_cold temp=-40 vdd=2.625 | vce | met |
 | mu of the selected path, differential mode, 1 to 450 GHz, both states and modes | (at least 1) | 1.001 |  | slow_cold | stability | met |
 | mu of the selected path, common mode, 1 to 450 GHz, both states and modes | (at least 1) | 1.0011 |  | slow_cold | stability | met |
 | Largest differential reflection of any port, 1 to 450 GHz, both states and modes | (at most 1) | 0.99902 |  | slow_cold | stability | met |
@@ -94,14 +94,14 @@ The datasheet, doc/datasheet.rst, gives every figure of the switch. The table be
 | Q of the output series inductor at 24.125 GHz, at its pins | (at least 11.5, at most 12.5) | 12 |  | tt | spiral | met |
 | Frequency of the least differential mu, strictly inside the 1 to 450 GHz sweep | (at least 1.01, at most 449) | 450 | GHz | tt | stability | unmet, out of reach |
 | Frequency of the least common-mode mu, strictly inside the 1 to 450 GHz sweep | (at least 1.01, at most 449) | 450 | GHz | tt | stability | unmet, out of reach |
-| Least real part into the emitters of either pair, differential, 1 to 450 GHz | (at least 0) | 0.81188 | ohm | slow_cold | stability | met |
-| Least real part into the emitters of either pair, common mode, 1 to 450 GHz | (at least 0) | 0.54643 | ohm | fast_cold | stability | met |
-| Least real part into the collectors of either pair, differential, 1 to 450 GHz | (at least 0) | 0.83313 | ohm | slow_cold | stability | met |
-| Least real part into the collectors of either pair, common mode, 1 to 450 GHz | (at least 0) | 0.50172 | ohm | slow_cold | stability | met |
+| Least real part into the emitters of either pair, differential, 1 to 450 GHz | (at least 0) | 0.81205 | ohm | slow_cold | stability | met |
+| Least real part into the emitters of either pair, common mode, 1 to 450 GHz | (at least 0) | 0.54603 | ohm | fast_cold | stability | met |
+| Least real part into the collectors of either pair, differential, 1 to 450 GHz | (at least 0) | 0.83312 | ohm | slow_cold | stability | met |
+| Least real part into the collectors of either pair, common mode, 1 to 450 GHz | (at least 0) | 0.50171 | ohm | slow_cold | stability | met |
 | Least real part into the device bases of either pair, differential, 1 to 450 GHz | (at least 0) | 4.7529e-05 | ohm | slow_cold | stability | met |
-| Least real part into the device bases of either pair, common mode, 1 to 450 GHz | (at least 0) | 3.1945 | ohm | fast_cold | stability | met |
-| Least real part into the tail nodes, differential, 1 to 450 GHz | (at least 0) | 0.75664 | ohm | fast_hot | stability | met |
-| Least real part into the tail nodes, common mode, 1 to 450 GHz | (at least 0) | 0.84065 | ohm | fast_hot | stability | met |
+| Least real part into the device bases of either pair, common mode, 1 to 450 GHz | (at least 0) | 3.1952 | ohm | fast_cold | stability | met |
+| Least real part into the tail nodes, differential, 1 to 450 GHz | (at least 0) | 0.75762 | ohm | fast_hot | stability | met |
+| Least real part into the tail nodes, common mode, 1 to 450 GHz | (at least 0) | 0.84185 | ohm | fast_hot | stability | met |
 | Largest slope 90 to 130 ps after a kick on VB or RFIN_P against 2 to 30 ps after it | (at most 1) | 0.19798 |  | slow_cold | stability_step | met |
 | Tail current of each side in fast mode, from the collector currents | (at least 1.7, at most 2.3) | 2.1276 | mA | fast_hot | bias | met |
 | Tail current of each side in economy mode, from the collector currents | (at least 0.85, at most 1.15) | 1.0675 | mA | fast_hot | bias | met |
@@ -111,10 +111,10 @@ The datasheet, doc/datasheet.rst, gives every figure of the switch. The table be
 | Gate line of the tail mirror | (at least 0.8, at most 1.15) | 1.0848 | V | slow_hot | bias | met |
 | Forward base-collector bias of the conducting quad devices | (at most 0.45) | 0.38373 | V | fast_hot | bias | met |
 | Base-collector bias of the conducting common-base devices | (at least -0.3, at most 0.3) | -0.19748 | V | fast_cold | bias | met |
-| Model economy-mode rise time against the extracted transistors | (at most 20) | 7.781 | % | fast_cold | model | met |
-| Model delay against the extracted transistors, every edge of a train, both modes | (at most 20) | 5.71 | ps | fast_hot | model | met |
+| Model economy-mode rise time against the extracted transistors | (at most 20) | 7.78 | % | fast_cold | model | met |
+| Model delay against the extracted transistors, every edge of a train, both modes | (at most 20) | 5.709 | ps | fast_hot | model | met |
 
-The drawn cells' configuration, `signoff run signoff/kisteer_drawn.toml`, in the same run: DRC with no error and LVS matched on all five leaves and kisteer_active, pex, the LEF check of kisteer_active, the rows of each cell alone and its two planted faults. Of its rows, only emitter_route_ab is unmet (3.553 fF against 1 fF, pair A's route 4.945 fF against pair B's 1.392 fF). Both configurations ended SIGNOFF OPEN, because everything that failed is in signoff/pending: the width difference of isolated wavelets (13.15 ps at slow_cold and 12.86 ps at fast_hot), the two rows that ask for the least mu inside the 1 to 450 GHz sweep, the emitter route balance, and the NaN that ngspice prints at the first operating point of every run. Each is out of reach after three recorded attempts.
+The drawn cells' configuration, `signoff run signoff/kisteer_drawn.toml`, in the same run: DRC with no error and LVS matched on all five leaves and kisteer_active, pex, the LEF check of kisteer_active, the rows of each cell alone and its two planted faults. Of its rows, only emitter_route_ab is unmet (3.553 fF against 1 fF, pair A's route 4.945 fF against pair B's 1.392 fF). Both configurations ended SIGNOFF OPEN, because everything that failed is in signoff/pending: the width difference of isolated wavelets (13.16 ps at slow_cold and 12.86 ps at fast_hot), the two rows that ask for the least mu inside the 1 to 450 GHz sweep, the emitter route balance, and the NaN that ngspice prints at the first operating point of every run. Each is out of reach after three recorded attempts.
 
 ## 4. Use
 
