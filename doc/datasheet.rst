@@ -183,8 +183,8 @@ table gives every row of the sign-off with its worst value over the five
 corners and over every state, mode, edge, seed and condition of its bench,
 from ``signoff run signoff/kisteer.toml`` in ``.ci/run`` on a clean clone
 of commit f9758ae. The vce bench of that run also runs the power-up
-sequence of section 3. A limit in parentheses belongs to the project and not to the
-specification, and a stretch limit gates nothing.
+sequence of section 3. A limit in parentheses belongs to the project and
+not to the specification, and a stretch limit gates nothing.
 
 ===================================================================================  =============================  ==========  ====  ============================  ==============  ===================
 Row                                                                                  Limit                          Worst       Unit  Corner                        Bench           Status
