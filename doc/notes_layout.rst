@@ -28,9 +28,7 @@ and the Metal2 base bar stop 1.025 um below the device's origin
 emitter pad. That is the spacing that rule M2.e of the kit's design rules
 asks beside a line wider than 0.39 um over a run of more than 1.0 um. The
 via, 0.235 um tall over the device's 0.24 um Metal1 base strip, still holds
-one row of Via1 cuts. The kit's KLayout deck (run_drc.py with its full rule
-set) passes these cells with the bar 0.235 um from the pad, so the
-sign-off's DRC does not guard this spacing.
+one row of Via1 cuts.
 
 cb_pairs has pair A above its centre line and pair B below it. Each row of
 four kit devices sits over its Cp, whose top plate is the emitter node, and
